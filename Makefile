@@ -1,0 +1,47 @@
+# knurl: standard-cell layout synthesiser for SKY130.
+#   make        build the library: every cell from source, every view
+#   make test   run every test and check; prints "N passed, N failed"
+#
+# Stages live in one folder each and add their rules through mk/<stage>.mk.
+# Every generated file goes under build/ (git-ignored).  Nothing is cached
+# outside make's own timestamps: `make clean` is never needed for correctness
+# because every rule depends on the sources (and the scripts) that produce it.
+
+SHELL      := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK      ?= sky130A
+TOP        := $(abspath .)
+BUILD      := $(TOP)/build
+CELLS      := $(sort $(notdir $(wildcard cells/*)))
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAKEFLAGS  += --no-builtin-rules
+JOBS       ?= $(shell nproc)
+
+# Targets that `make` builds and results that `make test` collects; the stage
+# fragments append to these.
+ALL_TARGETS  :=
+TEST_RESULTS :=
+
+.PHONY: all test deps clean
+all: deps build-all
+
+include mk/deps.mk
+include mk/netlist.mk
+-include mk/bench.mk
+-include mk/synth.mk
+-include mk/signoff.mk
+-include mk/views.mk
+-include mk/block.mk
+
+.PHONY: build-all
+build-all: $(ALL_TARGETS)
+
+# Each check writes one result file (first word PASS or FAIL); a check's own
+# recipe never stops make, so every check runs, and the summary decides.
+test: deps
+	@rm -rf $(BUILD)/results
+	@$(MAKE) --no-print-directory -j$(JOBS) -k $(TEST_RESULTS); \
+	  tests/summarise.sh $(BUILD)/results $(TEST_RESULTS)
+
+clean:
+	rm -rf $(BUILD)
