@@ -25,6 +25,7 @@ namespace eval knurl {
         licon.poly.encl2 {0.08   "licon.8a poly enclosure of poly contact, one pair of sides"} \
         licon.gate.s    {0.055   "licon.11 diffusion contact spacing to gate"} \
         licon.poly.diff.s {0.19  "licon.14 poly contact spacing to diffusion"} \
+        licon.pdiff.s   {0.235   "licon.9 + psdm.5a poly contact spacing to P-diffusion (Magic full DRC)"} \
         li.w            {0.17    "li.1 li1 width"} \
         li.s            {0.17    "li.3 li1 spacing"} \
         li.licon.encl2  {0.08    "li.5 li1 enclosure of licon, one pair of sides"} \
@@ -55,6 +56,7 @@ namespace eval knurl {
         li.track.dx     {0.46    "vertical li1 track pitch"} \
         li.track.y0     {0.17    "first horizontal li1 track y (pin access grid)"} \
         li.track.dy     {0.34    "horizontal li1 track pitch"} \
+        p.wmax          {1.00    "widest P leg per row (sky130_fd_sc_hd pfet width); fixes the gate-pad height"} \
         nwell.y0        {1.305   "nwell bottom edge in the lower row (as sky130_fd_sc_hd: abuts next cell's)"} \
         nwell.y1        {4.135   "nwell top edge = 5.44 - 1.305 (mirror of the lower row)"} \
     ]

@@ -1,0 +1,195 @@
+# Stage 6/7: draw the placed and routed cell with Magic paint commands, put the pins and
+# ports on, and set the abutment box.  Everything is painted in microns computed from the
+# tech table; devices use the standard-cell types scnfet / scpfethvt so that Magic emits
+# the areaid.sc marker.  Upper half = lower half mirrored about the middle rail.
+namespace eval knurl::draw {
+    proc T {n} { knurl::tmpl $n }
+    proc R {n} { knurl::rule $n }
+    # Coordinates go to Magic in microns (Magic refines its internal grid as needed and
+    # writes "magscale" accordingly); `box values` keeps Magic quiet.
+    proc f {v} { format %.3fum $v }
+    # Paint TYPE on a box given in lower-half coordinates of half h.
+    proc rect {h type x0 y0 x1 y1} {
+        if {$h} {
+            set H [T cell.h]
+            lassign [list [expr {$H - $y1}] [expr {$H - $y0}]] y0 y1
+        }
+        box values [f $x0] [f $y0] [f $x1] [f $y1]
+        paint $type
+    }
+    # li1 is collected per net and painted at the end, after closing same-net gaps.
+    variable lirects {}
+    proc li {h net x0 y0 x1 y1} {
+        variable lirects
+        if {$h} {
+            set H [T cell.h]
+            lassign [list [expr {$H - $y1}] [expr {$H - $y0}]] y0 y1
+        }
+        lappend lirects [list $net $x0 $y0 $x1 $y1]
+    }
+    # Two li1 shapes of one net closer than li.3 but not touching are a spacing error
+    # all the same: fill the gap between them (it lies within li.3 of both, where no
+    # other net may be).
+    proc li_flush {} {
+        variable lirects
+        set s [R li.s]
+        set bynet [dict create]
+        foreach r $lirects { dict lappend bynet [lindex $r 0] [lrange $r 1 end] }
+        set fills {}
+        dict for {net rs} $bynet {
+            set n [llength $rs]
+            for {set a 0} {$a < $n} {incr a} {
+                lassign [lindex $rs $a] ax0 ay0 ax1 ay1
+                for {set b [expr {$a+1}]} {$b < $n} {incr b} {
+                    lassign [lindex $rs $b] bx0 by0 bx1 by1
+                    set dx [expr {max($bx0 - $ax1, $ax0 - $bx1)}]
+                    set dy [expr {max($by0 - $ay1, $ay0 - $by1)}]
+                    set gap [expr {max($dx, $dy)}]
+                    if {$gap <= 1e-6 || $gap >= $s - 1e-6} continue
+                    if {$dx > 0} { set fx0 [expr {min($ax1,$bx1)}]; set fx1 [expr {max($ax0,$bx0)}] } else { set fx0 [expr {max($ax0,$bx0)}]; set fx1 [expr {min($ax1,$bx1)}] }
+                    if {$dy > 0} { set fy0 [expr {min($ay1,$by1)}]; set fy1 [expr {max($ay0,$by0)}] } else { set fy0 [expr {max($ay0,$by0)}]; set fy1 [expr {min($ay1,$by1)}] }
+                    lappend fills [list $net $fx0 $fy0 $fx1 $fy1]
+                }
+            }
+        }
+        foreach r [concat $lirects $fills] {
+            lassign $r net x0 y0 x1 y1
+            box values [f $x0] [f $y0] [f $x1] [f $y1]
+            paint locali
+        }
+        set lirects {}
+    }
+    proc sq {h type x y half} { rect $h $type [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}] }
+
+    proc template {W} {
+        # The standard-cell device types are locked in the sky130A tech file.
+        tech unlock scnfet
+        tech unlock scpfethvt
+        set H [T cell.h]; set rw [expr {[T rail.w] / 2.0}]
+        set li2 [expr {[R li.w] / 2.0}]; set c2 [expr {[R mcon.w] / 2.0}]
+        # nwell around the middle rail, past the cell edges as the hd cells draw it, so
+        # that abutting cells' wells merge.
+        set ov [R ntap.nwell.encl]
+        box values [f -$ov] [f [T nwell.y0]] [f [expr {$W + $ov}]] [f [T nwell.y1]]; paint nwell
+        foreach h {0 1} { rect $h pwell 0 0 $W [expr {[T nwell.y0] - [R ndiff.nwell.s]}] }
+        foreach y [list 0 [T row.h] $H] {
+            box values [f 0] [f [expr {$y - $rw}]] [f $W] [f [expr {$y + $rw}]]; paint metal1
+        }
+        # li1 rails and mcons on the two outer VGND rails (the middle one is crossed by
+        # li1 routes; VPWR straps reach it through their own mcons).
+        foreach h {0 1} {
+            li $h VGND 0 -$li2 $W $li2
+            for {set x [T li.track.x0]} {$x < $W} {set x [expr {$x + [T li.track.dx]}]} {
+                sq $h viali $x 0 $c2
+            }
+        }
+    }
+
+    # One half's devices: diffusion, gates, poly, contacts, supply straps.
+    proc devices {h pl} {
+        set dx [knurl::tmpl::dx]
+        set pw2 [expr {[R poly.w] / 2.0}]
+        set c2 [expr {[R licon.w] / 2.0}]
+        set li2 [expr {[R li.w] / 2.0}]
+        set liext [expr {$c2 + [R li.licon.encl2]}]
+        set cend [expr {$c2 + [R licon.diff.encl]}]
+        set ypc [knurl::tmpl::ypc]
+        foreach sd [dict get $pl sd] {
+            lassign $sd t pos net con lg rg wl wr
+            set x [expr {$pos * $dx}]
+            set x0 [expr {$lg ne "" ? $lg * $dx + $pw2 : $x - $cend}]
+            set x1 [expr {$rg ne "" ? $rg * $dx - $pw2 : $x + $cend}]
+            lassign [knurl::tmpl::diff_y $t [expr {max($wl, $wr)}]] y0 y1
+            rect $h [expr {$t eq "n" ? "ndiff" : "pdiff"}] $x0 $y0 $x1 $y1
+            if {$con} {
+                set yc [knurl::tmpl::ytrack [knurl::tmpl::jcont $t]]
+                sq $h [expr {$t eq "n" ? "ndiffc" : "pdiffc"}] $x $yc $c2
+                # li.5 enclosure on the vertical sides: horizontal pads two columns apart
+                # would come within li.3 of each other.
+                li $h $net [expr {$x - $li2}] [expr {$yc - $liext}] [expr {$x + $li2}] [expr {$yc + $liext}]
+                if {$net eq "VGND"} { li $h $net [expr {$x - $li2}] -$li2 [expr {$x + $li2}] $yc }
+                if {$net eq "VPWR"} {
+                    set ym [T row.h]
+                    li $h $net [expr {$x - $li2}] $yc [expr {$x + $li2}] [expr {$ym + $li2}]
+                    sq $h viali $x $ym [expr {[R mcon.w] / 2.0}]
+                }
+            }
+        }
+        set pcx [expr {$c2 + [R licon.poly.encl]}]
+        set pcy [expr {$c2 + [R licon.poly.encl2]}]
+        foreach lg [dict get $pl legs] {
+            lassign $lg t g w name gnet
+            set x [expr {$g * $dx}]
+            lassign [knurl::tmpl::diff_y $t $w] y0 y1
+            if {$t eq "n"} {
+                rect $h poly [expr {$x - $pw2}] [expr {$y0 - [R poly.endcap]}] [expr {$x + $pw2}] $ypc
+            } else {
+                rect $h poly [expr {$x - $pw2}] $ypc [expr {$x + $pw2}] [expr {$y1 + [R poly.endcap]}]
+            }
+            rect $h [expr {$t eq "n" ? "scnfet" : "scpfethvt"}] [expr {$x - $pw2}] $y0 [expr {$x + $pw2}] $y1
+        }
+        foreach gt [dict get $pl gates] {
+            lassign $gt g net
+            set x [expr {$g * $dx}]
+            rect $h poly [expr {$x - $pcx}] [expr {$ypc - $pcy}] [expr {$x + $pcx}] [expr {$ypc + $pcy}]
+            sq $h polycont $x $ypc $c2
+            li $h $net [expr {$x - $liext}] [expr {$ypc - $li2}] [expr {$x + $liext}] [expr {$ypc + $li2}]
+        }
+    }
+
+    proc nodexy {k} {
+        lassign [split $k ,] h i j
+        set x [expr {$i * [knurl::tmpl::dx]}]
+        set y [knurl::tmpl::ytrack $j]
+        if {$h} { set y [expr {[T cell.h] - $y}] }
+        return [list $x $y]
+    }
+    # li1 routes: a square per node, a bar per edge, and a bar between any two
+    # horizontally adjacent nodes of one net (0.23 apart they would violate li.3).
+    proc routes {routed owner} {
+        set li2 [expr {[R li.w] / 2.0}]
+        dict for {net r} $routed {
+            lassign $r nodes edges
+            foreach k $nodes {
+                lassign [nodexy $k] x y
+                li 0 $net [expr {$x-$li2}] [expr {$y-$li2}] [expr {$x+$li2}] [expr {$y+$li2}]
+                lassign [split $k ,] h i j
+                set r [knurl::route::key $h [expr {$i+1}] $j]
+                if {[dict exists $owner $r] && [dict get $owner $r] eq $net} { lappend edges [list $k $r] }
+            }
+            foreach e $edges {
+                lassign [nodexy [lindex $e 0]] xa ya
+                lassign [nodexy [lindex $e 1]] xb yb
+                li 0 $net [expr {min($xa,$xb)-$li2}] [expr {min($ya,$yb)-$li2}] [expr {max($xa,$xb)+$li2}] [expr {max($ya,$yb)+$li2}]
+            }
+        }
+    }
+
+    proc pin {name idx layer x0 y0 x1 y1 use class} {
+        box values [f $x0] [f $y0] [f $x1] [f $y1]
+        label $name c $layer
+        port make $idx
+        port use $use
+        port class $class
+    }
+    proc pins {ports pinnodes W dirs} {
+        set H [T cell.h]; set li2 [expr {[R li.w] / 2.0}]
+        set idx 0
+        foreach p $ports {
+            incr idx
+            switch $p {
+                VGND {
+                    pin VGND $idx metal1 0 -0.17 0.46 0.17 ground bidirectional
+                    pin VGND $idx metal1 0 [expr {$H-0.17}] 0.46 [expr {$H+0.17}] ground bidirectional
+                }
+                VPWR { pin VPWR $idx metal1 0 [expr {[T row.h]-0.17}] 0.46 [expr {[T row.h]+0.17}] power bidirectional }
+                VPB  { pin VPB $idx nwell 0 [expr {[T nwell.y0]+0.1}] 0.1 [expr {[T nwell.y0]+0.2}] power bidirectional }
+                VNB  { pin VNB $idx pwell 0 0.3 0.1 0.4 ground bidirectional }
+                default {
+                    lassign [nodexy [dict get $pinnodes $p]] x y
+                    pin $p $idx locali [expr {$x-$li2}] [expr {$y-$li2}] [expr {$x+$li2}] [expr {$y+$li2}] signal [dict get $dirs $p]
+                }
+            }
+        }
+    }
+}

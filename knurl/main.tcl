@@ -1,0 +1,173 @@
+# knurl: synthesise one cell layout inside Magic (run by bin/knurl).
+# Environment: KNURL_SPICE (one .subckt), KNURL_OUT (output folder), KNURL_ROOT (repo).
+# Writes OUT/<cell>.mag and OUT/<cell>.gds, via a temporary folder renamed at the end,
+# so a failure leaves earlier outputs untouched.  Prints "knurl: error: ..." and exits 1
+# on bad input.
+set root $::env(KNURL_ROOT)
+source $root/tech/knurl_tech.tcl
+foreach stage {template netlist fold order place route partition draw} {
+    source $root/knurl/$stage.tcl
+}
+
+proc knurl::run {spice out} {
+    set t0 [::tcl::clock::milliseconds]
+    set nl [knurl::netlist::read $spice]
+    set cell [dict get $nl name]
+    set ports [dict get $nl ports]
+    set legs [knurl::fold::legs $nl]
+    set ni [knurl::place::netinfo $ports $legs]
+    # Which legs go to the lower and which to the upper half.
+    set halves [knurl::partition::split $legs $ni]
+    set W 0
+    set pls {}
+    foreach h {0 1} {
+        set hl [lindex $halves $h]
+        set nd {}; set pd {}
+        foreach dv $hl { if {[dict get $dv type] eq "n"} { lappend nd $dv } else { lappend pd $dv } }
+        if {![llength $hl]} { lappend pls {}; continue }
+        set pl [knurl::order::best $nd $pd $ni]
+        lappend pls $pl
+        set W [expr {max($W, [dict get $pl width])}]
+    }
+    # Terminals and pre-owned nodes.
+    set imax [expr {2 * $W - 1}]
+    set terms [dict create]; set fixed [dict create]; set tnames [dict create]
+    # blocks: nodes that a contact's li1 pad comes too close to (li.3) for any other net.
+    set blocks [dict create]
+    foreach h {0 1} {
+        set pl [lindex $pls $h]
+        if {$pl eq ""} continue
+        foreach sd [dict get $pl sd] {
+            lassign $sd t pos net con
+            if {!$con} continue
+            set k [knurl::route::key $h $pos [knurl::tmpl::jcont $t]]
+            set bad [expr {($net eq "VGND" && $t eq "p") || ($net eq "VPWR" && $t eq "n")}]
+            if {$bad} { error "net $net on a [string toupper $t]-diffusion: the template ties only N to VGND and P to VPWR" }
+            claim fixed $k $net
+            set jb [expr {$t eq "n" ? 2 : 5}]
+            foreach di {-1 0 1} { dict lappend blocks [knurl::route::key $h [expr {$pos + $di}] $jb] $net }
+            if {$net eq "VPWR"} {
+                claim fixed [knurl::route::key $h $pos 7] VPWR
+                claim fixed [knurl::route::key [expr {1-$h}] $pos 7] VPWR
+            }
+            if {$net ni {VGND VPWR}} {
+                dict lappend terms $net $k
+                dict set tnames $k "diffusion contact x=[format %.2f [expr {$pos * [knurl::tmpl::dx]}]]"
+            }
+        }
+        foreach gt [dict get $pl gates] {
+            lassign $gt g net
+            set k [knurl::route::key $h $g [knurl::tmpl::jgate]]
+            claim fixed $k $net
+            foreach di {-1 0 1} { dict lappend blocks [knurl::route::key $h [expr {$g + $di}] 2] $net }
+            dict lappend terms $net $k
+            dict set tnames $k "gate x=[format %.2f [expr {$g * [knurl::tmpl::dx]}]]"
+        }
+        foreach lg [dict get $pl legs] {
+            lassign $lg t g w name gnet
+            dict set tnames [knurl::route::key $h $g [knurl::tmpl::jgate]] "$name.G"
+        }
+    }
+    foreach {net ks} $terms { dict set terms $net [lsort -unique $ks] }
+    set routed [knurl::route::route $terms $fixed $blocks $imax $tnames]
+    set owner $fixed
+    dict for {net r} $routed { foreach k [lindex $r 0] { dict set owner $k $net } }
+    # Pins.
+    set pinnodes [dict create]; set dirs [dict create]
+    foreach p $ports {
+        if {$p in {VPWR VGND VPB VNB}} continue
+        if {![dict exists $routed $p]} { dict set routed $p [list [dict get $terms $p] {}] }
+        lassign [knurl::route::pin_node $p [dict get $routed $p] owner] pn r
+        dict set routed $p $r
+        dict set pinnodes $p $pn
+        set dir input
+        foreach tm [dict get $ni terms,$p] { if {[lindex $tm 1] ne "G"} { set dir output } }
+        dict set dirs $p $dir
+    }
+    # Draw.
+    set Wum [expr {$W * [knurl::tmpl site.w]}]
+    # Work in an empty temporary folder: `load` must create a new cell, never pick up
+    # an earlier result from the output folder.
+    file mkdir $out
+    set tmp [file join $out .knurl_tmp]
+    file delete -force $tmp
+    file mkdir $tmp
+    set here [pwd]
+    cd $tmp
+    load $cell -silent
+    knurl::draw::template $Wum
+    foreach h {0 1} { if {[lindex $pls $h] ne ""} { knurl::draw::devices $h [lindex $pls $h] } }
+    knurl::draw::routes $routed $owner
+    knurl::draw::li_flush
+    knurl::draw::pins $ports $pinnodes $Wum $dirs
+    # Magic takes the FIXED_BBOX property in lambda (0.01 um in sky130A) and writes it in
+    # file units (0.005 um with magscale 1 2); finish_mag checks what was written.
+    property FIXED_BBOX "0 0 [expr {round($Wum * 100)}] [expr {round([knurl::tmpl cell.h] * 100)}]"
+    property LEFclass CORE
+    property LEFsite [knurl::tmpl site.name]
+    property LEFsymmetry "X Y"
+    # Write into a temporary folder, then move into place.
+    select top cell
+    save $cell
+    gds write $cell
+    cd $here
+    set g [knurl::rule grid]
+    knurl::finish_mag $tmp/$cell.mag [list 0 0 [expr {round($Wum / $g)}] [expr {round([knurl::tmpl cell.h] / $g)}]]
+    knurl::finish_gds $tmp/$cell.gds
+    set ms [expr {[::tcl::clock::milliseconds] - $t0}]
+    # Metrics for the report.
+    set li 0.0; set m1 0
+    dict for {net r} $routed {
+        foreach e [lindex $r 1] {
+            lassign [knurl::draw::nodexy [lindex $e 0]] xa ya
+            lassign [knurl::draw::nodexy [lindex $e 1]] xb yb
+            set li [expr {$li + abs($xa - $xb) + abs($ya - $yb)}]
+        }
+    }
+    set fh [open $tmp/$cell.metrics w]
+    puts $fh "cell $cell sites $W width_um [format %.2f $Wum] area_um2 [format %.2f [expr {$Wum * [knurl::tmpl cell.h]}]] li_um [format %.2f $li] met1_shapes $m1 devices [llength $legs] ms $ms"
+    close $fh
+    foreach ext {mag gds metrics} { file rename -force $tmp/$cell.$ext $out/$cell.$ext }
+    file delete -force $tmp
+    puts "knurl: $cell: $W sites ([format %.2f $Wum] x [knurl::tmpl cell.h] um), [llength $legs] devices, $ms ms -> $out/$cell.mag"
+}
+proc claim {var k net} {
+    upvar 1 $var fixed
+    if {[dict exists $fixed $k] && [dict get $fixed $k] ne $net} {
+        error "placement conflict: nets [dict get $fixed $k] and $net both need track crossing $k"
+    }
+    dict set fixed $k $net
+}
+# Magic stamps the library and structure records of the GDS with the write time: set them
+# to a fixed date (BGNLIB 0x01 and BGNSTR 0x05 records hold two 6-word dates).
+proc knurl::finish_gds {file} {
+    set fh [open $file r]; fconfigure $fh -translation binary; set b [read $fh]; close $fh
+    set fixed [binary format S12 {2026 1 1 0 0 0 2026 1 1 0 0 0}]
+    set out ""; set p 0; set n [string length $b]
+    while {$p + 4 <= $n} {
+        binary scan $b @${p}Sucuc len type dt
+        if {$len < 4} break
+        set rec [string range $b $p [expr {$p + $len - 1}]]
+        if {($type == 1 || $type == 5) && $len == 28} { set rec "[string range $rec 0 3]$fixed" }
+        append out $rec
+        incr p $len
+    }
+    append out [string range $b $p end]
+    set fh [open $file w]; fconfigure $fh -translation binary; puts -nonewline $fh $out; close $fh
+}
+# Magic stamps the save time into the .mag: replace it so rebuilds are byte-identical.
+proc knurl::finish_mag {file bbox} {
+    set fh [open $file r]; set t [read $fh]; close $fh
+    if {![regexp -line {^magscale 1 2$} $t] || ![regexp -line "^string FIXED_BBOX $bbox\$" $t]} {
+        error "internal: $file was not written at 0.005 um with FIXED_BBOX $bbox"
+    }
+    regsub -line {^timestamp [0-9]+$} $t {timestamp 0} t
+    set fh [open $file w]; fconfigure $fh -translation lf; puts -nonewline $fh $t; close $fh
+}
+
+if {[catch {knurl::run $::env(KNURL_SPICE) $::env(KNURL_OUT)} msg]} {
+    puts stderr "knurl: error: $msg"
+    if {[info exists ::env(KNURL_DEBUG)]} { puts stderr $::errorInfo }
+    exit 1
+}
+exit 0

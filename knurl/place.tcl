@@ -1,0 +1,108 @@
+# Stage 4: placement of aligned columns in one half of the template.  Positions are
+# column indices (x = 0.23 i).  Rules (all from the tech table via the template):
+#  - every gate column carries one poly-contact pad in the channel, so gates of the half
+#    are at least 3 columns apart (pad 0.27 + poly.2 0.21 > 0.46);
+#  - a diffusion chain starts with a contact one column left of its first gate and ends
+#    with one right of its last gate; a break in a row needs 3 columns between the end
+#    contact and the next start contact (difftap.3);
+#  - an S/D node inside a chain gets a contact unless it joins exactly the two devices
+#    beside it and nothing else;
+#  - the first contact is at column 2 (diffusion 0.335 from the cell edge keeps
+#    difftap.3 to a mirrored neighbour), the width rounds up to whole sites.
+namespace eval knurl::place {
+    proc columns {cols ndevs pdevs netinfo} {
+        set devs [dict create n $ndevs p $pdevs]
+        set lastany -100
+        set st [dict create n {g -100 chain {} net {} w 0} p {g -100 chain {} net {} w 0}]
+        set gates {}; set legs {}; set sd {}
+        foreach col $cols {
+            set g [expr {max(3, $lastany + 3)}]
+            foreach t {n p} {
+                set e [dict get $col $t]
+                if {$e eq ""} continue
+                lassign $e idx left right chain
+                set s [dict get $st $t]
+                if {[dict get $s chain] eq $chain} {
+                    set g [expr {max($g, [dict get $s g] + 3)}]
+                } elseif {[dict get $s chain] ne ""} {
+                    set g [expr {max($g, [dict get $s g] + 5)}]
+                }
+            }
+            set gnet ""
+            foreach t {n p} {
+                set e [dict get $col $t]
+                if {$e eq ""} continue
+                lassign $e idx left right chain
+                set dv [lindex [dict get $devs $t] $idx]
+                set w [dict get $dv w]
+                set gnet [dict get $dv g]
+                set s [dict get $st $t]
+                if {[dict get $s chain] eq $chain} {
+                    set pg [dict get $s g]
+                    set need [needs_contact $netinfo $left [dict get $s dev] [dict get $dv name]]
+                    lappend sd [list $t [expr {$pg + 1}] $left $need $pg $g [dict get $s w] $w]
+                } else {
+                    if {[dict get $s chain] ne ""} {
+                        set pg [dict get $s g]
+                        lappend sd [list $t [expr {$pg + 1}] [dict get $s net] 1 $pg {} [dict get $s w] 0]
+                    }
+                    lappend sd [list $t [expr {$g - 1}] $left 1 {} $g 0 $w]
+                }
+                lappend legs [list $t $g $w [dict get $dv name] $gnet]
+                dict set st $t [dict create g $g chain $chain net $right w $w dev [dict get $dv name]]
+            }
+            lappend gates [list $g $gnet]
+            set lastany $g
+        }
+        foreach t {n p} {
+            set s [dict get $st $t]
+            if {[dict get $s chain] ne ""} {
+                set pg [dict get $s g]
+                lappend sd [list $t [expr {$pg + 1}] [dict get $s net] 1 $pg {} [dict get $s w] 0]
+            }
+        }
+        # Width: the last contact's diffusion edge plus the half diffusion spacing.
+        set maxc 2
+        foreach c $sd { set maxc [expr {max($maxc, [lindex $c 1])}] }
+        set dx [knurl::tmpl::dx]
+        set edge [expr {$maxc * $dx + [knurl::rule licon.w] / 2.0 + [knurl::rule licon.diff.encl] + [knurl::rule diff.s] / 2.0}]
+        set width [expr {int(ceil($edge / [knurl::tmpl site.w] - 1e-6))}]
+        # Span: sum over signal nets of the column extent of their terminals.
+        set ext [dict create]
+        foreach gt $gates { lassign $gt p n; dict lappend ext $n $p }
+        foreach c $sd { if {[lindex $c 3]} { dict lappend ext [lindex $c 2] [lindex $c 1] } }
+        set span 0
+        dict for {n ps} $ext {
+            if {$n in {VPWR VGND}} continue
+            set ps [lsort -integer $ps]
+            incr span [expr {[lindex $ps end] - [lindex $ps 0]}]
+        }
+        return [dict create width $width span $span gates $gates legs $legs sd $sd cols $cols]
+    }
+
+    # An S/D node between devices a and b of one chain needs no contact only when the net
+    # touches nothing but those two diffusions.
+    proc needs_contact {netinfo net a b} {
+        if {[dict get $netinfo port,$net]} { return 1 }
+        set terms [dict get $netinfo terms,$net]
+        if {[llength $terms] != 2} { return 1 }
+        foreach tm $terms {
+            lassign $tm dev term
+            if {$term eq "G" || $dev ni [list $a $b]} { return 1 }
+        }
+        return 0
+    }
+
+    # Netinfo: terminals of every net, and whether it is a port.
+    proc netinfo {ports legs} {
+        set ni [dict create]
+        foreach dv $legs {
+            foreach t {d g s} {
+                set n [dict get $dv $t]
+                dict lappend ni terms,$n [list [dict get $dv name] [string toupper $t]]
+                dict set ni port,$n [expr {$n in $ports}]
+            }
+        }
+        return $ni
+    }
+}

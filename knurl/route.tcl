@@ -1,0 +1,162 @@
+# Stage 5: routing on li1 over the template's track grid.
+# Nodes are track crossings {h i j}: half h, column i (x = 0.23 i), track j (1..7 counted
+# from that half's outer rail; j = 7 sits beside the middle VPWR rail, where the two halves
+# meet: li1 passes under the met1 rail).  Columns are 0.23 apart but li1 needs 0.34 pitch,
+# so a node may be used by net A only if its left and right neighbours are free or A's.
+# Vertical neighbours (0.34 apart) never conflict.  The router is a Lee/Dijkstra maze
+# router growing each net's tree terminal by terminal, with rip-up and reroute: a net that
+# fails goes to the front of the order, its blockers gain history cost, all are rerouted.
+namespace eval knurl::route {
+    variable maxiter 40
+
+    proc key {h i j} { return "$h,$i,$j" }
+
+    # terms: dict net -> list of terminal nodes (each a key) ; fixed: dict key -> net
+    # (pre-owned nodes: terminals and supply straps).  imax: last usable column.
+    # Returns dict net -> {nodes edges}; errors name the net and the terminals.
+    proc route {terms fixed blocks imax termnames} {
+        variable maxiter
+        variable IMAX $imax
+        variable BLOCK $blocks
+        set order [lsort -command [list bysize $terms] [dict keys $terms]]
+        set hist [dict create]
+        for {set it 1} {$it <= $maxiter} {incr it} {
+            set owner $fixed
+            set res [dict create]
+            set failed {}
+            foreach net $order {
+                set r [route_net $net [dict get $terms $net] owner $hist]
+                if {[lindex $r 0] eq "fail"} {
+                    lappend failed [list $net [lindex $r 1]]
+                    # History: make the nodes around the failed terminals costlier for others.
+                    foreach k [dict get $terms $net] { dict incr hist $k 4 }
+                    continue
+                }
+                dict set res $net $r
+            }
+            if {![llength $failed]} { return $res }
+            set fn [lindex $failed 0 0]
+            set order [concat [list $fn] [lsearch -all -inline -not -exact $order $fn]]
+        }
+        lassign [lindex $failed 0] net pair
+        lassign $pair a b
+        error "net $net: no route after $maxiter iterations between [dict get $termnames $a] and [dict get $termnames $b]"
+    }
+    proc bysize {terms a b} {
+        set la [llength [dict get $terms $a]]; set lb [llength [dict get $terms $b]]
+        if {$la != $lb} { return [expr {$la - $lb}] }
+        return [string compare $a $b]
+    }
+
+    proc usable {ownervar k net} {
+        upvar 1 $ownervar owner
+        if {[dict exists $owner $k] && [dict get $owner $k] ne $net} { return 0 }
+        lassign [split $k ,] h i j
+        variable IMAX
+        variable BLOCK
+        # Nodes near a contact pad: usable only by the pad's own net.
+        if {[dict exists $BLOCK $k]} {
+            foreach b [dict get $BLOCK $k] { if {$b ne $net} { return 0 } }
+        }
+        if {$i < 1 || $i > $IMAX || $j < 1 || $j > 7} { return 0 }
+        # Beside the middle rail the outermost columns would come within li.3 of a
+        # neighbour cell's li1 rail.
+        if {$j == 7 && ($i == 1 || $i == $IMAX)} { return 0 }
+        foreach di {-1 1} {
+            set n [key $h [expr {$i + $di}] $j]
+            if {[dict exists $owner $n] && [dict get $owner $n] ne $net} { return 0 }
+        }
+        return 1
+    }
+    proc neighbours {k} {
+        lassign [split $k ,] h i j
+        set out [list [key $h [expr {$i-1}] $j] [key $h [expr {$i+1}] $j]]
+        if {$j > 1} { lappend out [key $h $i [expr {$j-1}]] }
+        if {$j < 7} { lappend out [key $h $i [expr {$j+1}]] } else { lappend out [key [expr {1-$h}] $i 7] }
+        return $out
+    }
+
+    # Grow one net: start from its first terminal, repeatedly connect the nearest
+    # unconnected terminal by Dijkstra from the whole tree.
+    proc route_net {net tlist ownervar hist} {
+        upvar 1 $ownervar owner
+        set tree [list [lindex $tlist 0]]
+        set edges {}
+        dict set owner [lindex $tlist 0] $net
+        set todo [lrange $tlist 1 end]
+        while {[llength $todo]} {
+            set path [dijkstra $net $tree $todo owner $hist]
+            if {$path eq ""} { return [list fail [list [lindex $tlist 0] [lindex $todo 0]]] }
+            set tgt [lindex $path end]
+            set todo [lsearch -all -inline -not -exact $todo $tgt]
+            set prev ""
+            foreach k $path {
+                if {$k ni $tree} { lappend tree $k }
+                dict set owner $k $net
+                if {$prev ne ""} { lappend edges [list $prev $k] }
+                set prev $k
+            }
+        }
+        return [list $tree $edges]
+    }
+    proc dijkstra {net sources targets ownervar hist} {
+        upvar 1 $ownervar owner
+        set dist [dict create]; set from [dict create]
+        set q {}
+        foreach s $sources { dict set dist $s 0; lappend q [list 0 $s] }
+        while {[llength $q]} {
+            set q [lsort -index 0 -integer $q]
+            lassign [lindex $q 0] d k
+            set q [lrange $q 1 end]
+            if {$d > [dict get $dist $k]} continue
+            if {$k in $targets} {
+                set path [list $k]
+                while {[dict exists $from $k]} { set k [dict get $from $k]; set path [linsert $path 0 $k] }
+                return $path
+            }
+            foreach n [neighbours $k] {
+                if {![usable owner $n $net]} continue
+                set c [expr {$d + 10 + ([dict exists $hist $n] ? [dict get $hist $n] : 0)}]
+                if {![dict exists $dist $n] || $c < [dict get $dist $n]} {
+                    dict set dist $n $c; dict set from $n $k
+                    lappend q [list $c $n]
+                }
+            }
+        }
+        return ""
+    }
+
+    # Pin access: a signal port needs one node on an odd column (a vertical li1 track)
+    # in rows 2..5 of a half (far enough from the rails for an mcon and its met1).
+    proc pin_node {net routed ownervar} {
+        upvar 1 $ownervar owner
+        set nodes [lindex $routed 0]
+        set ok {}
+        foreach k [lsort -dictionary $nodes] {
+            lassign [split $k ,] h i j
+            if {$i % 2 == 1 && $j >= 2 && $j <= 5} { lappend ok $k }
+        }
+        if {[llength $ok]} { return [list [lindex $ok 0] $routed] }
+        # Extend the net to the nearest free pin node.
+        set targets {}
+        variable IMAX
+        foreach h {0 1} {
+            for {set i 1} {$i <= $IMAX} {incr i 2} {
+                foreach j {2 3 4 5} {
+                    set k [key $h $i $j]
+                    if {[usable owner $k $net]} { lappend targets $k }
+                }
+            }
+        }
+        set path [dijkstra $net $nodes $targets owner {}]
+        if {$path eq ""} { error "net $net: no free li1 track crossing for its pin" }
+        set edges [lindex $routed 1]; set prev ""
+        foreach k $path {
+            if {$k ni $nodes} { lappend nodes $k }
+            dict set owner $k $net
+            if {$prev ne ""} { lappend edges [list $prev $k] }
+            set prev $k
+        }
+        return [list [lindex $path end] [list $nodes $edges]]
+    }
+}

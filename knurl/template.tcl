@@ -1,0 +1,67 @@
+# The double-height cell template, derived from the tech table: where the diffusion
+# rows, the poly-contact channel, the li1 routing tracks and the rails are.  One half
+# (h = 0 lower, 1 upper) is drawn in lower-half coordinates and mirrored about the
+# middle VPWR rail (y -> cell.h - y) for the upper half.
+#
+# Lower half, bottom to top (y in um, li1 tracks j at y = 0.17 + 0.34 j):
+#   j0  VGND li1/met1 rail           j4  channel track
+#   j1  N-diffusion contacts         j5  over P-diffusion
+#   j2  channel track (over N diff)  j6  P-diffusion contacts
+#   j3  poly contacts (gate pads)    j7  VPWR rail
+# Columns: x = 0.23 i (half a site).  Gates sit at least 3 columns apart (poly-contact
+# pads 0.27 wide need 0.21 spacing), a diffusion contact between two gates takes one
+# of the two columns between them.  Odd columns are the pin-access tracks.
+namespace eval knurl::tmpl {
+    proc T {n} { knurl::tmpl $n }
+    proc R {n} { knurl::rule $n }
+    proc dx {} { expr {[T site.w] / 2.0} }
+    proc ytrack {j} { expr {[T li.track.y0] + $j * [T li.track.dy]} }
+    # Row of the diffusion contacts, of the gate pads.
+    proc jcont {t} { expr {$t eq "n" ? 1 : 6} }
+    proc jgate {} { return 3 }
+    proc jrail {t} { expr {$t eq "n" ? 0 : 7} }
+    # Signal tracks usable by the router in one half.
+    proc jtracks {} { return {1 2 3 4 5 6} }
+    # Poly-contact centre y, and the diffusion edges that keep licon.14 and the nwell
+    # rules: N diffusion grows up from its bottom edge, P diffusion down from its top.
+    # The gate pad sits as high as a full-width P leg allows (licon.9 + psdm.5a), which
+    # leaves the N row its full 0.65 too; it is 0.025 below track j3, whose li1 node it
+    # overlaps, and its li1 reaches into the node below (claimed by the router).
+    proc ypc {} {
+        snap [expr {[pdiff_top] - [T p.wmax] - [R licon.w] / 2.0 - [R licon.pdiff.s]}]
+    }
+    # Gate poly ends poly.8 below the N diffusion and must keep half of poly.2 to the
+    # cell edge, where the mirrored neighbour's poly ends: 0.105 + 0.13 = 0.235.
+    proc ndiff_bot {} { snap [expr {[R poly.s] / 2.0 + [R poly.endcap]}] }
+    proc snap {v} { set g [R grid]; format %.3f [expr {round($v / $g) * $g}] }
+    proc ndiff_top_max {} {
+        set a [expr {[ypc] - [R licon.w] / 2.0 - [R licon.poly.diff.s]}]
+        set b [expr {[T nwell.y0] - [R ndiff.nwell.s]}]
+        snap [expr {min($a, $b)}]
+    }
+    proc pdiff_top {} { snap [expr {[T row.h] - [ndiff_bot]}] }
+    proc pdiff_bot_min {} {
+        set a [expr {[ypc] + [R licon.w] / 2.0 + [R licon.pdiff.s]}]
+        set b [expr {[T nwell.y0] + [R diff.nwell.encl]}]
+        snap [expr {max($a, $b)}]
+    }
+    # Diffusion y range of a device of type t and width w (lower-half coordinates).
+    proc diff_y {t w} {
+        if {$t eq "n"} { set y0 [ndiff_bot]; return [list $y0 [expr {$y0 + $w}]] }
+        set y1 [pdiff_top]; return [list [expr {$y1 - $w}] $y1]
+    }
+}
+namespace eval knurl::place {
+    # Widest leg that fits a row, narrowest whose diffusion still encloses the contact on
+    # its li1 track (licon.5c).
+    proc wmax {t} {
+        if {$t eq "n"} { return [knurl::tmpl::snap [expr {[knurl::tmpl::ndiff_top_max] - [knurl::tmpl::ndiff_bot]}]] }
+        return [knurl::tmpl::snap [expr {[knurl::tmpl::pdiff_top] - [knurl::tmpl::pdiff_bot_min]}]]
+    }
+    proc wmin {t} {
+        set yc [knurl::tmpl::ytrack [knurl::tmpl::jcont $t]]
+        set e [expr {[knurl::rule licon.w] / 2.0 + [knurl::rule licon.diff.encl2]}]
+        if {$t eq "n"} { return [knurl::tmpl::snap [expr {$yc + $e - [knurl::tmpl::ndiff_bot]}]] }
+        return [knurl::tmpl::snap [expr {[knurl::tmpl::pdiff_top] - ($yc - $e)}]]
+    }
+}

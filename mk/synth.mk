@@ -1,0 +1,57 @@
+# Stage: the synthesiser (knurl/), xschem schematic or SPICE -> build/layout/<cell>/<cell>.mag/.gds
+#
+# SYNTH_CELLS: library cells whose layout currently comes out clean (Magic full DRC between
+# taps and in an abutment array, netgen LVS).  Only these are built by `make` and tested:
+# a cell joins this list in the commit that makes it clean.
+# SYNTH_CASES: the synthesiser's own test cases, tests/cases/synth/<case>.spice.
+SYNTH_CELLS :=
+SYNTH_CASES := inv nand2 clkinv
+SYNTH_BAD   := $(sort $(basename $(notdir $(wildcard tests/cases/synth_bad/*.spice))))
+KNURL_SRC   := bin/knurl $(wildcard knurl/*.tcl) tech/knurl_tech.tcl netlist/xschem_netlist.sh
+
+SYNTH_LAYOUTS := $(foreach c,$(SYNTH_CELLS),$(BUILD)/layout/$(c)/$(c).mag) \
+                 $(foreach c,$(SYNTH_CASES),$(BUILD)/layout/synth/$(c)/$(c).mag)
+ALL_TARGETS += $(SYNTH_LAYOUTS) reports/synth.md
+
+.PHONY: layouts
+layouts: $(SYNTH_LAYOUTS)
+
+# One explicit rule per cell and per case (a pattern cannot repeat the stem in a path).
+# Every cell of cells/ can be built on demand, e.g. make build/layout/knurl__fa_dpl_1/knurl__fa_dpl_1.mag
+define synth_cell_rules
+$(BUILD)/layout/$(1)/$(1).mag: cells/$(1)/$(1).sch $(KNURL_SRC)
+	@bin/knurl $$< -o $$(dir $$@)
+$(BUILD)/results/synth/$(1).res: $(BUILD)/layout/$(1)/$(1).mag $(BUILD)/netlist/$(1).spice knurl/check.sh
+	@tests/record.sh $$@ "synth $(1): DRC 0, LVS match" \
+	    knurl/check.sh $(1) $(BUILD)/layout/$(1) $(BUILD)/netlist/$(1).spice $(BUILD)/check/$(1)
+endef
+define synth_case_rules
+$(BUILD)/layout/synth/$(1)/$(1).mag: tests/cases/synth/$(1).spice $(KNURL_SRC)
+	@bin/knurl $$< -o $$(dir $$@)
+$(BUILD)/results/synth/case_$(1).res: $(BUILD)/layout/synth/$(1)/$(1).mag knurl/check.sh
+	@tests/record.sh $$@ "synth case $(1): DRC 0, LVS match" \
+	    knurl/check.sh $(1) $(BUILD)/layout/synth/$(1) tests/cases/synth/$(1).spice $(BUILD)/check/synth/$(1)
+endef
+$(foreach c,$(CELLS),$(eval $(call synth_cell_rules,$(c))))
+$(foreach c,$(sort $(basename $(notdir $(wildcard tests/cases/synth/*.spice)))),$(eval $(call synth_case_rules,$(c))))
+
+# Tests: DRC 0 (tap and array) and LVS match for every clean cell and case.
+TEST_RESULTS += $(foreach c,$(SYNTH_CELLS),$(BUILD)/results/synth/$(c).res) \
+                $(foreach c,$(SYNTH_CASES),$(BUILD)/results/synth/case_$(c).res)
+
+# Bad input: refused with the message in the case's "* expect:" line, non-zero exit, and
+# the earlier output in the same folder left untouched (checked by byte comparison).
+TEST_RESULTS += $(foreach c,$(SYNTH_BAD),$(BUILD)/results/synth_bad/$(c).res)
+$(BUILD)/results/synth_bad/%.res: tests/cases/synth_bad/%.spice $(KNURL_SRC) knurl/bad_input.sh
+	@tests/record.sh $@ "synth refuses bad input $*" knurl/bad_input.sh $< $(BUILD)/results/synth_bad/out_$*
+
+# Determinism: two builds of the same case give byte-identical .mag and .gds.
+TEST_RESULTS += $(BUILD)/results/synth/deterministic.res
+$(BUILD)/results/synth/deterministic.res: $(KNURL_SRC)
+	@tests/record.sh $@ "synth deterministic (nand2 built twice, .mag and .gds identical)" \
+	    bash -c 'rm -rf $(BUILD)/det && bin/knurl tests/cases/synth/nand2.spice -o $(BUILD)/det/a && \
+	             bin/knurl tests/cases/synth/nand2.spice -o $(BUILD)/det/b && \
+	             cmp $(BUILD)/det/a/nand2.mag $(BUILD)/det/b/nand2.mag && cmp $(BUILD)/det/a/nand2.gds $(BUILD)/det/b/nand2.gds'
+
+reports/synth.md: $(SYNTH_LAYOUTS) knurl/report.sh
+	@knurl/report.sh $(SYNTH_LAYOUTS) >$@.tmp && mv $@.tmp $@
