@@ -19,6 +19,11 @@ namespace eval knurl::draw {
     }
     # li1 is collected per net and painted at the end, after closing same-net gaps.
     variable lirects {}
+    variable m1rects {}
+    proc m1 {net x0 y0 x1 y1} {
+        variable m1rects
+        lappend m1rects [list $net $x0 $y0 $x1 $y1]
+    }
     proc li {h net x0 y0 x1 y1} {
         variable lirects
         if {$h} {
@@ -32,9 +37,14 @@ namespace eval knurl::draw {
     # other net may be).
     proc li_flush {} {
         variable lirects
-        set s [R li.s]
+        variable m1rects
+        gapfill $lirects [R li.s] locali
+        gapfill $m1rects [R m1.s] metal1
+        set lirects {}; set m1rects {}
+    }
+    proc gapfill {rects s layer} {
         set bynet [dict create]
-        foreach r $lirects { dict lappend bynet [lindex $r 0] [lrange $r 1 end] }
+        foreach r $rects { dict lappend bynet [lindex $r 0] [lrange $r 1 end] }
         set fills {}
         dict for {net rs} $bynet {
             set n [llength $rs]
@@ -52,12 +62,11 @@ namespace eval knurl::draw {
                 }
             }
         }
-        foreach r [concat $lirects $fills] {
+        foreach r [concat $rects $fills] {
             lassign $r net x0 y0 x1 y1
             box values [f $x0] [f $y0] [f $x1] [f $y1]
-            paint locali
+            paint $layer
         }
-        set lirects {}
     }
     proc sq {h type x y half} { rect $h $type [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}] }
 
@@ -138,6 +147,7 @@ namespace eval knurl::draw {
     }
 
     proc nodexy {k} {
+        if {[string match m,* $k]} { set k [string range $k 2 end] }
         lassign [split $k ,] h i j
         set x [expr {$i * [knurl::tmpl::dx]}]
         set y [knurl::tmpl::ytrack $j]
@@ -148,21 +158,70 @@ namespace eval knurl::draw {
     # horizontally adjacent nodes of one net (0.23 apart they would violate li.3).
     proc routes {routed owner} {
         set li2 [expr {[R li.w] / 2.0}]
+        set m2 [expr {[R m1.w] / 2.0}]
+        set c2 [expr {[R mcon.w] / 2.0}]
+        set px [expr {$c2 + [R m1.mcon.encl2]}]
+        set py [expr {$c2 + [R m1.mcon.encl]}]
+        set nm1 0
         dict for {net r} $routed {
             lassign $r nodes edges
             foreach k $nodes {
                 lassign [nodexy $k] x y
-                li 0 $net [expr {$x-$li2}] [expr {$y-$li2}] [expr {$x+$li2}] [expr {$y+$li2}]
-                lassign [split $k ,] h i j
-                set r [knurl::route::key $h [expr {$i+1}] $j]
+                set ism [string match m,* $k]
+                set w [expr {$ism ? $m2 : $li2}]
+                if {$ism} { m1 $net [expr {$x-$w}] [expr {$y-$w}] [expr {$x+$w}] [expr {$y+$w}] } else { li 0 $net [expr {$x-$w}] [expr {$y-$w}] [expr {$x+$w}] [expr {$y+$w}] }
+                set kk [expr {$ism ? [string range $k 2 end] : $k}]
+                lassign [split $kk ,] h i j
+                set r [expr {$ism ? "m," : ""}][knurl::route::key $h [expr {$i+1}] $j]
                 if {[dict exists $owner $r] && [dict get $owner $r] eq $net} { lappend edges [list $k $r] }
             }
             foreach e $edges {
-                lassign [nodexy [lindex $e 0]] xa ya
-                lassign [nodexy [lindex $e 1]] xb yb
-                li 0 $net [expr {min($xa,$xb)-$li2}] [expr {min($ya,$yb)-$li2}] [expr {max($xa,$xb)+$li2}] [expr {max($ya,$yb)+$li2}]
+                lassign $e a b
+                lassign [nodexy $a] xa ya
+                lassign [nodexy $b] xb yb
+                set ma [string match m,* $a]; set mb [string match m,* $b]
+                if {$ma != $mb} {
+                    # Via: mcon on the li1 node, met1 pad around it.
+                    box values [f [expr {$xa-$c2}]] [f [expr {$ya-$c2}]] [f [expr {$xa+$c2}]] [f [expr {$ya+$c2}]]
+                    paint viali
+                    m1 $net [expr {$xa-$px}] [expr {$ya-$py}] [expr {$xa+$px}] [expr {$ya+$py}]
+                    continue
+                }
+                if {$ma} {
+                    m1 $net [expr {min($xa,$xb)-$m2}] [expr {min($ya,$yb)-$m2}] [expr {max($xa,$xb)+$m2}] [expr {max($ya,$yb)+$m2}]
+                } else {
+                    li 0 $net [expr {min($xa,$xb)-$li2}] [expr {min($ya,$yb)-$li2}] [expr {max($xa,$xb)+$li2}] [expr {max($ya,$yb)+$li2}]
+                }
             }
         }
+    }
+    # Count of in-cell met1 shapes (connected met1 pieces, one per net segment), for the report.
+    proc m1_count {routed} {
+        set n 0
+        dict for {net r} $routed {
+            set ms {}
+            foreach k [lindex $r 0] { if {[string match m,* $k]} { lappend ms $k } }
+            if {![llength $ms]} continue
+            # Connected components over met1-met1 edges.
+            set parent [dict create]
+            foreach k $ms { dict set parent $k $k }
+            foreach e [lindex $r 1] {
+                lassign $e a b
+                if {[string match m,* $a] && [string match m,* $b]} {
+                    set ra [find parent $a]; set rb [find parent $b]
+                    if {$ra ne $rb} { dict set parent $ra $rb }
+                }
+            }
+            set roots {}
+            foreach k $ms { lappend roots [find parent $k] }
+            incr n [llength [lsort -unique $roots]]
+        }
+        return $n
+    }
+    proc find {pv k} {
+        upvar 1 $pv parent
+        while {[dict get $parent $k] ne $k} { set k [dict get $parent $k] }
+        return $k
     }
 
     proc pin {name idx layer x0 y0 x1 y1 use class} {

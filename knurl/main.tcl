@@ -44,8 +44,13 @@ proc knurl::run {spice out} {
             set bad [expr {($net eq "VGND" && $t eq "p") || ($net eq "VPWR" && $t eq "n")}]
             if {$bad} { error "net $net on a [string toupper $t]-diffusion: the template ties only N to VGND and P to VPWR" }
             claim fixed $k $net
-            set jb [expr {$t eq "n" ? 2 : 5}]
-            foreach di {-1 0 1} { dict lappend blocks [knurl::route::key $h [expr {$pos + $di}] $jb] $net }
+            # The contact's li1 pad reaches 0.08 above and below its track: the tracks on
+            # either side (within li.3) are the pad net's only, for three columns.
+            set jc [knurl::tmpl::jcont $t]
+            foreach jb [list [expr {$jc - 1}] [expr {$jc + 1}]] {
+                if {$jb < 1} continue
+                foreach di {-1 0 1} { dict lappend blocks [knurl::route::key $h [expr {$pos + $di}] $jb] $net }
+            }
             if {$net eq "VPWR"} {
                 claim fixed [knurl::route::key $h $pos 7] VPWR
                 claim fixed [knurl::route::key [expr {1-$h}] $pos 7] VPWR
@@ -59,7 +64,9 @@ proc knurl::run {spice out} {
             lassign $gt g net
             set k [knurl::route::key $h $g [knurl::tmpl::jgate]]
             claim fixed $k $net
-            foreach di {-1 0 1} { dict lappend blocks [knurl::route::key $h [expr {$g + $di}] 2] $net }
+            if {[knurl::tmpl::pad_blocks_j2]} {
+                foreach di {-1 0 1} { dict lappend blocks [knurl::route::key $h [expr {$g + $di}] 2] $net }
+            }
             dict lappend terms $net $k
             dict set tnames $k "gate x=[format %.2f [expr {$g * [knurl::tmpl::dx]}]]"
         }
@@ -71,7 +78,13 @@ proc knurl::run {spice out} {
     foreach {net ks} $terms { dict set terms $net [lsort -unique $ks] }
     set routed [knurl::route::route $terms $fixed $blocks $imax $tnames]
     set owner $fixed
-    dict for {net r} $routed { foreach k [lindex $r 0] { dict set owner $k $net } }
+    dict for {net r} $routed {
+        foreach k [lindex $r 0] { dict set owner $k $net }
+        foreach e [lindex $r 1] {
+            lassign $e a b
+            if {[string match m,* $a] != [string match m,* $b]} { dict set owner "v,[expr {[string match m,* $a] ? $b : $a}]" $net }
+        }
+    }
     # Pins.
     set pinnodes [dict create]; set dirs [dict create]
     foreach p $ports {
@@ -116,16 +129,18 @@ proc knurl::run {spice out} {
     knurl::finish_gds $tmp/$cell.gds
     set ms [expr {[::tcl::clock::milliseconds] - $t0}]
     # Metrics for the report.
-    set li 0.0; set m1 0
+    set li 0.0; set m1len 0.0
+    set m1 [knurl::draw::m1_count $routed]
     dict for {net r} $routed {
         foreach e [lindex $r 1] {
             lassign [knurl::draw::nodexy [lindex $e 0]] xa ya
             lassign [knurl::draw::nodexy [lindex $e 1]] xb yb
-            set li [expr {$li + abs($xa - $xb) + abs($ya - $yb)}]
+            set d [expr {abs($xa - $xb) + abs($ya - $yb)}]
+            if {[string match m,* [lindex $e 0]] && [string match m,* [lindex $e 1]]} { set m1len [expr {$m1len + $d}] } else { set li [expr {$li + $d}] }
         }
     }
     set fh [open $tmp/$cell.metrics w]
-    puts $fh "cell $cell sites $W width_um [format %.2f $Wum] area_um2 [format %.2f [expr {$Wum * [knurl::tmpl cell.h]}]] li_um [format %.2f $li] met1_shapes $m1 devices [llength $legs] ms $ms"
+    puts $fh "cell $cell sites $W width_um [format %.2f $Wum] area_um2 [format %.2f [expr {$Wum * [knurl::tmpl cell.h]}]] li_um [format %.2f $li] m1_um [format %.2f $m1len] met1_shapes $m1 devices [llength $legs] ms $ms"
     close $fh
     foreach ext {mag gds metrics} { file rename -force $tmp/$cell.$ext $out/$cell.$ext }
     file delete -force $tmp

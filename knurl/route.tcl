@@ -6,6 +6,12 @@
 # Vertical neighbours (0.34 apart) never conflict.  The router is a Lee/Dijkstra maze
 # router growing each net's tree terminal by terminal, with rip-up and reroute: a net that
 # fails goes to the front of the order, its blockers gain history cost, all are rerouted.
+# met1 is a second layer on the same columns and tracks ("m,h,i,j"), costlier than li1 so
+# it is used only where li1 cannot pass (typically over the row of gate pads); an mcon
+# (via) joins li1 and met1 at any track 1..6; its met1 pad is 0.29 wide and 0.23 tall
+# (m1.5's 0.06 on the left/right sides) so it clears the rails and the tracks above and
+# below.  met1 nodes block their left/right neighbours (0.23 < 0.28 pitch); two mcons may
+# not be neighbours in any of the eight directions (ct.2), whatever their nets.
 namespace eval knurl::route {
     variable maxiter 40
 
@@ -48,8 +54,10 @@ namespace eval knurl::route {
         return [string compare $a $b]
     }
 
+    proc m1 {k} { string match m,* $k }
     proc usable {ownervar k net} {
         upvar 1 $ownervar owner
+        if {[m1 $k]} { return [usable_m1 owner $k $net] }
         if {[dict exists $owner $k] && [dict get $owner $k] ne $net} { return 0 }
         lassign [split $k ,] h i j
         variable IMAX
@@ -68,12 +76,52 @@ namespace eval knurl::route {
         }
         return 1
     }
+    proc usable_m1 {ownervar k net} {
+        upvar 1 $ownervar owner
+        variable IMAX
+        lassign [split $k ,] - h i j
+        if {$i < 1 || $i > $IMAX || $j < 1 || $j > 6} { return 0 }
+        if {[dict exists $owner $k] && [dict get $owner $k] ne $net} { return 0 }
+        foreach di {-1 1} {
+            set n "m,$h,[expr {$i + $di}],$j"
+            if {[dict exists $owner $n] && [dict get $owner $n] ne $net} { return 0 }
+        }
+        foreach di {-1 0 1} {
+            set v "v,$h,[expr {$i + $di}],$j"
+            if {[dict exists $owner $v] && [dict get $owner $v] ne $net} { return 0 }
+        }
+        return 1
+    }
+    # A via at li1 node (h,i,j): its met1 pad must clear other nets' met1 and vias.
+    proc via_ok {ownervar h i j net} {
+        upvar 1 $ownervar owner
+        if {$j < 1 || $j > 6} { return 0 }
+        foreach di {-1 1} {
+            set m "m,$h,[expr {$i + $di}],$j"
+            if {[dict exists $owner $m] && [dict get $owner $m] ne $net} { return 0 }
+        }
+        foreach di {-1 0 1} {
+            foreach dj {-1 0 1} {
+                if {$di == 0 && $dj == 0} continue
+                if {[dict exists $owner "v,$h,[expr {$i + $di}],[expr {$j + $dj}]"]} { return 0 }
+            }
+        }
+        return 1
+    }
     proc neighbours {k} {
+        if {[m1 $k]} {
+            lassign [split $k ,] - h i j
+            set out [list "m,$h,[expr {$i-1}],$j" "m,$h,[expr {$i+1}],$j" "$h,$i,$j"]
+            if {$j > 1} { lappend out "m,$h,$i,[expr {$j-1}]" }
+            if {$j < 6} { lappend out "m,$h,$i,[expr {$j+1}]" }
+            return $out
+        }
         lassign [split $k ,] h i j
+        if {$j >= 1 && $j <= 6} { lappend out0 "m,$h,$i,$j" } else { set out0 {} }
         set out [list [key $h [expr {$i-1}] $j] [key $h [expr {$i+1}] $j]]
         if {$j > 1} { lappend out [key $h $i [expr {$j-1}]] }
         if {$j < 7} { lappend out [key $h $i [expr {$j+1}]] } else { lappend out [key [expr {1-$h}] $i 7] }
-        return $out
+        return [concat $out $out0]
     }
 
     # Grow one net: start from its first terminal, repeatedly connect the nearest
@@ -93,7 +141,13 @@ namespace eval knurl::route {
             foreach k $path {
                 if {$k ni $tree} { lappend tree $k }
                 dict set owner $k $net
-                if {$prev ne ""} { lappend edges [list $prev $k] }
+                if {$prev ne ""} {
+                    lappend edges [list $prev $k]
+                    if {[m1 $prev] != [m1 $k]} {
+                        set lk [expr {[m1 $k] ? $prev : $k}]
+                        dict set owner "v,$lk" $net
+                    }
+                }
                 set prev $k
             }
         }
@@ -116,7 +170,15 @@ namespace eval knurl::route {
             }
             foreach n [neighbours $k] {
                 if {![usable owner $n $net]} continue
-                set c [expr {$d + 10 + ([dict exists $hist $n] ? [dict get $hist $n] : 0)}]
+                set step 10
+                if {[m1 $n] != [m1 $k]} {
+                    # Layer change: a via at the li1 node.
+                    set lk [expr {[m1 $k] ? $n : $k}]
+                    lassign [split $lk ,] vh vi vj
+                    if {![via_ok owner $vh $vi $vj $net]} continue
+                    set step 60
+                } elseif {[m1 $n]} { set step 30 }
+                set c [expr {$d + $step + ([dict exists $hist $n] ? [dict get $hist $n] : 0)}]
                 if {![dict exists $dist $n] || $c < [dict get $dist $n]} {
                     dict set dist $n $c; dict set from $n $k
                     lappend q [list $c $n]
@@ -133,8 +195,9 @@ namespace eval knurl::route {
         set nodes [lindex $routed 0]
         set ok {}
         foreach k [lsort -dictionary $nodes] {
+            if {[m1 $k]} continue
             lassign [split $k ,] h i j
-            if {$i % 2 == 1 && $j >= 2 && $j <= 5} { lappend ok $k }
+            if {[pin_ok owner $h $i $j $net]} { lappend ok $k }
         }
         if {[llength $ok]} { return [list [lindex $ok 0] $routed] }
         # Extend the net to the nearest free pin node.
@@ -144,7 +207,7 @@ namespace eval knurl::route {
             for {set i 1} {$i <= $IMAX} {incr i 2} {
                 foreach j {2 3 4 5} {
                     set k [key $h $i $j]
-                    if {[usable owner $k $net]} { lappend targets $k }
+                    if {[usable owner $k $net] && [pin_ok owner $h $i $j $net]} { lappend targets $k }
                 }
             }
         }
@@ -154,9 +217,26 @@ namespace eval knurl::route {
         foreach k $path {
             if {$k ni $nodes} { lappend nodes $k }
             dict set owner $k $net
-            if {$prev ne ""} { lappend edges [list $prev $k] }
+            if {$prev ne ""} {
+                lappend edges [list $prev $k]
+                if {[m1 $prev] != [m1 $k]} { dict set owner "v,[expr {[m1 $k] ? $prev : $k}]" $net }
+            }
             set prev $k
         }
         return [list [lindex $path end] [list $nodes $edges]]
+    }
+    # A pin: li1 on a vertical track (odd column), tracks 2..5 (an mcon and its met1 pad
+    # clear the rails), and no other net's met1 within a pad's reach, so the block router
+    # lands on it from met1 without crossing in-cell met1.
+    proc pin_ok {ownervar h i j net} {
+        upvar 1 $ownervar owner
+        if {$i % 2 != 1 || $j < 2 || $j > 5} { return 0 }
+        foreach di {-1 0 1} {
+            foreach dj {-1 0 1} {
+                set m "m,$h,[expr {$i + $di}],[expr {$j + $dj}]"
+                if {[dict exists $owner $m] && [dict get $owner $m] ne $net} { return 0 }
+            }
+        }
+        return 1
     }
 }

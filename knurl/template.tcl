@@ -24,11 +24,16 @@ namespace eval knurl::tmpl {
     proc jtracks {} { return {1 2 3 4 5 6} }
     # Poly-contact centre y, and the diffusion edges that keep licon.14 and the nwell
     # rules: N diffusion grows up from its bottom edge, P diffusion down from its top.
-    # The gate pad sits as high as a full-width P leg allows (licon.9 + psdm.5a), which
-    # leaves the N row its full 0.65 too; it is 0.025 below track j3, whose li1 node it
-    # overlaps, and its li1 reaches into the node below (claimed by the router).
+    # The gate pad sits on li1 track j3 unless a full-width P leg (p.wmax) needs it lower
+    # (licon.9 + psdm.5a): then it is 0.025 below, its li1 pad overlaps the j3 node and
+    # reaches within li.3 of track j2 (the router keeps j2 beside it for the gate's net).
     proc ypc {} {
-        snap [expr {[pdiff_top] - [T p.wmax] - [R licon.w] / 2.0 - [R licon.pdiff.s]}]
+        set lim [expr {[pdiff_top] - [T p.wmax] - [R licon.w] / 2.0 - [R licon.pdiff.s]}]
+        snap [expr {min([ytrack [jgate]], $lim)}]
+    }
+    # Does the gate pad's li1 come within li.3 of track j2?
+    proc pad_blocks_j2 {} {
+        expr {([ypc] - [R li.w] / 2.0) - ([ytrack 2] + [R li.w] / 2.0) < [R li.s] - 1e-6}
     }
     # Gate poly ends poly.8 below the N diffusion and must keep half of poly.2 to the
     # cell edge, where the mirrored neighbour's poly ends: 0.105 + 0.13 = 0.235.

@@ -56,7 +56,7 @@ namespace eval knurl {
         li.track.dx     {0.46    "vertical li1 track pitch"} \
         li.track.y0     {0.17    "first horizontal li1 track y (pin access grid)"} \
         li.track.dy     {0.34    "horizontal li1 track pitch"} \
-        p.wmax          {1.00    "widest P leg per row (sky130_fd_sc_hd pfet width); fixes the gate-pad height"} \
+        p.wmax          {1.00    "widest P leg per row (sky130_fd_sc_hd pfet width); sets the gate-pad height"} \
         nwell.y0        {1.305   "nwell bottom edge in the lower row (as sky130_fd_sc_hd: abuts next cell's)"} \
         nwell.y1        {4.135   "nwell top edge = 5.44 - 1.305 (mirror of the lower row)"} \
     ]

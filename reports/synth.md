@@ -6,6 +6,8 @@ met1 shapes are in-cell met1 shapes other than the three power rails.
 
 | cell | devices | width (sites) | area (um2) | area / fa_1 | li1 route (um) | in-cell met1 shapes | time (ms) |
 |---|---|---|---|---|---|---|---|
-| inv | 2 | 3 | 7.51 | 0.38 | 2.16 | 0 | 119 |
-| nand2 | 4 | 5 | 12.51 | 0.62 | 2.85 | 0 | 158 |
-| clkinv | 4 | 6 | 15.01 | 0.75 | 3.08 | 0 | 152 |
+| inv | 2 | 3 | 7.51 | 0.38 | 2.16 | 0 | 58 |
+| nand2 | 4 | 5 | 12.51 | 0.62 | 2.85 | 0 | 25 |
+| nor2 | 4 | 5 | 12.51 | 0.62 | 2.17 | 1 | 113 |
+| aoi21 | 6 | 6 | 15.01 | 0.75 | 4.79 | 1 | 160 |
+| clkinv | 4 | 6 | 15.01 | 0.75 | 3.08 | 0 | 95 |
