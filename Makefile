@@ -15,6 +15,8 @@ BUILD      := $(TOP)/build
 CELLS      := $(sort $(notdir $(wildcard cells/*)))
 MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAKEFLAGS  += --no-builtin-rules
+# keep intermediate files (damaged copies, extractions) for inspection after a run
+.SECONDARY:
 JOBS       ?= $(shell nproc)
 
 # Targets that `make` builds and results that `make test` collects; the stage
