@@ -16,83 +16,36 @@ proc knurl::run {spice out} {
     set ports [dict get $nl ports]
     set legs [knurl::fold::legs $nl]
     set ni [knurl::place::netinfo $ports $legs]
-    # Which legs go to the lower and which to the upper half.
-    set halves [knurl::partition::split $legs $ni]
-    set W 0
-    set pls {}
-    foreach h {0 1} {
-        set hl [lindex $halves $h]
-        set nd {}; set pd {}
-        foreach dv $hl { if {[dict get $dv type] eq "n"} { lappend nd $dv } else { lappend pd $dv } }
-        if {![llength $hl]} { lappend pls {}; continue }
-        set pl [knurl::order::best $nd $pd $ni]
-        lappend pls $pl
-        set W [expr {max($W, [dict get $pl width])}]
+    # Place and route at the densest gate pitch, trying the best few column orders; if
+    # none routes, spread the gates and try again.  The first error is reported.
+    set done 0; set firsterr ""
+    foreach pitch {3 4} {
+        set knurl::place::pitch $pitch
+        set halves [knurl::partition::split $legs $ni]
+        set cands {}
+        foreach h {0 1} {
+            set hl [lindex $halves $h]
+            set nd {}; set pd {}
+            foreach dv $hl { if {[dict get $dv type] eq "n"} { lappend nd $dv } else { lappend pd $dv } }
+            lappend cands [expr {[llength $hl] ? [knurl::order::best $nd $pd $ni] : [list {}]}]
+        }
+        foreach p0 [lindex $cands 0] {
+            foreach p1 [lindex $cands 1] {
+                if {![catch {knurl::place_route [list $p0 $p1] $ni $ports} res]} { set done 1; break }
+                if {$firsterr eq ""} { set firsterr $res }
+            }
+            if {$done} break
+        }
+        if {$done} break
     }
-    # Terminals and pre-owned nodes.
-    set imax [expr {2 * $W - 1}]
-    set terms [dict create]; set fixed [dict create]; set tnames [dict create]
-    # blocks: nodes that a contact's li1 pad comes too close to (li.3) for any other net.
-    set blocks [dict create]
-    foreach h {0 1} {
-        set pl [lindex $pls $h]
-        if {$pl eq ""} continue
-        foreach sd [dict get $pl sd] {
-            lassign $sd t pos net con
-            if {!$con} continue
-            set k [knurl::route::key $h $pos [knurl::tmpl::jcont $t]]
-            set bad [expr {($net eq "VGND" && $t eq "p") || ($net eq "VPWR" && $t eq "n")}]
-            if {$bad} { error "net $net on a [string toupper $t]-diffusion: the template ties only N to VGND and P to VPWR" }
-            claim fixed $k $net
-            # The contact's li1 pad reaches 0.08 above and below its track: the tracks on
-            # either side (within li.3) are the pad net's only, for three columns.
-            set jc [knurl::tmpl::jcont $t]
-            foreach jb [list [expr {$jc - 1}] [expr {$jc + 1}]] {
-                if {$jb < 1} continue
-                foreach di {-1 0 1} { dict lappend blocks [knurl::route::key $h [expr {$pos + $di}] $jb] $net }
-            }
-            if {$net eq "VPWR"} {
-                claim fixed [knurl::route::key $h $pos 7] VPWR
-                claim fixed [knurl::route::key [expr {1-$h}] $pos 7] VPWR
-            }
-            if {$net ni {VGND VPWR}} {
-                dict lappend terms $net $k
-                dict set tnames $k "diffusion contact x=[format %.2f [expr {$pos * [knurl::tmpl::dx]}]]"
-            }
-        }
-        foreach gt [dict get $pl gates] {
-            lassign $gt g net
-            set k [knurl::route::key $h $g [knurl::tmpl::jgate]]
-            claim fixed $k $net
-            if {[knurl::tmpl::pad_blocks_j2]} {
-                foreach di {-1 0 1} { dict lappend blocks [knurl::route::key $h [expr {$g + $di}] 2] $net }
-            }
-            dict lappend terms $net $k
-            dict set tnames $k "gate x=[format %.2f [expr {$g * [knurl::tmpl::dx]}]]"
-        }
-        foreach lg [dict get $pl legs] {
-            lassign $lg t g w name gnet
-            dict set tnames [knurl::route::key $h $g [knurl::tmpl::jgate]] "$name.G"
-        }
-    }
-    foreach {net ks} $terms { dict set terms $net [lsort -unique $ks] }
-    set routed [knurl::route::route $terms $fixed $blocks $imax $tnames]
-    set owner $fixed
-    dict for {net r} $routed {
-        foreach k [lindex $r 0] { dict set owner $k $net }
-        foreach e [lindex $r 1] {
-            lassign $e a b
-            if {[string match m,* $a] != [string match m,* $b]} { dict set owner "v,[expr {[string match m,* $a] ? $b : $a}]" $net }
-        }
-    }
-    # Pins.
+    if {!$done} { error $firsterr }
+    lassign $res W pls routed pinnets owner
+    # Pins (chosen by the router).
     set pinnodes [dict create]; set dirs [dict create]
-    foreach p $ports {
-        if {$p in {VPWR VGND VPB VNB}} continue
-        if {![dict exists $routed $p]} { dict set routed $p [list [dict get $terms $p] {}] }
-        lassign [knurl::route::pin_node $p [dict get $routed $p] owner] pn r
-        dict set routed $p $r
-        dict set pinnodes $p $pn
+    foreach p $pinnets {
+        set r [dict get $routed $p]
+        dict set pinnodes $p [lindex $r 2]
+        dict set routed $p [lrange $r 0 1]
         set dir input
         foreach tm [dict get $ni terms,$p] { if {[lindex $tm 1] ne "G"} { set dir output } }
         dict set dirs $p $dir
@@ -145,6 +98,69 @@ proc knurl::run {spice out} {
     foreach ext {mag gds metrics} { file rename -force $tmp/$cell.$ext $out/$cell.$ext }
     file delete -force $tmp
     puts "knurl: $cell: $W sites ([format %.2f $Wum] x [knurl::tmpl cell.h] um), [llength $legs] devices, $ms ms -> $out/$cell.mag"
+}
+proc knurl::place_route {pls ni ports} {
+    set W 0
+    foreach pl $pls { if {$pl ne ""} { set W [expr {max($W, [dict get $pl width])}] } }
+    # Terminals and pre-owned nodes.
+    set imax [expr {2 * $W - 1}]
+    set terms [dict create]; set fixed [dict create]; set tnames [dict create]
+    # blocks: nodes that a contact's li1 pad comes too close to (li.3) for any other net.
+    set blocks [dict create]
+    foreach h {0 1} {
+        set pl [lindex $pls $h]
+        if {$pl eq ""} continue
+        foreach sd [dict get $pl sd] {
+            lassign $sd t pos net con
+            if {!$con} continue
+            set k [knurl::route::key $h $pos [knurl::tmpl::jcont $t]]
+            set bad [expr {($net eq "VGND" && $t eq "p") || ($net eq "VPWR" && $t eq "n")}]
+            if {$bad} { error "net $net on a [string toupper $t]-diffusion: the template ties only N to VGND and P to VPWR" }
+            claim fixed $k $net
+            # The contact's li1 pad reaches 0.08 above and below its track: the tracks on
+            # either side (within li.3) are the pad net's only, for three columns.
+            set jc [knurl::tmpl::jcont $t]
+            foreach jb [list [expr {$jc - 1}] [expr {$jc + 1}]] {
+                if {$jb < 1} continue
+                foreach di {-1 0 1} { dict lappend blocks [knurl::route::key $h [expr {$pos + $di}] $jb] $net }
+            }
+            if {$net eq "VPWR"} {
+                claim fixed [knurl::route::key $h $pos 7] VPWR
+                claim fixed [knurl::route::key [expr {1-$h}] $pos 7] VPWR
+            }
+            if {$net ni {VGND VPWR}} {
+                dict lappend terms $net $k
+                dict set tnames $k "diffusion contact x=[format %.2f [expr {$pos * [knurl::tmpl::dx]}]]"
+            }
+        }
+        foreach gt [dict get $pl gates] {
+            lassign $gt g net
+            set k [knurl::route::key $h $g [knurl::tmpl::jgate]]
+            claim fixed $k $net
+            if {[knurl::tmpl::pad_blocks_j2]} {
+                foreach di {-1 0 1} { dict lappend blocks [knurl::route::key $h [expr {$g + $di}] 2] $net }
+            }
+            dict lappend terms $net $k
+            dict set tnames $k "gate x=[format %.2f [expr {$g * [knurl::tmpl::dx]}]]"
+        }
+        foreach lg [dict get $pl legs] {
+            lassign $lg t g w name gnet
+            dict set tnames [knurl::route::key $h $g [knurl::tmpl::jgate]] "$name.G"
+        }
+    }
+    foreach {net ks} $terms { dict set terms $net [lsort -unique $ks] }
+    set pinnets {}
+    foreach p $ports { if {$p ni {VPWR VGND VPB VNB}} { lappend pinnets $p } }
+    set routed [knurl::route::route $terms $fixed $blocks $imax $tnames $pinnets]
+    set owner $fixed
+    dict for {net r} $routed {
+        foreach k [lindex $r 0] { dict set owner $k $net }
+        foreach e [lindex $r 1] {
+            lassign $e a b
+            if {[string match m,* $a] != [string match m,* $b]} { dict set owner "v,[expr {[string match m,* $a] ? $b : $a}]" $net }
+        }
+    }
+    return [list $W $pls $routed $pinnets $owner]
 }
 proc claim {var k net} {
     upvar 1 $var fixed

@@ -87,26 +87,32 @@ namespace eval knurl::order {
         return $cols
     }
 
-    # Best column order for one half: returns {cols placement}.
-    proc best {ndevs pdevs netinfo} {
+    # Column orders for one half, best first (narrowest, then shortest total net span):
+    # the router tries them in turn.  Returns up to $keep distinct placements.
+    proc best {ndevs pdevs netinfo {keep 6}} {
         set nds [decompositions $ndevs]
         set pds [decompositions $pdevs]
         # Fewest chains first (fewest diffusion breaks), bounded for speed.
         set nds [lrange [lsort -command bychains $nds] 0 59]
         set pds [lrange [lsort -command bychains $pds] 0 59]
-        set best {}; set bestkey {}
+        set all {}
+        set seen [dict create]
         foreach nd $nds {
             foreach pd $pds {
                 set cols [align $ndevs $nd $pdevs $pd]
                 set pl [knurl::place::columns $cols $ndevs $pdevs $netinfo]
-                set key [list [dict get $pl width] [dict get $pl span]]
-                if {$best eq "" || [lindex $key 0] < [lindex $bestkey 0] ||
-                    ([lindex $key 0] == [lindex $bestkey 0] && [lindex $key 1] < [lindex $bestkey 1])} {
-                    set best $pl; set bestkey $key
-                }
+                set sig [list [dict get $pl gates] [dict get $pl sd]]
+                if {[dict exists $seen $sig]} continue
+                dict set seen $sig 1
+                lappend all [list [dict get $pl width] [dict get $pl span] [llength $all] $pl]
             }
         }
-        return $best
+        set all [lsort -integer -index 2 $all]
+        set all [lsort -integer -index 1 $all]
+        set all [lsort -integer -index 0 $all]
+        set out {}
+        foreach a [lrange $all 0 [expr {$keep - 1}]] { lappend out [lindex $a 3] }
+        return $out
     }
     proc bychains {a b} { expr {[llength $a] - [llength $b]} }
 }

@@ -10,20 +10,25 @@
 #  - the first contact is at column 2 (diffusion 0.335 from the cell edge keeps
 #    difftap.3 to a mirrored neighbour), the width rounds up to whole sites.
 namespace eval knurl::place {
+    # Gate pitch in columns: 3 is the densest the pads allow; the synthesiser retries at
+    # 4 (a free column beside every gate pad, so li1 can cross the pad row anywhere)
+    # when routing fails at 3.
+    variable pitch 3
     proc columns {cols ndevs pdevs netinfo} {
         set devs [dict create n $ndevs p $pdevs]
         set lastany -100
         set st [dict create n {g -100 chain {} net {} w 0} p {g -100 chain {} net {} w 0}]
         set gates {}; set legs {}; set sd {}
         foreach col $cols {
-            set g [expr {max(3, $lastany + 3)}]
+            variable pitch
+            set g [expr {max(3, $lastany + $pitch)}]
             foreach t {n p} {
                 set e [dict get $col $t]
                 if {$e eq ""} continue
                 lassign $e idx left right chain
                 set s [dict get $st $t]
                 if {[dict get $s chain] eq $chain} {
-                    set g [expr {max($g, [dict get $s g] + 3)}]
+                    set g [expr {max($g, [dict get $s g] + $pitch)}]
                 } elseif {[dict get $s chain] ne ""} {
                     set g [expr {max($g, [dict get $s g] + 5)}]
                 }

@@ -13,14 +13,14 @@
 # below.  met1 nodes block their left/right neighbours (0.23 < 0.28 pitch); two mcons may
 # not be neighbours in any of the eight directions (ct.2), whatever their nets.
 namespace eval knurl::route {
-    variable maxiter 40
+    variable maxiter 12
 
     proc key {h i j} { return "$h,$i,$j" }
 
     # terms: dict net -> list of terminal nodes (each a key) ; fixed: dict key -> net
     # (pre-owned nodes: terminals and supply straps).  imax: last usable column.
     # Returns dict net -> {nodes edges}; errors name the net and the terminals.
-    proc route {terms fixed blocks imax termnames} {
+    proc route {terms fixed blocks imax termnames pinnets} {
         variable maxiter
         variable IMAX $imax
         variable BLOCK $blocks
@@ -38,15 +38,51 @@ namespace eval knurl::route {
                     foreach k [dict get $terms $net] { dict incr hist $k 4 }
                     continue
                 }
+                # A port gets its pin as soon as its net is routed, so that later nets'
+                # met1 keeps clear of it.
+                if {$net in $pinnets} {
+                    if {[catch {pin_node $net $r owner} pr]} {
+                        lappend failed [list $net [list [lindex [dict get $terms $net] 0] pin]]
+                        continue
+                    }
+                    lassign $pr pn r
+                    dict set owner "p,$pn" $net
+                    dict set res $net [list {*}$r $pn]
+                    continue
+                }
                 dict set res $net $r
             }
             if {![llength $failed]} { return $res }
             set fn [lindex $failed 0 0]
             set order [concat [list $fn] [lsearch -all -inline -not -exact $order $fn]]
         }
+        if {[info exists ::env(KNURL_DEBUG)]} { dump $owner $failed }
         lassign [lindex $failed 0] net pair
         lassign $pair a b
+        if {$b eq "pin"} { error "net $net: no free li1 track crossing for its pin after $maxiter iterations" }
         error "net $net: no route after $maxiter iterations between [dict get $termnames $a] and [dict get $termnames $b]"
+    }
+    # Debug map (KNURL_DEBUG=1): per half, li1 and met1 owners as net-index letters.
+    proc dump {owner failed} {
+        variable IMAX
+        set nets [lsort -unique [dict values $owner]]
+        set sym "abcdefghijklmnopqrstuvwxyzABCDEFGHIJKLMNOPQRSTUVWXYZ0123456789"
+        set legend {}
+        foreach n $nets { lappend legend "[string index $sym [lsearch $nets $n]]=$n" }
+        puts stderr "failed: $failed\nlegend: $legend"
+        foreach h {1 0} {
+            set js [expr {$h ? {1 2 3 4 5 6 7} : {7 6 5 4 3 2 1}}]
+            foreach j $js {
+                set a ""; set b ""
+                for {set i 1} {$i <= $IMAX} {incr i} {
+                    set k "$h,$i,$j"
+                    append a [expr {[dict exists $owner $k] ? [string index $sym [lsearch $nets [dict get $owner $k]]] : "."}]
+                    set k "m,$h,$i,$j"
+                    append b [expr {[dict exists $owner $k] ? [string index $sym [lsearch $nets [dict get $owner $k]]] : "."}]
+                }
+                puts stderr "h$h j$j  $a   $b"
+            }
+        }
     }
     proc bysize {terms a b} {
         set la [llength [dict get $terms $a]]; set lb [llength [dict get $terms $b]]
@@ -89,6 +125,8 @@ namespace eval knurl::route {
         foreach di {-1 0 1} {
             set v "v,$h,[expr {$i + $di}],$j"
             if {[dict exists $owner $v] && [dict get $owner $v] ne $net} { return 0 }
+            set p "p,$h,[expr {$i + $di}],$j"
+            if {[dict exists $owner $p] && [dict get $owner $p] ne $net} { return 0 }
         }
         return 1
     }
@@ -104,6 +142,8 @@ namespace eval knurl::route {
             foreach dj {-1 0 1} {
                 if {$di == 0 && $dj == 0} continue
                 if {[dict exists $owner "v,$h,[expr {$i + $di}],[expr {$j + $dj}]"]} { return 0 }
+                set p "p,$h,[expr {$i + $di}],[expr {$j + $dj}]"
+                if {[dict exists $owner $p] && [dict get $owner $p] ne $net} { return 0 }
             }
         }
         return 1
@@ -227,15 +267,22 @@ namespace eval knurl::route {
     }
     # A pin: li1 on a vertical track (odd column), tracks 2..5 (an mcon and its met1 pad
     # clear the rails), and no other net's met1 within a pad's reach, so the block router
-    # lands on it from met1 without crossing in-cell met1.
+    # lands on it from met1 without crossing in-cell met1.  Pin via mcons would also need
+    # ct.2 from in-cell mcons: no other via in the 8 neighbours.
     proc pin_ok {ownervar h i j net} {
         upvar 1 $ownervar owner
         if {$i % 2 != 1 || $j < 2 || $j > 5} { return 0 }
         foreach di {-1 0 1} {
             foreach dj {-1 0 1} {
-                set m "m,$h,[expr {$i + $di}],[expr {$j + $dj}]"
-                if {[dict exists $owner $m] && [dict get $owner $m] ne $net} { return 0 }
+                set v "v,$h,[expr {$i + $di}],[expr {$j + $dj}]"
+                if {[dict exists $owner $v] && [dict get $owner $v] ne $net} { return 0 }
             }
+        }
+        # The block router's via on the pin has a met1 pad 0.29 wide, 0.23 tall: other
+        # met1 must stay off the pin node and its left/right neighbours.
+        foreach di {-1 0 1} {
+            set m "m,$h,[expr {$i + $di}],$j"
+            if {[dict exists $owner $m] && [dict get $owner $m] ne $net} { return 0 }
         }
         return 1
     }
