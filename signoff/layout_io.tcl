@@ -1,0 +1,45 @@
+# Shared Magic helpers for the sign-off scripts: read a cell from .mag or .gds, and
+# find its abutment box.
+namespace eval knurl_so {
+    # Load CELL from FILE (.mag or .gds) and make it the edit cell.
+    proc load_layout {file cell} {
+        # Parallel runs (make -j) read the same kit .mag files; Magic's file locks would
+        # open them read-only in all but one run and the edit cell is then not the one
+        # loaded.  Nothing here writes a .mag, so locks serve no purpose.
+        locking disable
+        if {![file exists $file]} { error "signoff: layout '$file' not found" }
+        switch [file extension $file] {
+            .mag {
+                addpath [file dirname [file normalize $file]]
+                load [file rootname [file tail $file]] -dereference
+            }
+            .gds {
+                # readonly: `gds write` then copies this file's bytes for the cell
+                # (GDS_FILE property) instead of regenerating them from Magic's reading of
+                # it; regenerated implants and hvtp differ from the input and would fail the
+                # kit's KLayout deck on a clean cell (measured on the kit's fa_1).
+                gds readonly true
+                gds read [file normalize $file]
+                load $cell
+            }
+            default { error "signoff: layout '$file' is neither .mag nor .gds" }
+        }
+        if {[cellname list self] ne $cell} {
+            error "signoff: '$file' does not hold cell '$cell'"
+        }
+    }
+    # Abutment box in microns {x0 y0 x1 y1}: Magic's FIXED_BBOX property (set by the
+    # generator, by the kit's .mag files, and by gds read from the prBoundary layer).
+    proc abutment_box {cell} {
+        load $cell
+        set fb [property FIXED_BBOX]
+        if {[llength $fb] != 4} {
+            error "signoff: $cell has no FIXED_BBOX (abutment box); the layout must carry one"
+        }
+        # FIXED_BBOX is in internal units; `cif scale out` is microns per internal unit.
+        set s [cif scale out]
+        set um {}
+        foreach v $fb { lappend um [expr {round($v * $s * 1000) / 1000.0}] }
+        return $um
+    }
+}

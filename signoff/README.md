@@ -1,0 +1,67 @@
+# signoff/: the checks every cell must pass
+
+Rules in `mk/signoff.mk`; `make signoff-report` runs them all (in parallel under `make -j`) and
+writes `reports/signoff.md`; `make test` counts one result per cell and check. Runs go to
+`build/signoff/<cell>/`, results to `build/results/signoff/<check>/<cell>.res`.
+
+| check | script | clean only if |
+|---|---|---|
+| Magic DRC, between taps / abutment array | `drc_magic.sh` + `magic_drc.tcl` | `drc(full)` on the flattened arrangement, `drc catchup`, boxes of `drc listall why` summed per rule = 0 |
+| KLayout DRC, same two arrangements | `drc_klayout.sh` | kit deck `sky130A_mr.drc` feol=1 beol=1 offgrid=1: 0 items in the `.lyrdb` |
+| LVS | `lvs.sh` + `magic_extract.tcl` | netgen (kit setup): `Final result: Circuits match uniquely.` and no property errors |
+| RC extraction | `rc_extract.sh` + `magic_extract.tcl` | the netlist holds the subckt, devices, R and C |
+| extracted simulation, tt and ss | `extsim.sh` -> `bench/sim.sh` | every sampled output equals the Verilog model |
+| originality | `originality.sh` + `originality.py` | best diff/poly/met1 match with any sky130_fd_sc_hd cell <= 0.95 |
+
+Arrangements (`magic_drc.tcl`): **tap** = `tapvpwrvgnd_1 | cell | tapvpwrvgnd_1`, one tap per
+2.72 um row on each side (R0 in even rows, MX in odd rows); **array** = a row `R0 R0 MY`, a second
+row stacked on it flipped (`MX MX R180`; VGND to VGND for a double-height cell), taps at every row
+end. The cell is placed by its abutment box (`FIXED_BBOX`, which `gds read` takes from prBoundary),
+so a layout without one is refused. The arrangement GDS is written by Magic (`gds write`), with
+kit cells and GDS inputs copied byte for byte.
+
+Every run script writes its report atomically and ends it with `VERDICT clean|errors ...`;
+`verdict.sh` turns that into the exit status. A tool that did not run properly writes no report
+(exit 2), so its result is missing and counts as failed: a crash is never a pass and never a
+caught damage.
+
+## Cells
+
+- Kit stand-ins `sky130_fd_sc_hd__fa_1`, `sky130_fd_sc_hd__sdfxtp_1`, read from `$PDK_ROOT` at
+  run time (`.mag` for Magic; reference from the kit SPICE, cut by `kit_ref.sh`). They run on
+  the benches of `knurl__fa_dpl_1` and `knurl__sdff_1` (same pins). Originality must flag them.
+- knurl cells: `SIGNOFF_CELLS` (a list; empty until wired in; `auto` = every `cells/<c>` whose
+  `build/layout/<c>/<c>.mag` exists now);
+  reference `build/netlist/<c>.spice`; bench `cells/<c>`. Every check must pass. The layout
+  must carry `FIXED_BBOX` and, for the originality check, prBoundary (236/0) or areaid.sc (81/4)
+  in the GDS that Magic writes.
+
+## Damage tests (`damage.py`, copies under build/signoff/damage/)
+
+| kind | change | must be caught by |
+|---|---|---|
+| none | undamaged copy through the same GDS path | nothing: every check must pass (proves the checks can pass) |
+| spacing | one li1 shape widened to 0.16 um from its neighbour | Magic and KLayout DRC, rule li.3 |
+| contact | the only licon of a poly gate node removed | LVS |
+| cut | the unlabelled li1 shape joining most contacts removed | LVS; extracted sim (fa_1) |
+| swap | fa_1 A/CIN labels exchanged | LVS (a full adder is symmetric: simulation cannot see it) |
+| swap | sdfxtp_1 D/SCD labels exchanged (the planted fault) | LVS and extracted sim |
+
+LEF pin moved off its shape: caught by the views stage's own LEF check (`mk/views.mk`,
+`lef_damage_<cell>`). Liberty delay halved: pending (listed in the report, not counted) until the
+Liberty re-simulation check exists. The views stage reads the RC netlist from
+`build/signoff/<cell>/rc/<cell>.spice`: keep that path.
+
+## Tool traps found here (in addition to ../shared/notes/toolchain.md)
+
+- Magic `getcell` places the **abutment box** (FIXED_BBOX) lower-left corner at the box, also
+  for flipped orientations; it is not the origin for flipped cells.
+- Parallel Magic runs that load the same kit `.mag` lock it: all but one open it read-only and
+  the script's edit cell is then wrong. `locking disable` in every script (`layout_io.tcl`).
+- Magic re-generating a cell read from GDS (`gds read`, not readonly) writes different nsdm/psdm/
+  hvtp than the input: the kit deck then reports hvtp.2, nsdm.1, psdm.1, npc.2 on a clean kit
+  cell. `gds readonly true` keeps the input bytes.
+- Originality: distinct kit cells match each other up to 0.93 (nand2_1 vs nor2_1 mirrored), so
+  a lower threshold would flag the common row style, not a copy.
+- ngspice runs slow down sharply when many run at once on a loaded machine (8 parallel fa_1
+  benches: 225 s each against 5.5 s alone); `extsim.sh` sets `OMP_NUM_THREADS=1`.
