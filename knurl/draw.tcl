@@ -19,6 +19,7 @@ namespace eval knurl::draw {
     }
     # li1 is collected per net and painted at the end, after closing same-net gaps.
     variable lirects {}
+    variable hpad {}
     variable m1rects {}
     proc m1 {net x0 y0 x1 y1} {
         variable m1rects
@@ -113,9 +114,13 @@ namespace eval knurl::draw {
             if {$con} {
                 set yc [knurl::tmpl::ytrack [knurl::tmpl::jcont $t]]
                 sq $h [expr {$t eq "n" ? "ndiffc" : "pdiffc"}] $x $yc $c2
-                # li.5 enclosure on the vertical sides: horizontal pads two columns apart
-                # would come within li.3 of each other.
-                li $h $net [expr {$x - $li2}] [expr {$yc - $liext}] [expr {$x + $li2}] [expr {$yc + $liext}]
+                # li.5 enclosure left/right where main.tcl found room, else up/down.
+                variable hpad
+                if {[dict exists $hpad $h,$t,$pos]} {
+                    li $h $net [expr {$x - $liext}] [expr {$yc - $li2}] [expr {$x + $liext}] [expr {$yc + $li2}]
+                } else {
+                    li $h $net [expr {$x - $li2}] [expr {$yc - $liext}] [expr {$x + $li2}] [expr {$yc + $liext}]
+                }
                 if {$net eq "VGND"} { li $h $net [expr {$x - $li2}] -$li2 [expr {$x + $li2}] $yc }
                 if {$net eq "VPWR"} {
                     set ym [T row.h]

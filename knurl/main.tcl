@@ -5,7 +5,7 @@
 # on bad input.
 set root $::env(KNURL_ROOT)
 source $root/tech/knurl_tech.tcl
-foreach stage {template netlist fold order place route partition draw} {
+foreach stage {template netlist fold order place route negotiate partition draw} {
     source $root/knurl/$stage.tcl
 }
 
@@ -29,12 +29,21 @@ proc knurl::run {spice out} {
             foreach dv $hl { if {[dict get $dv type] eq "n"} { lappend nd $dv } else { lappend pd $dv } }
             lappend cands [expr {[llength $hl] ? [knurl::order::best $nd $pd $ni] : [list {}]}]
         }
-        foreach p0 [lindex $cands 0] {
-            foreach p1 [lindex $cands 1] {
-                if {![catch {knurl::place_route [list $p0 $p1] $ni $ports} res]} { set done 1; break }
-                if {$firsterr eq ""} { set firsterr $res }
+        # Pairs of candidates for the two halves, best first along the diagonals.
+        set n0 [llength [lindex $cands 0]]; set n1 [llength [lindex $cands 1]]
+        set pairs {}
+        for {set s 0} {$s < $n0 + $n1} {incr s} {
+            for {set a 0} {$a <= $s} {incr a} {
+                set b [expr {$s - $a}]
+                if {$a < $n0 && $b < $n1} { lappend pairs [list $a $b] }
             }
-            if {$done} break
+        }
+        # Large cells: the best pair only (each attempt may negotiate for a while).
+        set ntry [expr {[llength $legs] > 12 ? 1 : 6}]
+        foreach pr [lrange $pairs 0 [expr {$ntry - 1}]] {
+            lassign $pr a b
+            if {![catch {knurl::place_route [list [lindex $cands 0 $a] [lindex $cands 1 $b]] $ni $ports} res]} { set done 1; break }
+            if {$firsterr eq ""} { set firsterr $res }
         }
         if {$done} break
     }
@@ -107,6 +116,16 @@ proc knurl::place_route {pls ni ports} {
     set terms [dict create]; set fixed [dict create]; set tnames [dict create]
     # blocks: nodes that a contact's li1 pad comes too close to (li.3) for any other net.
     set blocks [dict create]
+    set knurl::draw::hpad [dict create]
+    set cpos [dict create 0,n {} 0,p {} 1,n {} 1,p {}]
+    foreach h {0 1} {
+        set pl [lindex $pls $h]
+        if {$pl eq ""} continue
+        foreach sd [dict get $pl sd] {
+            lassign $sd t pos net con
+            if {$con} { dict lappend cpos $h,$t $pos }
+        }
+    }
     foreach h {0 1} {
         set pl [lindex $pls $h]
         if {$pl eq ""} continue
@@ -115,14 +134,22 @@ proc knurl::place_route {pls ni ports} {
             if {!$con} continue
             set k [knurl::route::key $h $pos [knurl::tmpl::jcont $t]]
             set bad [expr {($net eq "VGND" && $t eq "p") || ($net eq "VPWR" && $t eq "n")}]
-            if {$bad} { error "net $net on a [string toupper $t]-diffusion: the template ties only N to VGND and P to VPWR" }
+            if {$bad} { error "net $net on [expr {$t eq "n" ? "an N" : "a P"}]-diffusion: the template ties only N to VGND and P to VPWR" }
             claim fixed $k $net
-            # The contact's li1 pad reaches 0.08 above and below its track: the tracks on
-            # either side (within li.3) are the pad net's only, for three columns.
+            # li.5: the contact's li1 pad extends 0.08 past the licon on one pair of sides.
+            # Left/right when no other contact of the row is two columns away (the pad
+            # then stays within the node's own row); otherwise up/down, and the tracks on
+            # either side (within li.3) become the pad net's only, for three columns.
             set jc [knurl::tmpl::jcont $t]
-            foreach jb [list [expr {$jc - 1}] [expr {$jc + 1}]] {
-                if {$jb < 1} continue
-                foreach di {-1 0 1} { dict lappend blocks [knurl::route::key $h [expr {$pos + $di}] $jb] $net }
+            set near 0
+            foreach o [dict get $cpos $h,$t] { if {$o != $pos && abs($o - $pos) <= 2} { set near 1 } }
+            if {$near} {
+                foreach jb [list [expr {$jc - 1}] [expr {$jc + 1}]] {
+                    if {$jb < 1} continue
+                    foreach di {-1 0 1} { dict lappend blocks [knurl::route::key $h [expr {$pos + $di}] $jb] $net }
+                }
+            } else {
+                dict set knurl::draw::hpad $h,$t,$pos 1
             }
             if {$net eq "VPWR"} {
                 claim fixed [knurl::route::key $h $pos 7] VPWR
@@ -151,7 +178,14 @@ proc knurl::place_route {pls ni ports} {
     foreach {net ks} $terms { dict set terms $net [lsort -unique $ks] }
     set pinnets {}
     foreach p $ports { if {$p ni {VPWR VGND VPB VNB}} { lappend pinnets $p } }
-    set routed [knurl::route::route $terms $fixed $blocks $imax $tnames $pinnets]
+    # The plain rip-up router first (fast on small cells); negotiated congestion when it
+    # cannot finish.
+    if {[catch {knurl::route::route $terms $fixed $blocks $imax $tnames $pinnets} routed]} {
+        set err1 $routed
+        if {[catch {knurl::negotiate::route $terms $fixed $blocks $imax $tnames $pinnets} routed]} {
+            error "$err1; negotiated routing: $routed"
+        }
+    }
     set owner $fixed
     dict for {net r} $routed {
         foreach k [lindex $r 0] { dict set owner $k $net }

@@ -193,37 +193,44 @@ namespace eval knurl::route {
         }
         return [list $tree $edges]
     }
+    # Dijkstra with integer costs on a bucket queue (Dial's algorithm): costs are small
+    # integers, so buckets indexed by cost beat a sorted list by far.
     proc dijkstra {net sources targets ownervar hist} {
         upvar 1 $ownervar owner
         set dist [dict create]; set from [dict create]
-        set q {}
-        foreach s $sources { dict set dist $s 0; lappend q [list 0 $s] }
-        while {[llength $q]} {
-            set q [lsort -index 0 -integer $q]
-            lassign [lindex $q 0] d k
-            set q [lrange $q 1 end]
-            if {$d > [dict get $dist $k]} continue
-            if {$k in $targets} {
-                set path [list $k]
-                while {[dict exists $from $k]} { set k [dict get $from $k]; set path [linsert $path 0 $k] }
-                return $path
-            }
-            foreach n [neighbours $k] {
-                if {![usable owner $n $net]} continue
-                set step 10
-                if {[m1 $n] != [m1 $k]} {
-                    # Layer change: a via at the li1 node.
-                    set lk [expr {[m1 $k] ? $n : $k}]
-                    lassign [split $lk ,] vh vi vj
-                    if {![via_ok owner $vh $vi $vj $net]} continue
-                    set step 60
-                } elseif {[m1 $n]} { set step 30 }
-                set c [expr {$d + $step + ([dict exists $hist $n] ? [dict get $hist $n] : 0)}]
-                if {![dict exists $dist $n] || $c < [dict get $dist $n]} {
-                    dict set dist $n $c; dict set from $n $k
-                    lappend q [list $c $n]
+        set tset [dict create]
+        foreach t $targets { dict set tset $t 1 }
+        array set bucket {}
+        foreach s $sources { dict set dist $s 0; lappend bucket(0) $s }
+        set d 0; set left [llength $sources]
+        while {$left > 0} {
+            if {![info exists bucket($d)]} { incr d; continue }
+            set ks $bucket($d); unset bucket($d)
+            foreach k $ks {
+                incr left -1
+                if {$d > [dict get $dist $k]} continue
+                if {[dict exists $tset $k]} {
+                    set path [list $k]
+                    while {[dict exists $from $k]} { set k [dict get $from $k]; set path [linsert $path 0 $k] }
+                    return $path
+                }
+                foreach n [neighbours $k] {
+                    if {![usable owner $n $net]} continue
+                    set step 10
+                    if {[m1 $n] != [m1 $k]} {
+                        set lk [expr {[m1 $k] ? $n : $k}]
+                        lassign [split $lk ,] vh vi vj
+                        if {![via_ok owner $vh $vi $vj $net]} continue
+                        set step 60
+                    } elseif {[m1 $n]} { set step 30 }
+                    set c [expr {$d + $step + ([dict exists $hist $n] ? [dict get $hist $n] : 0)}]
+                    if {![dict exists $dist $n] || $c < [dict get $dist $n]} {
+                        dict set dist $n $c; dict set from $n $k
+                        lappend bucket($c) $n; incr left
+                    }
                 }
             }
+            incr d
         }
         return ""
     }

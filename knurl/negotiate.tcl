@@ -1,0 +1,278 @@
+# Stage 5b: negotiated-congestion routing (PathFinder, McMurchie & Ebeling 1995), the
+# fallback when the plain rip-up-and-reroute router (route.tcl) cannot finish.  Every net is
+# routed with the others' wires allowed but priced: entering a node that conflicts with
+# other nets (same node, li1/met1 side neighbour, via spacing) costs
+#   (step + history) * (1 + pf * conflicts);
+# after each pass the conflicted nodes gain history and pf grows, until a pass has no
+# conflict.  The legality rules are route.tcl's (they say why); terminals, supply straps,
+# contact-pad blocks and other nets' pins stay hard.
+namespace eval knurl::negotiate {
+    variable maxiter 60
+
+    proc m1 {k} { string match m,* $k }
+    # Nets other than NET present at key K.
+    proc occ {pv k net} {
+        upvar 1 $pv pres
+        if {![dict exists $pres $k]} { return 0 }
+        set n 0
+        foreach x [dict get $pres $k] { if {$x ne $net} { incr n } }
+        return $n
+    }
+    proc hard_ok {k net} {
+        upvar #0 knurl::route::IMAX IMAX
+        upvar #0 knurl::route::BLOCK BLOCK
+        variable FIXED
+        if {[m1 $k]} {
+            lassign [split $k ,] - h i j
+            if {$i < 1 || $i > $IMAX || $j < 1 || $j > 6} { return 0 }
+            foreach di {-1 0 1} {
+                set p "p,$h,[expr {$i+$di}],$j"
+                if {[dict exists $FIXED $p] && [dict get $FIXED $p] ne $net} { return 0 }
+            }
+            return 1
+        }
+        lassign [split $k ,] h i j
+        if {$i < 1 || $i > $IMAX || $j < 1 || $j > 7} { return 0 }
+        if {$j == 7 && ($i == 1 || $i == $IMAX)} { return 0 }
+        if {[dict exists $BLOCK $k]} { foreach b [dict get $BLOCK $k] { if {$b ne $net} { return 0 } } }
+        foreach di {-1 0 1} {
+            set n "$h,[expr {$i+$di}],$j"
+            if {[dict exists $FIXED $n] && [dict get $FIXED $n] ne $net} { return 0 }
+        }
+        return 1
+    }
+    # Conflicts NET would have at node K (li1 or met1).
+    proc conflicts {pv k net} {
+        upvar 1 $pv pres
+        if {[m1 $k]} {
+            lassign [split $k ,] - h i j
+            set c [occ pres $k $net]
+            foreach di {-1 1} { incr c [occ pres "m,$h,[expr {$i+$di}],$j" $net] }
+            foreach di {-1 0 1} { incr c [occ pres "v,$h,[expr {$i+$di}],$j" $net] }
+            return $c
+        }
+        lassign [split $k ,] h i j
+        set c [occ pres $k $net]
+        foreach di {-1 1} { incr c [occ pres "$h,[expr {$i+$di}],$j" $net] }
+        return $c
+    }
+    # Conflicts of a via at li1 node (h,i,j); -1 when it is illegal outright.
+    proc via_conflicts {pv h i j net} {
+        upvar 1 $pv pres
+        variable FIXED
+        if {$j < 1 || $j > 6} { return -1 }
+        set c 0
+        foreach di {-1 1} { incr c [occ pres "m,$h,[expr {$i+$di}],$j" $net] }
+        foreach di {-1 0 1} {
+            foreach dj {-1 0 1} {
+                set p "p,$h,[expr {$i+$di}],[expr {$j+$dj}]"
+                if {[dict exists $FIXED $p] && [dict get $FIXED $p] ne $net} { return -1 }
+                if {$di == 0 && $dj == 0} continue
+                set v "v,$h,[expr {$i+$di}],[expr {$j+$dj}]"
+                if {[dict exists $pres $v]} { incr c [llength [dict get $pres $v]] }
+            }
+        }
+        return $c
+    }
+
+    # Binary heap of {cost key}.
+    proc hpush {hv item} {
+        upvar 1 $hv H
+        lappend H $item
+        set i [expr {[llength $H] - 1}]
+        while {$i > 0} {
+            set p [expr {($i - 1) / 2}]
+            if {[lindex $H $p 0] <= [lindex $H $i 0]} break
+            set t [lindex $H $p]; lset H $p [lindex $H $i]; lset H $i $t
+            set i $p
+        }
+    }
+    proc hpop {hv} {
+        upvar 1 $hv H
+        set top [lindex $H 0]
+        set last [lindex $H end]
+        set H [lrange $H 0 end-1]
+        set n [llength $H]
+        if {$n} {
+            lset H 0 $last
+            set i 0
+            while 1 {
+                set l [expr {2*$i+1}]; set r [expr {$l+1}]; set m $i
+                if {$l < $n && [lindex $H $l 0] < [lindex $H $m 0]} { set m $l }
+                if {$r < $n && [lindex $H $r 0] < [lindex $H $m 0]} { set m $r }
+                if {$m == $i} break
+                set t [lindex $H $m]; lset H $m [lindex $H $i]; lset H $i $t
+                set i $m
+            }
+        }
+        return $top
+    }
+
+    proc dijkstra {net sources targets pv hist pf} {
+        upvar 1 $pv pres
+        set dist [dict create]; set from [dict create]
+        set tset [dict create]
+        foreach t $targets { dict set tset $t 1 }
+        set H {}
+        foreach s $sources { dict set dist $s 0; hpush H [list 0 $s] }
+        while {[llength $H]} {
+            lassign [hpop H] d k
+            if {$d > [dict get $dist $k]} continue
+            if {[dict exists $tset $k]} {
+                set path [list $k]
+                while {[dict exists $from $k]} { set k [dict get $from $k]; set path [linsert $path 0 $k] }
+                return $path
+            }
+            foreach n [knurl::route::neighbours $k] {
+                if {![hard_ok $n $net]} continue
+                set step 10
+                set c [conflicts pres $n $net]
+                if {[m1 $n] != [m1 $k]} {
+                    set lk [expr {[m1 $k] ? $n : $k}]
+                    lassign [split $lk ,] vh vi vj
+                    set vc [via_conflicts pres $vh $vi $vj $net]
+                    if {$vc < 0} continue
+                    incr c $vc
+                    set step 60
+                } elseif {[m1 $n]} { set step 30 }
+                set hc [expr {[dict exists $hist $n] ? [dict get $hist $n] : 0}]
+                set cost [expr {$d + int(($step + $hc) * (1 + $pf * $c))}]
+                if {![dict exists $dist $n] || $cost < [dict get $dist $n]} {
+                    dict set dist $n $cost; dict set from $n $k
+                    hpush H [list $cost $n]
+                }
+            }
+        }
+        return ""
+    }
+
+    proc add {pv net nodes edges} {
+        upvar 1 $pv pres
+        foreach k $nodes { dict lappend pres $k $net }
+        foreach e $edges {
+            lassign $e a b
+            if {[m1 $a] != [m1 $b]} { dict lappend pres "v,[expr {[m1 $a] ? $b : $a}]" $net }
+        }
+    }
+    proc remove {pv net nodes edges} {
+        upvar 1 $pv pres
+        set keys $nodes
+        foreach e $edges {
+            lassign $e a b
+            if {[m1 $a] != [m1 $b]} { lappend keys "v,[expr {[m1 $a] ? $b : $a}]" }
+        }
+        foreach k $keys {
+            if {![dict exists $pres $k]} continue
+            set l [dict get $pres $k]
+            set i [lsearch -exact $l $net]
+            if {$i >= 0} { set l [lreplace $l $i $i] }
+            if {[llength $l]} { dict set pres $k $l } else { dict unset pres $k }
+        }
+    }
+
+    proc route_net {net tlist pv hist pf} {
+        upvar 1 $pv pres
+        set tree [list [lindex $tlist 0]]
+        set edges {}
+        set todo [lrange $tlist 1 end]
+        while {[llength $todo]} {
+            set path [dijkstra $net $tree $todo pres $hist $pf]
+            if {$path eq ""} { return [list fail [list [lindex $tlist 0] [lindex $todo 0]]] }
+            set tgt [lindex $path end]
+            set todo [lsearch -all -inline -not -exact $todo $tgt]
+            set prev ""
+            foreach k $path {
+                if {$k ni $tree} { lappend tree $k }
+                if {$prev ne ""} { lappend edges [list $prev $k] }
+                set prev $k
+            }
+        }
+        return [list $tree $edges]
+    }
+
+    # All conflicted keys of the present state.
+    proc conflicted {pv} {
+        upvar 1 $pv pres
+        set bad {}
+        dict for {k nets} $pres {
+            if {[string match v,* $k]} {
+                lassign [split $k ,] - h i j
+                foreach di {-1 0 1} {
+                    foreach dj {-1 0 1} {
+                        if {$di == 0 && $dj == 0} continue
+                        if {[dict exists $pres "v,$h,[expr {$i+$di}],[expr {$j+$dj}]"]} { lappend bad $k }
+                    }
+                }
+                foreach n $nets { foreach di {-1 1} { if {[occ pres "m,$h,[expr {$i+$di}],$j" $n]} { lappend bad $k } } }
+                continue
+            }
+            if {[llength [lsort -unique $nets]] > 1} { lappend bad $k; continue }
+            set n [lindex $nets 0]
+            if {[m1 $k]} {
+                lassign [split $k ,] - h i j
+                if {[occ pres "m,$h,[expr {$i+1}],$j" $n]} { lappend bad $k }
+            } else {
+                lassign [split $k ,] h i j
+                if {[occ pres "$h,[expr {$i+1}],$j" $n]} { lappend bad $k }
+            }
+        }
+        return [lsort -unique $bad]
+    }
+
+    proc route {terms fixed blocks imax termnames pinnets} {
+        variable maxiter
+        variable FIXED $fixed
+        set knurl::route::IMAX $imax
+        set knurl::route::BLOCK $blocks
+        set order [lsort -command [list knurl::route::bysize $terms] [dict keys $terms]]
+        set pres [dict create]
+        dict for {k n} $fixed { if {![string match p,* $k]} { dict lappend pres $k $n } }
+        set routes [dict create]
+        set hist [dict create]
+        set pf 0.5
+        for {set it 1} {$it <= $maxiter} {incr it} {
+            foreach net $order {
+                if {[dict exists $routes $net]} { remove pres $net {*}[dict get $routes $net] }
+                set r [route_net $net [dict get $terms $net] pres $hist $pf]
+                if {[lindex $r 0] eq "fail"} {
+                    lassign [lindex $r 1] a b
+                    error "net $net: no route between [dict get $termnames $a] and [dict get $termnames $b] (blocked by terminals)"
+                }
+                # Terminals are in pres already (fixed); add only the new nodes once.
+                dict set routes $net $r
+                add pres $net {*}$r
+            }
+            set bad [conflicted pres]
+            if {[info exists ::env(KNURL_DEBUG)]} { puts stderr "negotiate pass $it: [llength $bad] conflicts, pf $pf, [::tcl::clock::milliseconds]" }
+            if {![llength $bad]} {
+                return [finish $routes $fixed $pinnets]
+            }
+            foreach k $bad { dict incr hist $k 5 }
+            set pf [expr {$pf * 1.6}]
+        }
+        set nets {}
+        foreach k [lrange $bad 0 3] { if {[dict exists $pres $k]} { lappend nets {*}[dict get $pres $k] } }
+        error "nets [join [lsort -unique $nets] {, }]: no conflict-free route after $maxiter negotiation passes (around [lrange $bad 0 3])"
+    }
+
+    # Pins on the legal result, with route.tcl's hard rules.
+    proc finish {routes fixed pinnets} {
+        set owner $fixed
+        dict for {net r} $routes {
+            foreach k [lindex $r 0] { dict set owner $k $net }
+            foreach e [lindex $r 1] {
+                lassign $e a b
+                if {[m1 $a] != [m1 $b]} { dict set owner "v,[expr {[m1 $a] ? $b : $a}]" $net }
+            }
+        }
+        set res [dict create]
+        dict for {net r} $routes {
+            if {$net in $pinnets} {
+                lassign [knurl::route::pin_node $net $r owner] pn r
+                dict set owner "p,$pn" $net
+                dict set res $net [list {*}$r $pn]
+            } else { dict set res $net $r }
+        }
+        return $res
+    }
+}
