@@ -123,9 +123,13 @@ namespace eval knurl::draw {
                 }
                 if {$net eq "VGND"} { li $h $net [expr {$x - $li2}] -$li2 [expr {$x + $li2}] $yc }
                 if {$net eq "VPWR"} {
+                    # mcon on the contact, met1 pad (m1.5 on the left/right) and a stub of
+                    # the pad's width up into the middle rail.
                     set ym [T row.h]
-                    li $h $net [expr {$x - $li2}] $yc [expr {$x + $li2}] [expr {$ym + $li2}]
-                    sq $h viali $x $ym [expr {[R mcon.w] / 2.0}]
+                    set mc [expr {[R mcon.w] / 2.0}]
+                    sq $h viali $x $yc $mc
+                    set px [expr {$mc + [R m1.mcon.encl2]}]
+                    rect $h metal1 [expr {$x - $px}] [expr {$yc - $mc - [R m1.mcon.encl]}] [expr {$x + $px}] $ym
                 }
             }
         }

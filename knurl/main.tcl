@@ -152,8 +152,10 @@ proc knurl::place_route {pls ni ports} {
                 dict set knurl::draw::hpad $h,$t,$pos 1
             }
             if {$net eq "VPWR"} {
-                claim fixed [knurl::route::key $h $pos 7] VPWR
-                claim fixed [knurl::route::key [expr {1-$h}] $pos 7] VPWR
+                # VPWR reaches the middle met1 rail through an mcon on the contact and a met1
+                # stub, which leaves track 7 (li1 under the rail) to the nets that cross.
+                claim fixed "m,$h,$pos,$jc" VPWR
+                claim fixed "v,$h,$pos,$jc" VPWR
             }
             if {$net ni {VGND VPWR}} {
                 dict lappend terms $net $k

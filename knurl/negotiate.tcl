@@ -7,7 +7,7 @@
 # conflict.  The legality rules are route.tcl's (they say why); terminals, supply straps,
 # contact-pad blocks and other nets' pins stay hard.
 namespace eval knurl::negotiate {
-    variable maxiter 60
+    variable maxiter 80
 
     proc m1 {k} { string match m,* $k }
     # Nets other than NET present at key K.
@@ -25,6 +25,7 @@ namespace eval knurl::negotiate {
         if {[m1 $k]} {
             lassign [split $k ,] - h i j
             if {$i < 1 || $i > $IMAX || $j < 1 || $j > 6} { return 0 }
+            if {[dict exists $FIXED $k] && [dict get $FIXED $k] ne $net} { return 0 }
             foreach di {-1 0 1} {
                 set p "p,$h,[expr {$i+$di}],$j"
                 if {[dict exists $FIXED $p] && [dict get $FIXED $p] ne $net} { return 0 }
@@ -248,7 +249,7 @@ namespace eval knurl::negotiate {
                 return [finish $routes $fixed $pinnets]
             }
             foreach k $bad { dict incr hist $k 5 }
-            set pf [expr {$pf * 1.6}]
+            set pf [expr {$pf * 1.3}]
         }
         set nets {}
         foreach k [lrange $bad 0 3] { if {[dict exists $pres $k]} { lappend nets {*}[dict get $pres $k] } }

@@ -1,0 +1,53 @@
+# knurl/ — the synthesiser
+
+```
+bin/knurl cells/<cell>/<cell>.sch -o build/layout/<cell>     # xschem schematic (netlisted first)
+bin/knurl foo.spice -o build/foo                              # or one .subckt of SPICE
+```
+
+Writes `<cell>.mag` (magscale 1 2, FIXED_BBOX = abutment box, no GDS_FILE properties), `<cell>.gds`
+and `<cell>.metrics` (one line for reports/synth.md). Everything goes to a temporary folder that is
+renamed at the end, so a refused input leaves earlier outputs untouched. Magic's own output goes to
+`<out>/.knurl.log`; knurl prints one line per cell, or `knurl: error: ...` and exits 1.
+`KNURL_DEBUG=1` adds a Tcl trace and, when routing fails, a map of the routing grid.
+
+Rebuilds are byte-identical: the .mag timestamp and the GDS library/structure dates are fixed.
+
+## Stages (one file each, in the order they run; all numbers from tech/knurl_tech.tcl)
+
+| file | stage |
+|---|---|
+| `main.tcl` | driver (inside Magic): run the stages, try candidate placements, write, check, rename |
+| `netlist.tcl` | read the .subckt; refuse unknown devices (name and line), L other than 0.15, missing supply ports, dangling nets, bodies not on VPB/VNB |
+| `fold.tcl` | expand m/nf, fold legs wider than the row (N 0.655, P 1.00) into equal legs on the 0.005 grid |
+| `template.tcl` | the double-height template: rows, tracks, diffusion edges, gate-pad height, derived from rules |
+| `partition.tcl` | lower/upper half: diffusion clusters, exhaustive for <= 14 clusters, then leg-by-leg FM refinement from three starts; score = wider half, then nets crossing the middle rail |
+| `order.tcl` | Euler trails per row (bounded enumeration), N/P gate alignment by LCS (one poly per column only when both gates are the same net), best few orders by width then net span |
+| `place.tcl` | column positions: gates >= 3 columns apart (0.69 um; 4 on retry), contacts, diffusion breaks, width in sites |
+| `route.tcl` | Lee/Dijkstra maze router on li1 + met1 with rip-up and reroute; pins on li1 track crossings |
+| `negotiate.tcl` | negotiated-congestion (PathFinder) fallback when the plain router cannot finish |
+| `draw.tcl` | Magic paint: wells, rails, scnfet/scpfethvt devices (areaid.sc), contacts, li1/met1 with same-net gap fill, labels and ports |
+| `check.sh` | Magic full DRC between kit taps and in an abutment array (signoff/magic_drc.tcl) + netgen LVS |
+| `bad_input.sh`, `report.sh` | bad-input test driver; reports/synth.md |
+
+## Template (lower half; the upper half is its mirror about the VPWR rail)
+
+li1 tracks j at y = 0.17 + 0.34 j: j0 VGND rail, j1 N contacts, j2 channel, j3 gate pads (poly contact
+at 1.165, 0.025 below the track, so that a 1.00 um P leg needs no fold: licon.9 + psdm.5a), j4 channel,
+j5 over P, j6 P contacts, j7 beside the middle rail (li1 passes under the met1 rail to the other half).
+Columns every 0.23 um (half a site); odd columns are the pin tracks. N diffusion from y = 0.235 up, P
+diffusion from 2.485 down (poly end caps keep poly.2 to the mirrored neighbour). VPWR contacts reach the
+middle met1 rail by an mcon on the contact and a met1 stub (track 7 stays free for nets crossing to the
+other half); VGND straps end on the outer li1 rails (mcons every 0.46).
+
+Pins: one li1 node on an odd column, tracks 2..5, with no other net's met1 on it or beside it and no
+other mcon within ct.2, so OpenROAD can drop a via on it.
+
+## Status (2026-12-16)
+
+Clean (Magic full DRC 0 between taps and in arrays, netgen LVS unique match, tests in mk/synth.mk):
+tests/cases/synth inv, nand2, nor2, aoi21, tgmux2 (transmission-gate mux), clkinv (clocked inverter).
+Not yet: the full adders and flops. They partition and place (about 25 sites for the DPL adder at gate
+pitch 3) but do not route: the single gate-pad row per half leaves too few crossing tracks. The gate
+pitch of 0.69 um (every gate has its own contacted pad) is the area limit; reaching the 8-site target
+needs 0.46 um poly pitch with shared/staggered gate contacts (two pad rows or pads over the N/P rows).
