@@ -27,3 +27,58 @@ $(BUILD)/results/views/lef_damage_%.res: $(BUILD)/views/kit/%.pinmoved.lef views
 	@tests/record.sh $@ "damage: LEF pin moved off its shape caught ($*)" \
 	  tests/expect_error.sh "pin B: LEF shape not on the layout pin shape" \
 	  $(PYTHON_EXE) views/lef/check_lef.py $< $(KIT_GDS) $*
+
+# ---- views of knurl cells ------------------------------------------------------------------
+# Cells with views: the synthesiser's clean cells (SYNTH_CELLS, mk/synth.mk).  Their layouts
+# come from build/layout/<c>/, RC netlists from the sign-off stage (build/signoff/<c>/rc/).
+VIEW_CELLS   ?= $(SYNTH_CELLS)
+LIB_CORNERS  := tt ss
+lib_file_tt  := lib/knurl__tt_025C_1v80.lib
+lib_file_ss  := lib/knurl__ss_100C_1v60.lib
+CHAR_SRC     := $(wildcard views/liberty/*.tcl)
+
+$(BUILD)/views/lef/%.lef: $(BUILD)/layout/%/%.mag views/lef/write_lef.tcl
+	@mkdir -p $(@D)
+	@KNURL_MAG=$< KNURL_OUT=$@ $(MAGIC) views/lef/write_lef.tcl >$@.log 2>&1 || { echo "write_lef $* failed: $@.log"; exit 1; }
+
+$(BUILD)/views/knurl.lef: $(foreach c,$(VIEW_CELLS),$(BUILD)/views/lef/$(c).lef) views/lef/assemble_lef.tcl tech/knurl_tech.tcl
+	@tclsh views/lef/assemble_lef.tcl $@ $(filter %.lef,$^)
+
+# Liberty: one cell group per cell and corner, area from the LEF SIZE.
+define lib_rules
+$(BUILD)/views/lib/$(1)/%.cell: cells/%/%.char.tcl $(BUILD)/signoff/%/rc.result $(BUILD)/views/lef/%.lef $(CHAR_SRC)
+	@mkdir -p $$(@D)
+	@tclsh views/liberty/characterise.tcl $$< $(BUILD)/signoff/$$*/rc/$$*.spice $$* $(1) $$@ \
+	  $$$$(awk '/^  SIZE/ {print $$$$2*$$$$4; exit}' $(BUILD)/views/lef/$$*.lef)
+$(BUILD)/views/$(notdir $(lib_file_$(1))): $(foreach c,$(VIEW_CELLS),$(BUILD)/views/lib/$(1)/$(c).cell) $(CHAR_SRC)
+	@tclsh views/liberty/assemble.tcl $(1) $$@ $$(filter %.cell,$$^)
+endef
+$(foreach k,$(LIB_CORNERS),$(eval $(call lib_rules,$(k))))
+
+# `make views` writes the committed views from the build; the tests below require that the
+# committed files equal a fresh build (so a stale LEF or Liberty fails CI).
+VIEW_FILES := lef/knurl.lef $(foreach k,$(LIB_CORNERS),$(lib_file_$(k)))
+.PHONY: views
+views: $(BUILD)/views/knurl.lef $(foreach k,$(LIB_CORNERS),$(BUILD)/views/$(notdir $(lib_file_$(k))))
+	@mkdir -p lef lib
+	@cp $(BUILD)/views/knurl.lef lef/knurl.lef
+	@$(foreach k,$(LIB_CORNERS),cp $(BUILD)/views/$(notdir $(lib_file_$(k))) $(lib_file_$(k));)
+	@echo "views written: $(VIEW_FILES)"
+
+# ---- Liberty re-simulation check, proven on a kit stand-in --------------------------------
+# tests/cases/liberty/fa_1_by_knurl_tt.lib is the kit fa_1 layout characterised by
+# views/liberty (our own output, kept as a test input); re-simulated on the same RC
+# extraction the sign-off stage makes, it must agree within 10 %, and with its delays halved
+# it must fail.
+KIT_FA_RC := $(BUILD)/signoff/sky130_fd_sc_hd__fa_1/rc/sky130_fd_sc_hd__fa_1.spice
+TEST_RESULTS += $(BUILD)/results/views/resim_kit_fa_1.res $(BUILD)/results/views/resim_damage_kit_fa_1.res
+$(BUILD)/results/views/resim_kit_fa_1.res: tests/cases/liberty/fa_1_by_knurl_tt.lib $(BUILD)/signoff/sky130_fd_sc_hd__fa_1/rc.result $(CHAR_SRC)
+	@tests/record.sh $@ "Liberty re-simulation on kit fa_1 within 10 %" \
+	  tclsh views/liberty/check_resim.tcl $< sky130_fd_sc_hd__fa_1 $(KIT_FA_RC) sky130_fd_sc_hd__fa_1 tt $(BUILD)/views/resim/kit_fa_1
+$(BUILD)/views/resim/fa_1_halved.lib: tests/cases/liberty/fa_1_by_knurl_tt.lib views/liberty/halve_delays.tcl
+	@mkdir -p $(@D)
+	@tclsh views/liberty/halve_delays.tcl $< >$@
+$(BUILD)/results/views/resim_damage_kit_fa_1.res: $(BUILD)/views/resim/fa_1_halved.lib $(BUILD)/signoff/sky130_fd_sc_hd__fa_1/rc.result $(CHAR_SRC)
+	@tests/record.sh $@ "damage: Liberty delay halved caught by re-simulation (kit fa_1)" \
+	  tests/expect_error.sh "(-50.0 %)" \
+	  tclsh views/liberty/check_resim.tcl $< sky130_fd_sc_hd__fa_1 $(KIT_FA_RC) sky130_fd_sc_hd__fa_1 tt $(BUILD)/views/resim/kit_fa_1_halved

@@ -1,0 +1,122 @@
+#!/usr/bin/env tclsh
+# Characterise one cell at one corner into a Liberty cell group.
+# usage: tclsh views/liberty/characterise.tcl SPEC NETLIST SUBCKT CORNER OUTFILE [AREA]
+#   SPEC     cells/<cell>/<cell>.char.tcl : a Tcl dict (kind, inputs, outputs, functions, ...)
+#   NETLIST  the RC-extracted SPICE netlist holding .subckt SUBCKT
+#   OUTFILE  the cell group text; a run folder OUTFILE.d holds decks and logs
+# The cell name written is the spec's 'name' (so a kit cell can stand in on a knurl spec).
+set here [file dirname [file normalize [info script]]]
+foreach f {spice.tcl comb.tcl write.tcl seq.tcl} { source $here/$f }
+
+proc read_spec {file} {
+    set fh [open $file]; set spec [read $fh]; close $fh
+    foreach k {name kind inputs outputs} {
+        if {![dict exists $spec $k]} { error "$file: spec has no '$k'" }
+    }
+    return $spec
+}
+
+proc cell_comb {spec netlist subckt corner dir area} {
+    set s ""
+    set name [dict get $spec name]
+    set leak [char::measure_leakage $spec $netlist $subckt $corner $dir]
+    append s "    cell (\"$name\") \{\n"
+    set sum 0.0
+    foreach l $leak {
+        lassign $l st v
+        append s "        leakage_power () \{\n            value : [char::num $v];\n"
+        append s "            when : \"[char::when $st]\";\n        \}\n"
+        set sum [expr {$sum + $v}]
+    }
+    append s "        area : [char::num $area];\n"
+    append s "        cell_leakage_power : [char::num [expr {$sum / [llength $leak]}]];\n"
+    append s [char::pg_pins]
+    # measure every arc; collect per input the capacitance seen
+    set cin [dict create]
+    set arcs [dict create]
+    foreach O [dict get $spec outputs] {
+        foreach P [dict get $spec inputs] {
+            set sides [lsearch -all -inline -not [dict get $spec inputs] $P]
+            set senses {}
+            set worst {}
+            foreach side [char::states $sides] {
+                set f0 [char::eval_function [dict get $spec functions $O] [dict merge $side [dict create $P 0]]]
+                set f1 [char::eval_function [dict get $spec functions $O] [dict merge $side [dict create $P 1]]]
+                if {$f0 == $f1} continue
+                lassign [char::measure_arc $spec $netlist $subckt $corner $dir $P $O $side] dir_r pts
+                lappend senses [expr {$dir_r eq "rise" ? "positive_unate" : "negative_unate"}]
+                dict for {i d} $pts {
+                    foreach k {rise_delay fall_delay rise_tr fall_tr rise_e fall_e} {
+                        set v [dict get $d $k]
+                        if {![dict exists $worst $i $k] || $v > [dict get $worst $i $k]} { dict set worst $i $k $v }
+                    }
+                    foreach k {cin_r cin_f} {
+                        set v [dict get $d $k]
+                        # capacitance at the smallest load, 0.05 ns slew (point 5): away from Miller extremes
+                        if {$i == 5 && (![dict exists $cin $P $k] || $v > [dict get $cin $P $k])} { dict set cin $P $k $v }
+                    }
+                }
+            }
+            if {$senses eq ""} continue
+            set senses [lsort -unique $senses]
+            set sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
+            dict set arcs $O $P [list $sense $worst]
+        }
+    }
+    foreach P [lsort [dict get $spec inputs]] {
+        set cr [dict get $cin $P cin_r]; set cf [dict get $cin $P cin_f]
+        append s "        pin (\"$P\") \{\n            direction : \"input\";\n"
+        append s "            capacitance : [char::num [expr {($cr + $cf) / 2}]];\n"
+        append s "            rise_capacitance : [char::num $cr];\n            fall_capacitance : [char::num $cf];\n"
+        append s "            max_transition : 1.500000;\n"
+        append s "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n        \}\n"
+    }
+    foreach O [lsort [dict get $spec outputs]] {
+        append s "        pin (\"$O\") \{\n            direction : \"output\";\n"
+        append s "            function : \"[dict get $spec functions $O]\";\n"
+        append s "            max_capacitance : [char::num [lindex $char::loads end]];\n"
+        append s "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
+        foreach P [lsort [dict keys [dict get $arcs $O]]] {
+            lassign [dict get $arcs $O $P] sense worst
+            set col {}
+            foreach k {rise_delay fall_delay rise_tr fall_tr rise_e fall_e} {
+                dict set col $k [lmap i [lsort -integer [dict keys $worst]] {dict get $worst $i $k}]
+            }
+            append s "            timing () \{\n                related_pin : \"$P\";\n"
+            append s "                timing_sense : \"$sense\";\n                timing_type : \"combinational\";\n"
+            append s [char::table cell_rise knurl_5x5 [dict get $col rise_delay] 16]
+            append s [char::table cell_fall knurl_5x5 [dict get $col fall_delay] 16]
+            append s [char::table rise_transition knurl_5x5 [dict get $col rise_tr] 16]
+            append s [char::table fall_transition knurl_5x5 [dict get $col fall_tr] 16]
+            append s "            \}\n"
+            append s "            internal_power () \{\n                related_pin : \"$P\";\n"
+            append s [char::table rise_power knurl_power_5x5 [dict get $col rise_e] 16]
+            append s [char::table fall_power knurl_power_5x5 [dict get $col fall_e] 16]
+            append s "            \}\n"
+        }
+        append s "        \}\n"
+    }
+    append s "    \}\n"
+    return $s
+}
+
+proc main {argv} {
+    lassign $argv specf netlist subckt corner outfile area
+    if {$area eq ""} { set area 0.0 }
+    set spec [read_spec $specf]
+    set dir $outfile.d
+    file delete -force $dir
+    switch [dict get $spec kind] {
+        comb { set text [cell_comb $spec $netlist $subckt $corner $dir $area] }
+        ff   { set text [cell_ff $spec $netlist $subckt $corner $dir $area] }
+        default { error "$specf: unknown kind [dict get $spec kind]" }
+    }
+    set tmp $outfile.tmp
+    set fh [open $tmp w]; puts -nonewline $fh $text; close $fh
+    file rename -force $tmp $outfile
+}
+
+if {[catch {main $argv} err]} {
+    puts stderr "characterise: $err"
+    exit 1
+}

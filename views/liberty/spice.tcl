@@ -1,0 +1,110 @@
+# ngspice driving for the Liberty characteriser: corners, decks, batch runs, .meas parsing.
+# Plain tclsh (no Magic).  One deck holds many copies of the cell (one per table point),
+# so the models load once per arc instead of once per point: that is what keeps a full
+# library characterisation inside the CI budget.
+namespace eval char {
+    # Corners as the kit names them; supply and temperature set here, never by the models.
+    variable corners {
+        tt {section tt vdd 1.8 temp 25  lib knurl__tt_025C_1v80 opcond tt_025C_1v80}
+        ss {section ss vdd 1.6 temp 100 lib knurl__ss_100C_1v60 opcond ss_100C_1v60}
+    }
+    # Table indices: a 5 x 5 subset spanning the kit's 7 x 7 range (0.01..1.5 ns, 0.5..60 fF).
+    # Five points per axis keep interpolation error small for our drive strengths and cut
+    # the simulation count by half against 7 x 7.
+    variable slews {0.01 0.05 0.15 0.5 1.5}
+    variable loads {0.0005 0.0034 0.0088 0.0231 0.0601}
+    # Thresholds as the kit: delays at 50 %, transitions 20-80 % (slew_derate 1.0).
+    variable lo 0.2
+    variable hi 0.8
+
+    proc corner {name key} {
+        variable corners
+        if {![dict exists $corners $name]} { error "unknown corner '$name' (tt, ss)" }
+        return [dict get $corners $name $key]
+    }
+
+    # Header common to every deck: models, temperature, supply value, the cell netlist.
+    proc deck_header {corner netlist} {
+        set pdk $::env(PDK_ROOT)/sky130A
+        set s "* knurl characterisation deck\n"
+        append s ".lib $pdk/libs.tech/combined/sky130.lib.spice [corner $corner section]\n"
+        append s ".temp [corner $corner temp]\n"
+        append s ".include [file normalize $netlist]\n"
+        append s ".param vdd=[corner $corner vdd]\n"
+        append s ".option method=gear\n"
+        return $s
+    }
+
+    # The port order of .subckt NAME in a SPICE file (continuation lines joined).
+    proc subckt_ports {netlist subckt} {
+        set fh [open $netlist]; set text [read $fh]; close $fh
+        regsub -all {\n\+} $text { } text
+        foreach line [split $text \n] {
+            if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $subckt} {
+                return [lrange $line 2 end]
+            }
+        }
+        error "$netlist: no .subckt $subckt"
+    }
+
+    # One instance line: every port mapped by name through the dict 'conn' (port -> net).
+    proc instance {name subckt ports conn} {
+        set s "X$name"
+        foreach p $ports {
+            if {![dict exists $conn $p]} { error "instance $name: port $p of $subckt not connected" }
+            append s " [dict get $conn $p]"
+        }
+        return "$s $subckt\n"
+    }
+
+    # PWL source that starts at level v0 and makes the listed edges: each edge {t v} ramps
+    # to v over the 0-100 % time of a 20-80 % slew 'sl' (ns), starting at time t (ns).
+    proc pwl {name node v0 edges sl vdd} {
+        variable lo; variable hi
+        set full [expr {$sl / ($hi - $lo)}]
+        set s "V$name $node 0 PWL(0 [expr {$v0*$vdd}]"
+        set v $v0
+        foreach e $edges {
+            lassign $e t vn
+            append s [format " %.6gn %g %.6gn %g" $t [expr {$v*$vdd}] [expr {$t+$full}] [expr {$vn*$vdd}]]
+            set v $vn
+        }
+        return "$s)\n"
+    }
+
+    # Run ngspice in batch in folder 'dir' on deck text; returns the dict of .meas results.
+    # A measurement ngspice could not make (no crossing) is absent from the dict; callers
+    # treat a missing value as an error, never as zero.
+    proc run {dir name deck} {
+        file mkdir $dir
+        set f [open $dir/.spiceinit w]
+        puts $f "set ngbehavior=hsa\nset ng_nomodcheck"
+        close $f
+        set f [open $dir/$name.sp w]; puts -nonewline $f "$deck.end\n"; close $f
+        set here [pwd]
+        cd $dir
+        set rc [catch {exec ngspice -b $name.sp >& $name.log} err]
+        cd $here
+        set fh [open $dir/$name.log]; set log [read $fh]; close $fh
+        # A .meas that finds no crossing prints "Error: measure ..."; that is a result (the
+        # value is then absent), not a failed run.  Any other error is.
+        foreach m [regexp -all -inline -line {^.*(?:Error|error:).*$} $log] {
+            if {![string match "*measure*" $m] && ![string match "*no. of data*" $m]} {
+                error "ngspice $dir/$name.sp: $m"
+            }
+        }
+        if {$rc && ![string match "*child process exited abnormally*" $err]} { error "ngspice $dir/$name.sp: $err" }
+        set res [dict create]
+        foreach line [split $log \n] {
+            if {[regexp {^\s*([a-z0-9_()]+)\s*=\s*([-+0-9.eE]+)} $line -> k v]} {
+                dict set res $k $v
+            }
+        }
+        return $res
+    }
+
+    proc need {res key what} {
+        if {![dict exists $res $key]} { error "measurement $key missing: $what" }
+        return [dict get $res $key]
+    }
+}

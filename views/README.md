@@ -1,0 +1,29 @@
+# views: LEF abstract and Liberty from the synthesised layouts
+
+| file | what |
+|---|---|
+| `lef/write_lef.tcl` | Magic batch: `lef write` of one cell after an extraction (pins from the layout's ports, OBS for other li1/met1, ANTENNAGATEAREA/ANTENNADIFFAREA); CLASS CORE, SITE knurl_dh, SYMMETRY X Y from cell properties |
+| `lef/assemble_lef.tcl` | `lef/knurl.lef`: SITE knurl_dh (from tech/knurl_tech.tcl) and every MACRO, in name order |
+| `lef/check_lef.py` | every signal pin's LEF shapes lie on the li1 of the layout net its label names (traced through mcon/met1), and cover an li1 track crossing with an mcon landing |
+| `lef/move_pin.tcl` | damage for the check: one pin rectangle moved |
+| `liberty/characterise.tcl` | one cell, one corner -> a Liberty cell group, from `cells/<c>/<c>.char.tcl` (function, kind) and the RC-extracted netlist |
+| `liberty/spice.tcl` | corners (tt 1.8 V 25 C, ss 1.6 V 100 C), deck header, ngspice batch runs, `.meas` parsing |
+| `liberty/comb.tcl` | combinational arcs: every sensitising side state, worst value per table point; leakage per state |
+| `liberty/seq.tcl` | flip-flops: CLK->Q, clear/preset arcs, setup/hold/recovery/removal by bisection, min pulse widths, test_cell |
+| `liberty/write.tcl` | Liberty text with fixed number formats (byte-identical regeneration) |
+| `liberty/assemble.tcl` | one corner's file from the cell groups |
+| `liberty/check_resim.tcl` | re-simulates the slowest arc at the table's middle point in a fresh deck; within 10 % or fail |
+| `liberty/halve_delays.tcl` | damage for the re-simulation check |
+
+## Characterisation method
+- In-house Tcl driver of ngspice 45 (LibreCell's characteriser is not available here; `charlib` was measured
+  and does not read ngspice 45's `.meas` results, see ../shared/notes/toolchain.md).
+- Tables 5 x 5: input slew 0.01, 0.05, 0.15, 0.5, 1.5 ns (20-80 %) x load 0.5, 3.4, 8.8, 23.1, 60.1 fF, a subset
+  spanning the kit's 7 x 7 range; five points per axis halve the simulation count against 7 x 7.
+- One deck holds one copy of the cell per table point, so the models load once per arc.
+- Delays 50 %-50 %, transitions 20-80 % (slew_derate 1.0), as the kit's Liberty.
+- Internal energy: charge from the instance's own VPWR source over the edge's window, minus C*V^2 for a rising
+  output (the part that charges the load).
+- Constraints: bisection (8 steps, 14 ps) on the data edge time; pass = Q crosses 50 % towards the expected value
+  no later than 10 % beyond the crossing seen with ample margin, and ends there. Constraint tables are over the
+  clock slew (0.01, 0.5, 1.5 ns), data slew 0.15 ns.
