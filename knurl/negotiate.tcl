@@ -231,6 +231,7 @@ namespace eval knurl::negotiate {
         set routes [dict create]
         set hist [dict create]
         set pf 0.5
+        if {[info exists ::env(KNURL_DEBUG)]} { puts stderr "negotiate: fixed-only conflicts: [conflicted pres]" }
         for {set it 1} {$it <= $maxiter} {incr it} {
             foreach net $order {
                 if {[dict exists $routes $net]} { remove pres $net {*}[dict get $routes $net] }
@@ -244,7 +245,7 @@ namespace eval knurl::negotiate {
                 add pres $net {*}$r
             }
             set bad [conflicted pres]
-            if {[info exists ::env(KNURL_DEBUG)]} { puts stderr "negotiate pass $it: [llength $bad] conflicts, pf $pf, [::tcl::clock::milliseconds]" }
+            if {[info exists ::env(KNURL_DEBUG)]} { puts stderr "negotiate pass $it: [llength $bad] conflicts [lrange $bad 0 5], pf $pf, [::tcl::clock::milliseconds]" }
             if {![llength $bad]} {
                 return [finish $routes $fixed $pinnets]
             }
