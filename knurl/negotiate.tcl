@@ -211,11 +211,12 @@ namespace eval knurl::negotiate {
             set n [lindex $nets 0]
             if {[m1 $k]} {
                 lassign [split $k ,] - h i j
-                if {[occ pres "m,$h,[expr {$i+1}],$j" $n]} { lappend bad $k }
+                set r "m,$h,[expr {$i+1}],$j"
             } else {
                 lassign [split $k ,] h i j
-                if {[occ pres "$h,[expr {$i+1}],$j" $n]} { lappend bad $k }
+                set r "$h,[expr {$i+1}],$j"
             }
+            if {[occ pres $r $n]} { lappend bad $k $r }
         }
         return [lsort -unique $bad]
     }
@@ -249,7 +250,14 @@ namespace eval knurl::negotiate {
             if {![llength $bad]} {
                 return [finish $routes $fixed $pinnets]
             }
-            foreach k $bad { dict incr hist $k 5 }
+            # History on the routing nodes themselves (a via conflict charges the li1 and
+            # met1 nodes under it, which is where the router pays).
+            foreach k $bad {
+                if {[string match v,* $k]} {
+                    set l [string range $k 2 end]
+                    dict incr hist $l 5; dict incr hist "m,$l" 5
+                } else { dict incr hist $k 5 }
+            }
             set pf [expr {$pf * 1.3}]
         }
         set nets {}
