@@ -21,29 +21,50 @@ proc knurl::run {spice out} {
     set done 0; set firsterr ""
     foreach pitch {3 4} {
         set knurl::place::pitch $pitch
-        set halves [knurl::partition::split $legs $ni]
-        set cands {}
-        foreach h {0 1} {
-            set hl [lindex $halves $h]
-            set nd {}; set pd {}
-            foreach dv $hl { if {[dict get $dv type] eq "n"} { lappend nd $dv } else { lappend pd $dv } }
-            lappend cands [expr {[llength $hl] ? [knurl::order::best $nd $pd $ni] : [list {}]}]
-        }
-        # Pairs of candidates for the two halves, best first along the diagonals.
-        set n0 [llength [lindex $cands 0]]; set n1 [llength [lindex $cands 1]]
-        set pairs {}
-        for {set s 0} {$s < $n0 + $n1} {incr s} {
-            for {set a 0} {$a <= $s} {incr a} {
-                set b [expr {$s - $a}]
-                if {$a < $n0 && $b < $n1} { lappend pairs [list $a $b] }
+        # Each partition option placed; the narrowest (by its best column order) first.
+        set opts {}
+        foreach halves [knurl::partition::options $legs $ni] {
+            set cands {}
+            set w 0
+            foreach h {0 1} {
+                set hl [lindex $halves $h]
+                set nd {}; set pd {}
+                foreach dv $hl { if {[dict get $dv type] eq "n"} { lappend nd $dv } else { lappend pd $dv } }
+                set c [expr {[llength $hl] ? [knurl::order::best $nd $pd $ni] : [list {}]}]
+                if {[lindex $c 0] ne ""} { set w [expr {max($w, [dict get [lindex $c 0] width])}] }
+                lappend cands $c
             }
+            lappend opts [list $w [llength $opts] $cands]
         }
-        # Large cells: the best pair only (each attempt may negotiate for a while).
-        set ntry [expr {[llength $legs] > 12 ? 1 : 6}]
-        foreach pr [lrange $pairs 0 [expr {$ntry - 1}]] {
-            lassign $pr a b
-            if {![catch {knurl::place_route [list [lindex $cands 0 $a] [lindex $cands 1 $b]] $ni $ports} res]} { set done 1; break }
-            if {$firsterr eq ""} { set firsterr $res }
+        # Attempts: each option at its own width and with one or two spare sites (room for
+        # detours), narrowest first.
+        set tries {}
+        foreach opt $opts {
+            foreach extra {0 1 2} { lappend tries [list [expr {[lindex $opt 0] + $extra}] [lindex $opt 1] $extra [lindex $opt 2]] }
+        }
+        set opts [lsort -integer -index 0 [lsort -integer -index 2 [lsort -integer -index 1 $tries]]]
+        foreach opt $opts {
+            set knurl::place::extra [lindex $opt 2]
+            set cands [lindex $opt 3]
+            # Pairs of candidates for the two halves, best first along the diagonals.
+            set n0 [llength [lindex $cands 0]]; set n1 [llength [lindex $cands 1]]
+            set pairs {}
+            for {set s 0} {$s < $n0 + $n1} {incr s} {
+                for {set a 0} {$a <= $s} {incr a} {
+                    set b [expr {$s - $a}]
+                    if {$a < $n0 && $b < $n1} { lappend pairs [list $a $b] }
+                }
+            }
+            # Large cells: the best pair only (each attempt may negotiate for a while).
+            set ntry [expr {[llength $legs] > 12 ? 1 : 6}]
+            foreach pr [lrange $pairs 0 [expr {$ntry - 1}]] {
+                lassign $pr a b
+                if {![catch {knurl::place_route [list [lindex $cands 0 $a] [lindex $cands 1 $b]] $ni $ports} res]} { set done 1; break }
+                if {$firsterr eq ""} { set firsterr $res }
+            }
+            if {$done} break
+            # Large cells: only the narrowest partition.
+            if {[llength $legs] > 12} break
         }
         if {$done} break
     }
@@ -111,6 +132,7 @@ proc knurl::run {spice out} {
 proc knurl::place_route {pls ni ports} {
     set W 0
     foreach pl $pls { if {$pl ne ""} { set W [expr {max($W, [dict get $pl width])}] } }
+    incr W $knurl::place::extra
     # Terminals and pre-owned nodes.
     set imax [expr {2 * $W - 1}]
     set terms [dict create]; set fixed [dict create]; set tnames [dict create]

@@ -126,5 +126,27 @@ namespace eval knurl::partition {
         }
         return $side
     }
+    # Partitions worth placing: the scored best, everything in one half, and the refined
+    # half-half split (the score only estimates width; main.tcl places each and keeps the
+    # narrowest that routes).
+    proc options {legs ni} {
+        set opts [list [split $legs $ni] [list $legs {}]]
+        # Small cells: every split by gate nets (all legs of a gate net on one side, so
+        # N/P pairs stay together), for up to 5 gate nets.
+        set gates [lsort -unique [lmap dv $legs {dict get $dv g}]]
+        set k [llength $gates]
+        if {[llength $legs] <= 12 && $k >= 2 && $k <= 5} {
+            for {set m 1} {$m < (1 << ($k - 1))} {incr m} {
+                set up {}
+                for {set b 0} {$b < $k - 1} {incr b} { if {($m >> $b) & 1} { lappend up [lindex $gates $b] } }
+                set h0 {}; set h1 {}
+                foreach dv $legs { if {[dict get $dv g] in $up} { lappend h1 $dv } else { lappend h0 $dv } }
+                lappend opts [list $h0 $h1]
+            }
+        }
+        set out {}
+        foreach o $opts { if {$o ni $out} { lappend out $o } }
+        return $out
+    }
     proc bysize {a b} { expr {[llength $b] - [llength $a]} }
 }

@@ -14,6 +14,8 @@ namespace eval knurl::place {
     # 4 (a free column beside every gate pad, so li1 can cross the pad row anywhere)
     # when routing fails at 3.
     variable pitch 3
+    # Spare sites added to the right of the placement when routing needs room.
+    variable extra 0
     proc columns {cols ndevs pdevs netinfo} {
         set devs [dict create n $ndevs p $pdevs]
         set lastany -100
