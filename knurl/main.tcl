@@ -19,6 +19,8 @@ proc knurl::run {spice out} {
     # Place and route at the densest gate pitch, trying the best few column orders; if
     # none routes, spread the gates and try again.  The first error is reported.
     set done 0; set firsterr ""
+    # Small cells have many cheap alternatives: negotiate briefly on each.
+    set knurl::negotiate::maxiter [expr {[llength $legs] > 12 ? 80 : 15}]
     foreach pitch {3 4} {
         set knurl::place::pitch $pitch
         # Each partition option placed; the narrowest (by its best column order) first.
