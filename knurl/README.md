@@ -45,9 +45,17 @@ other mcon within ct.2, so OpenROAD can drop a via on it.
 
 ## Status (2026-12-16)
 
-Clean (Magic full DRC 0 between taps and in arrays, netgen LVS unique match, tests in mk/synth.mk):
-tests/cases/synth inv, nand2, nor2, aoi21, tgmux2 (transmission-gate mux), clkinv (clocked inverter).
-Not yet: the full adders and flops. They partition and place (about 25 sites for the DPL adder at gate
-pitch 3) but do not route: the single gate-pad row per half leaves too few crossing tracks. The gate
-pitch of 0.69 um (every gate has its own contacted pad) is the area limit; reaching the 8-site target
-needs 0.46 um poly pitch with shared/staggered gate contacts (two pad rows or pads over the N/P rows).
+Clean (Magic full DRC 0 between kit taps and in an abutment array, netgen LVS unique match, also 0 on the
+kit KLayout deck when run by hand; tests in mk/synth.mk; sizes in reports/synth.md):
+tests/cases/synth inv (3 sites), nand2 (4), nor2 (4), aoi21 (6), tgmux2 (transmission-gate mux, 7),
+clkinv (clocked inverter, 5).
+
+Not yet: the full adders and the flops. The adders partition and place (about 24-25 sites at gate pitch 3,
+three times the 8-site target) but neither router finishes: negotiated routing plateaus at 15-50
+conflicts (most near the middle rail and the gate-pad row). Two limits of this template:
+- gate pitch 0.69 um: every gate column has its own poly-contact pad on the one pad track between the
+  N and P rows (pads 0.27 wide need poly.2 0.21); 0.46 um pitch needs staggered or shared gate contacts,
+  e.g. pads between rows of the other half, or a second pad track where both legs are 0.42 wide;
+- one pad track per half leaves few li1 tracks across the channel, so met1 carries most crossings.
+Next steps, in order: a second gate-pad track for narrow legs (most devices in cells/ are 0.42 um), then
+0.46 um gate pitch, then route the adders; the flops follow.
