@@ -12,7 +12,8 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      ?= sky130A
 TOP        := $(abspath .)
 BUILD      := $(TOP)/build
-CELLS      := $(sort $(notdir $(wildcard cells/*)))
+# a cell is a folder of cells/ holding its schematic cells/<c>/<c>.sch
+CELLS      := $(sort $(foreach d,$(wildcard cells/*),$(if $(wildcard $(d)/$(notdir $(d)).sch),$(notdir $(d)))))
 MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAKEFLAGS  += --no-builtin-rules
 # keep intermediate files (damaged copies, extractions) for inspection after a run
