@@ -11,7 +11,7 @@
 
 SO          := $(BUILD)/signoff
 SO_RES      := $(BUILD)/results/signoff
-SO_SCRIPTS  := $(wildcard signoff/*.sh signoff/*.tcl signoff/*.py)
+SO_SCRIPTS  := $(filter-out signoff/report.%,$(wildcard signoff/*.sh signoff/*.tcl signoff/*.py))
 SO_KITDIR   := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 SO_KIT_GDS  := $(SO_KITDIR)/gds/sky130_fd_sc_hd.gds
 SO_CORNERS  := tt ss
@@ -54,10 +54,12 @@ so_catch_swap    := lvs=LVS~mismatch
 so_catch_swap_sdfxtp_1 := lvs=LVS~mismatch sim_tt=FAIL
 so_checks_none   := magic_tap magic_array klayout_tap klayout_array lvs rc
 
-# Pending: checks of other stages' views, listed in the report, never counted as passing.
-SO_PENDING := \
-    "LEF pin moved off its shape -> caught by the views stage's LEF check (results/views/lef_damage_*), not repeated here" \
-    "Liberty delay halved -> Liberty re-simulation check (views issue, not yet written)"
+# Damage kinds that other stages' checks catch (listed in the report, counted there).
+SO_ELSEWHERE := \
+    "LEF pin moved off its shape: views LEF check, results/views/lef_damage_<kit cell>" \
+    "Liberty delay halved: views Liberty re-simulation, results/views/resim_damage_kit_fa_1"
+# Pending: listed in the report, never counted as passing (filled in below).
+SO_PENDING :=
 
 # ---- per-cell run rules -------------------------------------------------------------------
 # so_cell_runs(CELL, LAYOUT, REF.spice, REFCELL, BENCHCELL)
@@ -143,11 +145,19 @@ $(foreach k,magic_tap magic_array klayout_tap klayout_array,$(eval $(call so_res
 $(eval $(call so_result,knurl_case_original,orig,))
 $(eval $(call so_result,knurl_case_mirrored_copy,orig,copy~of~sky130_fd_sc_hd__fa_1))
 
+# The damage machinery itself: a damage that nothing catches must fail its test.  The
+# undamaged fa_1 copy posing as a damage that LVS should catch must be reported as missed.
+TEST_RESULTS += $(SO_RES)/meta/uncaught_damage_fails.res
+$(SO_RES)/meta/uncaught_damage_fails.res: $(SO)/sky130_fd_sc_hd__fa_1__dmg_none/lvs.result tests/expect_error.sh
+	@tests/record.sh $@ "signoff: a damage that nothing catches fails its test" \
+	    tests/expect_error.sh "command succeeded, expected failure" \
+	    tests/expect_error.sh "LVS mismatch" signoff/verdict.sh $<
+
 # ---- report ----------------------------------------------------------------------------------
 SO_RESULTS := $(filter $(SO_RES)/%,$(TEST_RESULTS))
 ALL_TARGETS += reports/signoff.md
 .PHONY: signoff signoff-report
 signoff signoff-report: reports/signoff.md
 reports/signoff.md: $(SO_RESULTS) signoff/report.sh signoff/report.tcl
-	@signoff/report.sh $(SO) $(SO_RES) "make signoff-report" $(SO_PENDING) >$@.tmp && mv $@.tmp $@
+	@SO_ELSEWHERE='$(subst ','',$(SO_ELSEWHERE))' signoff/report.sh $(SO) $(SO_RES) "make signoff-report" $(SO_PENDING) >$@.tmp && mv $@.tmp $@
 	@echo "wrote $@"

@@ -10,7 +10,9 @@ t0=$(now_ms)
 SO_LAYOUT=$layout SO_CELL=$cell SO_MODE=$mode SO_OUT=$out run_magic "$SO_DIR/magic_drc.tcl" "$out/$mode.magic.log"
 total=$(sed -n 's/^DRC_TOTAL //p' "$out/$mode.magic.log")
 # No DRC_TOTAL line or no GDS means Magic stopped early (bad layout, script error): no verdict.
-[ -n "$total" ] && [ -s "$out/$mode.gds" ] || { tail -20 "$out/$mode.magic.log" >&2; die "Magic DRC of $cell ($mode) did not complete; see $out/$mode.magic.log"; }
+[ -n "$total" ] && [ -s "$out/$mode.gds" ] || { grep -E 'Error|signoff:' "$out/$mode.magic.log" | tail -5 >&2; die "Magic DRC of $cell ($mode) did not complete; see $out/$mode.magic.log"; }
+# The count means nothing unless the full rule set was the one checked.
+grep -q 'DRC style is now "drc(full)"' "$out/$mode.magic.log" || die "Magic did not switch to drc(full); see $out/$mode.magic.log"
 {
     echo "# Magic drc(full), $cell in arrangement '$mode', flattened; count = boxes from 'drc listall why'"
     grep '^DRC_RULE ' "$out/$mode.magic.log" | sed 's/^DRC_RULE /rule /'

@@ -27,6 +27,16 @@ namespace eval knurl_so {
         if {[cellname list self] ne $cell} {
             error "signoff: '$file' does not hold cell '$cell'"
         }
+        # A cell that Magic could not read comes up empty, and an empty cell is DRC-clean:
+        # refuse it here rather than report a false zero.
+        select top cell
+        select area
+        set types [lsort -unique [lmap x [lindex [what -list] 0] {lindex $x 0}]]
+        select clear
+        if {[lsearch $types poly] < 0 || [lsearch $types locali] < 0} {
+            error "signoff: cell '$cell' from '$file' holds no poly or li1 (layers: $types)"
+        }
+        puts "CELL_LAYERS $types"
     }
     # Abutment box in microns {x0 y0 x1 y1}: Magic's FIXED_BBOX property (set by the
     # generator, by the kit's .mag files, and by gds read from the prBoundary layer).

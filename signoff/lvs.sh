@@ -13,7 +13,7 @@ setup=$PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl
 mkdir -p "$out/lvs"; rm -f "$out/lvs.result" "$out/lvs/$cell.spice" "$out/lvs/netgen.out"
 t0=$(now_ms)
 SO_LAYOUT=$layout SO_CELL=$cell SO_KIND=lvs SO_OUT=$out/lvs run_magic "$SO_DIR/magic_extract.tcl" "$out/lvs/extract.log"
-[ -s "$out/lvs/$cell.spice" ] || { tail -20 "$out/lvs/extract.log" >&2; die "extraction of $cell wrote no netlist; see $out/lvs/extract.log"; }
+[ -s "$out/lvs/$cell.spice" ] || { grep -E 'Error|signoff:' "$out/lvs/extract.log" | tail -5 >&2; die "extraction of $cell wrote no netlist; see $out/lvs/extract.log"; }
 ( cd "$out/lvs" && netgen -batch lvs "$cell.spice $cell" "$ref $refcell" "$setup" netgen.out -json ) \
     >"$out/lvs/netgen.log" 2>&1
 [ -s "$out/lvs/netgen.out" ] || die "netgen wrote no report; see $out/lvs/netgen.log"

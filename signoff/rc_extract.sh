@@ -11,7 +11,7 @@ mkdir -p "$out/rc"; rm -f "$out/rc.result" "$out/rc/$cell.spice"
 t0=$(now_ms)
 SO_LAYOUT=$layout SO_CELL=$cell SO_KIND=rc SO_OUT=$out/rc run_magic "$SO_DIR/magic_extract.tcl" "$out/rc/extract.log"
 net=$out/rc/$cell.spice
-[ -s "$net" ] || { tail -20 "$out/rc/extract.log" >&2; die "RC extraction of $cell wrote no netlist; see $out/rc/extract.log"; }
+[ -s "$net" ] || { grep -E 'Error|signoff:' "$out/rc/extract.log" | tail -5 >&2; die "RC extraction of $cell wrote no netlist; see $out/rc/extract.log"; }
 t1=$(now_ms)
 nx=$(grep -c '^X' "$net"); nr=$(grep -c '^R' "$net"); nc=$(grep -c '^C' "$net")
 hdr=$(grep -c "^\.subckt $cell " "$net")

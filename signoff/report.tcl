@@ -14,9 +14,9 @@ proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 # Short cell text: PASS/FAIL, what the check saw, seconds.
 proc cell_text {so cell check verdict expect} {
     global report
-    set f $so/$cell/$report($check)
+    set f [expr {[info exists report($check)] ? "$so/$cell/$report($check)" : ""}]
     set what ""; set secs ""
-    if {[file exists $f]} {
+    if {$f ne "" && [file exists $f]} {
         set t [slurp $f]
         regexp -line {^seconds (\S+)} $t -> secs
         if {[regexp -line {^VERDICT \S+ [^:]*: (.*)$} $t -> what]} {
@@ -67,11 +67,22 @@ foreach c $order { foreach cell $cells { if {[info exists cellv($cell,$c)]} { la
 puts "| cell | [join [lmap c $used {dict get $title $c}] { | }] |"
 puts "|---|[string repeat ---| [llength $used]]"
 foreach cell $cells {
+    if {![llength [lmap c $used {expr {[info exists cellv($cell,$c)] ? 1 : [continue]}}]]} continue
     set row {}
     foreach c $used { lappend row [expr {[info exists cellv($cell,$c)] ? $cellv($cell,$c) : "-"}] }
     puts "| `$cell` | [join $row { | }] |"
 }
+foreach cell $cells {
+    foreach key [array names cellv $cell,*] {
+        set c [lindex [split $key ,] 1]
+        if {$c ni $order} { puts "\n- `$c` ($cell): [lindex [split $cellv($key) :] 0]" }
+    }
+}
 puts "\nTotals: [expr {[info exists n(PASS)] ? $n(PASS) : 0}] passed, [expr {[info exists n(FAIL)] ? $n(FAIL) : 0}] failed."
+if {[info exists ::env(SO_ELSEWHERE)] && [string trim $::env(SO_ELSEWHERE)] ne ""} {
+    puts "\n## Damage kinds caught by other stages' checks\n"
+    foreach p $::env(SO_ELSEWHERE) { puts "- $p" }
+}
 if {[llength $pending]} {
     puts "\n## Pending (listed, not counted as passing)\n"
     foreach p $pending { puts "- $p" }

@@ -47,9 +47,9 @@ caught damage.
 | swap | fa_1 A/CIN labels exchanged | LVS (a full adder is symmetric: simulation cannot see it) |
 | swap | sdfxtp_1 D/SCD labels exchanged (the planted fault) | LVS and extracted sim |
 
-LEF pin moved off its shape: caught by the views stage's own LEF check (`mk/views.mk`,
-`lef_damage_<cell>`). Liberty delay halved: pending (listed in the report, not counted) until the
-Liberty re-simulation check exists. The views stage reads the RC netlist from
+LEF pin moved off its shape and Liberty delay halved are caught by the views stage's own checks
+(`mk/views.mk`: `lef_damage_<cell>`, `resim_damage_kit_fa_1`); the report lists them.
+The views stage reads the RC netlist from
 `build/signoff/<cell>/rc/<cell>.spice`: keep that path.
 
 ## Tool traps found here (in addition to ../shared/notes/toolchain.md)
