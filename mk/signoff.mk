@@ -145,6 +145,16 @@ $(foreach k,magic_tap magic_array klayout_tap klayout_array,$(eval $(call so_res
 $(eval $(call so_result,knurl_case_original,orig,))
 $(eval $(call so_result,knurl_case_mirrored_copy,orig,copy~of~sky130_fd_sc_hd__fa_1))
 
+# Reference damage: one device's W changed in a copy of the reference netlist.  netgen
+# still reports "Circuits match uniquely" for it, with property errors: LVS must fail on them.
+$(SO)/ref/%__refwidth.spice: $(SO)/ref/%.spice
+	@awk '!done && /^X/ && sub(/ w=[^ ]+/, " w=500000u") {done=1} {print}' $< >$@.tmp && \
+	    ! cmp -s $< $@.tmp && mv $@.tmp $@
+$(SO)/sky130_fd_sc_hd__fa_1__dmg_refwidth/lvs.result: $(SO_KITDIR)/mag/sky130_fd_sc_hd__fa_1.mag \
+    $(SO)/ref/sky130_fd_sc_hd__fa_1__refwidth.spice $(SO_SCRIPTS)
+	@signoff/lvs.sh $< sky130_fd_sc_hd__fa_1 $(word 2,$^) sky130_fd_sc_hd__fa_1 $(@D)
+$(eval $(call so_result,sky130_fd_sc_hd__fa_1__dmg_refwidth,lvs,Property~errors))
+
 # The damage machinery itself: a damage that nothing catches must fail its test.  The
 # undamaged fa_1 copy posing as a damage that LVS should catch must be reported as missed.
 TEST_RESULTS += $(SO_RES)/meta/uncaught_damage_fails.res

@@ -46,6 +46,7 @@ caught damage.
 | cut | the unlabelled li1 shape joining most contacts removed | LVS; extracted sim (fa_1) |
 | swap | fa_1 A/CIN labels exchanged | LVS (a full adder is symmetric: simulation cannot see it) |
 | swap | sdfxtp_1 D/SCD labels exchanged (the planted fault) | LVS and extracted sim |
+| refwidth | one device's W changed in a copy of fa_1's reference netlist | LVS property errors (netgen still says "match uniquely") |
 
 LEF pin moved off its shape and Liberty delay halved are caught by the views stage's own checks
 (`mk/views.mk`: `lef_damage_<cell>`, `resim_damage_kit_fa_1`); the report lists them.
@@ -61,6 +62,8 @@ The views stage reads the RC netlist from
 - Magic re-generating a cell read from GDS (`gds read`, not readonly) writes different nsdm/psdm/
   hvtp than the input: the kit deck then reports hvtp.2, nsdm.1, psdm.1, npc.2 on a clean kit
   cell. `gds readonly true` keeps the input bytes.
+- netgen on a W change: `Final result: Circuits match uniquely.` plus `Property errors were found`
+  (confirmed by the refwidth damage).
 - Originality: distinct kit cells match each other up to 0.93 (nand2_1 vs nor2_1 mirrored), so
   a lower threshold would flag the common row style, not a copy.
 - ngspice runs slow down sharply when many run at once on a loaded machine (8 parallel fa_1
