@@ -1,10 +1,12 @@
 # Write reports/cells.md (to stdout) from the xschem netlists and the bench results.
-# usage: tclsh bench/report_cells.tcl BUILD "ALL CELLS" "CELLS WITH .vec"
+# usage: tclsh bench/report_cells.tcl BUILD "ALL CELLS" "CELLS WITH .vec" "KIT:CELL anchors"
 # Per cell: transistor count (n/p), total gate width (sum of W x nf x m, um), and from the
 # pre-layout bench at tt and ss: verdict, output swing (worst low level, worst high level at
-# the samples, over all outputs), worst propagation delay, energy of the run.  The kit's
-# sky130_fd_sc_hd__fa_1, on the same bench and vectors, is the anchor row.
-lassign $argv build cells benchcells
+# the samples, over all outputs), worst propagation delay, energy of the run.  Each knurl
+# cell with a kit anchor is followed by the kit cell's row, same bench, same vectors.
+lassign $argv build cells benchcells anchors
+foreach a $anchors { lassign [split $a :] k c; dict lappend anchor_of $c $k }
+if {![info exists anchor_of]} { set anchor_of {} }
 set kit $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 proc um {v} {
@@ -71,6 +73,10 @@ foreach c $cells {
     } else {
         puts [row $c $dev {"no .vec" - - - -} {"no .vec" - - - -}]
     }
+    if {[dict exists $anchor_of $c]} {
+        foreach k [dict get $anchor_of $c] {
+            set kd $build/bench/kit/$k
+            puts [row "$k (kit, same vectors)" [devices $kit $k] [bench $kd/tt] [bench $kd/ss]]
+        }
+    }
 }
-set kd $build/bench/kit/sky130_fd_sc_hd__fa_1
-puts [row "sky130_fd_sc_hd__fa_1 (kit, knurl__fa_dpl_1 vectors)" [devices $kit sky130_fd_sc_hd__fa_1] [bench $kd/tt] [bench $kd/ss]]

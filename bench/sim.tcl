@@ -140,13 +140,13 @@ foreach t [lrange [regexp -all -inline {\S+} [lindex [dict get $blocks $want] 0]
 
 # ---- connect pins by name ---------------------------------------------------------
 # Supplies: VPWR has its own source (its current is the cell's energy); VPB on the same
-# node; VGND and VNB at ground.
+# node; VGND and VNB at ground, and VSUBS, the substrate port Magic's extraction may add.
 set lin [string tolower $inputs]; set lout [string tolower $outputs]
 set conn {}
 foreach p $pins {
     set lp [string tolower $p]
     if {$lp in {vpwr vpb}} { lappend conn vpwr
-    } elseif {$lp in {vgnd vnb}} { lappend conn 0
+    } elseif {$lp in {vgnd vnb vsubs}} { lappend conn 0
     } elseif {$lp in $lin || $lp in $lout} { lappend conn n_$lp
     } else { die "subckt $subckt pin '$p' is neither a stimulus input/output nor a supply" }
 }

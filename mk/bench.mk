@@ -29,14 +29,21 @@ $(foreach c,$(BENCH_CELLS),$(foreach k,$(BENCH_CORNERS),$(eval $(call bench_run,
 bench: $(BENCH_RESULTS)
 	@tests/summarise.sh $(BENCH_RES) $(BENCH_RESULTS)
 
-# --- the same bench on the kit's full adder (anchor for comparison, and proof that pins are
-# connected by name from any netlist) ------------------------------------------------------
-BENCH_KIT     := $(foreach k,$(BENCH_CORNERS),$(BENCH_RES)/kit_fa_1.$(k).res)
+# --- the same benches on the kit's equivalents (anchors for comparison, and proof that pins
+# are connected by name from any netlist).  KIT:CELL = kit cell run on CELL's vectors; an
+# anchor runs when CELL has a .vec.
+BENCH_ANCHORS := sky130_fd_sc_hd__fa_1:knurl__fa_dpl_1 sky130_fd_sc_hd__sdfxtp_1:knurl__sdff_1 \
+                 sky130_fd_sc_hd__sdfrtp_1:knurl__sdffr_1 sky130_fd_sc_hd__sdfstp_1:knurl__sdffs_1 \
+                 sky130_fd_sc_hd__edfxtp_1:knurl__edff_1 sky130_fd_sc_hd__sedfxtp_1:knurl__sedff_1
+BENCH_ANCHORS := $(foreach a,$(BENCH_ANCHORS),$(if $(filter $(word 2,$(subst :, ,$(a))),$(BENCH_CELLS)),$(a)))
+define bench_kit
+$(BENCH_RES)/kit_$(1).$(3).res: cells/$(2)/$(2).vec cells/$(2)/$(2).v $(BENCH_SCRIPTS)
+	@tests/record.sh $$@ "bench $(1) $(3) on the $(2) vectors" bench/sim.sh \
+	    --cell $(2) --netlist $(KIT_SPICE) --subckt $(1) --corner $(3) --out $(BUILD)/bench/kit/$(1)/$(3)
+endef
+$(foreach a,$(BENCH_ANCHORS),$(foreach k,$(BENCH_CORNERS),$(eval $(call bench_kit,$(word 1,$(subst :, ,$(a))),$(word 2,$(subst :, ,$(a))),$(k)))))
+BENCH_KIT     := $(foreach a,$(BENCH_ANCHORS),$(foreach k,$(BENCH_CORNERS),$(BENCH_RES)/kit_$(word 1,$(subst :, ,$(a))).$(k).res))
 TEST_RESULTS  += $(BENCH_KIT)
-$(BENCH_RES)/kit_fa_1.%.res: cells/knurl__fa_dpl_1/knurl__fa_dpl_1.vec cells/knurl__fa_dpl_1/knurl__fa_dpl_1.v $(BENCH_SCRIPTS)
-	@tests/record.sh $@ "bench sky130_fd_sc_hd__fa_1 $* on the knurl__fa_dpl_1 vectors" bench/sim.sh \
-	    --cell knurl__fa_dpl_1 --netlist $(KIT_SPICE) --subckt sky130_fd_sc_hd__fa_1 --corner $* \
-	    --out $(BUILD)/bench/kit/sky130_fd_sc_hd__fa_1/$*
 
 # --- the bench must be able to fail ---------------------------------------------------------
 # SUM and COUT exchanged inside the adder (a full adder is symmetric in A, B, CIN, so an input
@@ -63,7 +70,7 @@ cells-report: reports/cells.md
 ALL_TARGETS += reports/cells.md
 reports/cells.md: $(BENCH_RESULTS) $(BENCH_KIT) $(foreach c,$(CELLS),$(BUILD)/netlist/$(c).spice) bench/report_cells.tcl
 	@mkdir -p reports
-	@tclsh bench/report_cells.tcl $(BUILD) "$(CELLS)" "$(BENCH_CELLS)" > $@.tmp && mv $@.tmp $@
+	@tclsh bench/report_cells.tcl $(BUILD) "$(CELLS)" "$(BENCH_CELLS)" "$(BENCH_ANCHORS)" > $@.tmp && mv $@.tmp $@
 	@echo "wrote $@"
 
 # --- STOPGAP for mk/netlist.mk (owner: netlist stage; delete this block when it is fixed) ---

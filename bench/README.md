@@ -11,7 +11,7 @@ input (`bench: ...`: missing file, missing pin, unknown pin, bad .vec).
 
 | what | how |
 |---|---|
-| pins | by name from the `.subckt` line (case-insensitive). VPWR (own source) and VPB to the supply, VGND and VNB to ground; every other pin must be a .vec input or output, and every .vec pin must exist |
+| pins | by name from the `.subckt` line (case-insensitive). VPWR (own source) and VPB to the supply, VGND, VNB and VSUBS (Magic's substrate port) to ground; every other pin must be a .vec input or output, and every .vec pin must exist |
 | netlist | the named subckt and every subckt of FILE it instantiates are copied to DIR/dut.spice (so the 900 kB kit file is not parsed whole) |
 | corners | tt: `.lib .../combined/sky130.lib.spice tt`, 1.8 V, 25 C; ss: section ss, 1.6 V, 100 C. The models set `.option scale=1.0u`, so xschem's `W=0.42` and the kit's `w=420000u` both mean 0.42 um |
 | inputs | a PWL source (0-100 % ramp = slew / 0.8) into an x1 inverter of kit devices (n 0.65, p hvt 1.0) on its own supply: a real driver that also supplies the charge pass-transistor inputs draw |
@@ -32,8 +32,10 @@ check   end              # outputs sampled at the end of each step (90 %), the o
 ```
 
 ## make
-`make bench` runs every cell that has a .vec at tt and ss on build/netlist/CELL.spice; `make test` includes those,
-the kit's sky130_fd_sc_hd__fa_1 on the knurl__fa_dpl_1 vectors, and the checks that the bench can fail: SUM and
-COUT exchanged inside each adder (`bench/swap_pins.tcl`; an input swap cannot show on a full adder, which is
-symmetric in A, B, CIN) and the bad netlists of tests/cases/bench_bad/ (first line `* expect: TEXT`).
+`make bench` runs every cell that has a .vec at tt and ss on build/netlist/CELL.spice. `make test` includes those;
+the kit anchors (fa_1, sdfxtp_1, sdfrtp_1, sdfstp_1, edfxtp_1, sedfxtp_1, each on the vectors of the knurl cell with
+the same pins, `BENCH_ANCHORS` in mk/bench.mk); and the checks that the bench can fail: SUM and COUT exchanged
+inside each adder (`bench/swap_pins.tcl`; an input swap cannot show on a full adder, which is symmetric in A, B,
+CIN), and the netlists of tests/cases/bench_bad/ (first line `* expect: TEXT`): missing pin, unknown pin, no such
+subckt, wrong logic, and a right-logic SUM whose high level is only 0.7 VDD (the level threshold must bite).
 `make cells-report` writes reports/cells.md (bench/report_cells.tcl).
