@@ -28,6 +28,27 @@ transistor-level xschem schematics into DRC- and LVS-clean double-height cell la
 | `reports/` | short markdown reports written by `make` |
 | `build/` | everything generated (git-ignored) |
 
+| `views/` | LEF abstract and Liberty (in-house ngspice characteriser in Tcl), their checks |
+| `lef/`, `lib/` | committed views: `lef/knurl.lef`, `lib/knurl__tt_025C_1v80.lib`, `lib/knurl__ss_100C_1v60.lib` (`make views`) |
+
+## Stage commands
+| command | what |
+|---|---|
+| `make netlists` | xschem netlists of every cell (`build/netlist/<cell>.spice`) |
+| `bin/knurl cells/<c>/<c>.sch -o build/layout/<c>` | synthesise one cell (also takes a SPICE `.subckt`); see knurl/README.md |
+| `bench/sim.sh --cell C --netlist F --subckt N --corner tt\|ss --out D` | transistor-level bench on any netlist; see bench/README.md |
+| `make cells-report` | reports/cells.md: devices, gate width, swing, pre-layout delay per cell |
+| `make signoff-report` | every sign-off check, reports/signoff.md; see signoff/README.md |
+| `make reports/synth.md` | synthesiser report: width, area, wire, met1 shapes, time per cell |
+| `make views` | regenerate the committed LEF and Liberty from the build; see views/README.md |
+
 ## Tests
 Every check writes one result line (`PASS ...` / `FAIL ...`) under `build/results/`; `make test` runs them all
-in parallel (`make -j`) and `tests/summarise.sh` prints the totals and fails on any failure.
+in parallel (`make -j`) and `tests/summarise.sh` prints every failure and the closing line `N passed, N failed`,
+and fails on any failure. Checks are proven on kit cells read from `$PDK_ROOT` at run time (never copied here):
+each check also runs on damaged copies that it must reject.
+
+## Tools and packages
+Only the tools on the machine are used (no package is installed). The Liberty characteriser is our own Tcl driver
+of ngspice: LibreCell's characteriser is not served here, and `charlib` does not read ngspice 45's `.meas`
+results (../shared/notes/toolchain.md).
