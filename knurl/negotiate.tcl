@@ -131,6 +131,7 @@ namespace eval knurl::negotiate {
                 if {[m1 $n] != [m1 $k]} {
                     set lk [expr {[m1 $k] ? $n : $k}]
                     lassign [split $lk ,] vh vi vj
+                    if {[m1 $k] && [knurl::route::via_too_close $from $k $vi $vj]} continue
                     set vc [via_conflicts pres $vh $vi $vj $net]
                     if {$vc < 0} continue
                     incr c $vc
@@ -181,12 +182,14 @@ namespace eval knurl::negotiate {
             if {$path eq ""} { return [list fail [list [lindex $tlist 0] [lindex $todo 0]]] }
             set tgt [lindex $path end]
             set todo [lsearch -all -inline -not -exact $todo $tgt]
-            set prev ""
+            set prev ""; set newn {}; set newe {}
             foreach k $path {
-                if {$k ni $tree} { lappend tree $k }
-                if {$prev ne ""} { lappend edges [list $prev $k] }
+                if {$k ni $tree} { lappend tree $k; lappend newn $k }
+                if {$prev ne ""} { lappend edges [list $prev $k]; lappend newe [list $prev $k] }
                 set prev $k
             }
+            # The net's own wires count from now on (its later vias must keep ct.2 to these).
+            add pres $net $newn $newe
         }
         return [list $tree $edges]
     }
@@ -236,14 +239,15 @@ namespace eval knurl::negotiate {
         for {set it 1} {$it <= $maxiter} {incr it} {
             foreach net $order {
                 if {[dict exists $routes $net]} { remove pres $net {*}[dict get $routes $net] }
+                # The first terminal enters pres with the net (route_net adds the rest).
+                set t0 [lindex [dict get $terms $net] 0]
+                add pres $net [list $t0] {}
                 set r [route_net $net [dict get $terms $net] pres $hist $pf]
                 if {[lindex $r 0] eq "fail"} {
                     lassign [lindex $r 1] a b
                     error "net $net: no route between [dict get $termnames $a] and [dict get $termnames $b] (blocked by terminals)"
                 }
-                # Terminals are in pres already (fixed); add only the new nodes once.
                 dict set routes $net $r
-                add pres $net {*}$r
             }
             set bad [conflicted pres]
             if {[info exists ::env(KNURL_DEBUG)]} { puts stderr "negotiate pass $it: [llength $bad] conflicts [lrange $bad 0 5], pf $pf, [::tcl::clock::milliseconds]" }

@@ -148,6 +148,14 @@ namespace eval knurl::route {
         }
         return 1
     }
+    # Leaving met1 at column vi, track vj: is the via where this met1 run began (walk back
+    # through `from`) one of the eight neighbours?  Two such mcons break ct.2 even on one net.
+    proc via_too_close {from k vi vj} {
+        while {[string match m,* $k] && [dict exists $from $k]} { set k [dict get $from $k] }
+        if {[string match m,* $k]} { return 0 }
+        lassign [split $k ,] h i j
+        expr {abs($i - $vi) <= 1 && abs($j - $vj) <= 1}
+    }
     proc neighbours {k} {
         if {[m1 $k]} {
             lassign [split $k ,] - h i j
@@ -221,6 +229,7 @@ namespace eval knurl::route {
                         set lk [expr {[m1 $k] ? $n : $k}]
                         lassign [split $lk ,] vh vi vj
                         if {![via_ok owner $vh $vi $vj $net]} continue
+                        if {[m1 $k] && [via_too_close $from $k $vi $vj]} continue
                         set step 60
                     } elseif {[m1 $n]} { set step 30 }
                     set c [expr {$d + $step + ([dict exists $hist $n] ? [dict get $hist $n] : 0)}]
