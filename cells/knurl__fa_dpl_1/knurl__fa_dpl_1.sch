@@ -5,6 +5,11 @@ V {}
 S {}
 E {}
 T {knurl__fa_dpl_1: dpl full adder, CIN-selected XOR/XNOR and NAND/NOR, buffered outputs} 0 -200 0 0 0.4 0.4 {}
+T {an bn cn: input complements (MN1-3/MP1-3)} 0 -160 0 0 0.3 0.3 {}
+T {x = A xor B, xn = A xnor B: DPL, nMOS MN4-7 and pMOS MP4-7} 0 -135 0 0 0.3 0.3 {}
+T {nand = B ? an : 1 (powerless), nor = B ? 0 : an (groundless) (MP8 MN8 MP9, MN9 MN10 MP10)} 0 -110 0 0 0.3 0.3 {}
+T {sb = CIN ? x : xn, cb = CIN ? nor : nand: CIN/cn transmission-gate muxes (MN11-14, MP11-14)} 0 -85 0 0 0.3 0.3 {}
+T {SUM = !sb, COUT = !cb: output inverters (MN15-16, MP15-16)} 0 -60 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=A}
 C {devices/ipin.sym} -300 40 0 0 {name=p2 lab=B}
 C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=CIN}
