@@ -72,15 +72,3 @@ reports/cells.md: $(BENCH_RESULTS) $(BENCH_KIT) $(foreach c,$(CELLS),$(BUILD)/ne
 	@mkdir -p reports
 	@tclsh bench/report_cells.tcl $(BUILD) "$(CELLS)" "$(BENCH_CELLS)" "$(BENCH_ANCHORS)" > $@.tmp && mv $@.tmp $@
 	@echo "wrote $@"
-
-# --- STOPGAP for mk/netlist.mk (owner: netlist stage; delete this block when it is fixed) ---
-# Its pattern rules name `cells/%/%.sch`, but make replaces only the first % of a
-# prerequisite, so on a clean clone no netlist (and no netlist check) can be made once a cell
-# exists.  Explicit per-cell rules with the same recipes, which win over the pattern rules.
-define bench_netlist_stopgap
-$(BUILD)/netlist/$(1).spice: cells/$(1)/$(1).sch netlist/xschem_netlist.sh
-	@netlist/xschem_netlist.sh $$< $(BUILD)/netlist
-$(BUILD)/results/netlist/$(1).res: cells/$(1)/$(1).sch netlist/xschem_netlist.sh
-	@tests/record.sh $$@ "netlist $(1)" netlist/xschem_netlist.sh $$< $(BUILD)/results/netlist/out
-endef
-$(foreach c,$(CELLS),$(eval $(call bench_netlist_stopgap,$(c))))
