@@ -82,3 +82,13 @@ $(BUILD)/results/views/resim_damage_kit_fa_1.res: $(BUILD)/views/resim/fa_1_halv
 	@tests/record.sh $@ "damage: Liberty delay halved caught by re-simulation (kit fa_1)" \
 	  tests/expect_error.sh "(-50.0 %)" \
 	  tclsh views/liberty/check_resim.tcl $< sky130_fd_sc_hd__fa_1 $(KIT_FA_RC) sky130_fd_sc_hd__fa_1 tt $(BUILD)/views/resim/kit_fa_1_halved
+
+# ---- characteriser end to end on a small case: deterministic, read by OpenSTA cleanly ----
+TEST_RESULTS += $(BUILD)/results/views/char_inv.res
+$(BUILD)/views/char_inv/%.lib: tests/cases/liberty/inv.char.tcl tests/cases/synth/inv.spice $(CHAR_SRC)
+	@mkdir -p $(@D)
+	@tclsh views/liberty/characterise.tcl $< tests/cases/synth/inv.spice inv tt $(@D)/$*.cell 7.51
+	@tclsh views/liberty/assemble.tcl tt $@ $(@D)/$*.cell
+$(BUILD)/results/views/char_inv.res: $(BUILD)/views/char_inv/a.lib $(BUILD)/views/char_inv/b.lib views/liberty/check_sta.sh
+	@tests/record.sh $@ "characteriser: inverter case twice byte-identical, OpenSTA reads it without warnings" \
+	  bash -c 'cmp $(BUILD)/views/char_inv/a.lib $(BUILD)/views/char_inv/b.lib && views/liberty/check_sta.sh $(BUILD)/views/char_inv/a.lib'

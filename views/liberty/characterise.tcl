@@ -9,7 +9,10 @@ set here [file dirname [file normalize [info script]]]
 foreach f {spice.tcl comb.tcl write.tcl seq.tcl} { source $here/$f }
 
 proc read_spec {file} {
-    set fh [open $file]; set spec [read $fh]; close $fh
+    set fh [open $file]; set text [read $fh]; close $fh
+    # a spec is a Tcl dict; lines starting with # are comments
+    set spec [join [lmap l [split $text \n] {expr {[string match "#*" [string trim $l]] ? [continue] : $l}}] \n]
+    if {[catch {dict size $spec}]} { error "$file: not a key-value list" }
     foreach k {name kind inputs outputs} {
         if {![dict exists $spec $k]} { error "$file: spec has no '$k'" }
     }
@@ -78,21 +81,7 @@ proc cell_comb {spec netlist subckt corner dir area} {
         append s "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
         foreach P [lsort [dict keys [dict get $arcs $O]]] {
             lassign [dict get $arcs $O $P] sense worst
-            set col {}
-            foreach k {rise_delay fall_delay rise_tr fall_tr rise_e fall_e} {
-                dict set col $k [lmap i [lsort -integer [dict keys $worst]] {dict get $worst $i $k}]
-            }
-            append s "            timing () \{\n                related_pin : \"$P\";\n"
-            append s "                timing_sense : \"$sense\";\n                timing_type : \"combinational\";\n"
-            append s [char::table cell_rise knurl_5x5 [dict get $col rise_delay] 16]
-            append s [char::table cell_fall knurl_5x5 [dict get $col fall_delay] 16]
-            append s [char::table rise_transition knurl_5x5 [dict get $col rise_tr] 16]
-            append s [char::table fall_transition knurl_5x5 [dict get $col fall_tr] 16]
-            append s "            \}\n"
-            append s "            internal_power () \{\n                related_pin : \"$P\";\n"
-            append s [char::table rise_power knurl_power_5x5 [dict get $col rise_e] 16]
-            append s [char::table fall_power knurl_power_5x5 [dict get $col fall_e] 16]
-            append s "            \}\n"
+            append s [char::arc_groups $P $sense combinational $worst]
         }
         append s "        \}\n"
     }

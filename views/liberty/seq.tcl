@@ -425,24 +425,10 @@ proc cell_ff {spec netlist subckt corner dir area} {
         append s "        \}\n"
     }
     # output Q
-    set col {}
-    foreach k {rise_delay fall_delay rise_tr fall_tr rise_e fall_e} {
-        dict set col $k [lmap i [lsort -integer [dict keys $clkq]] {dict get $clkq $i $k}]
-    }
     append s "        pin (\"Q\") \{\n            direction : \"output\";\n            function : \"IQ\";\n"
     append s "            max_capacitance : [char::num [lindex $char::loads end]];\n"
     append s "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
-    append s "            timing () \{\n                related_pin : \"$clk\";\n"
-    append s "                timing_sense : \"non_unate\";\n                timing_type : \"rising_edge\";\n"
-    append s [char::table cell_rise knurl_5x5 [dict get $col rise_delay] 16]
-    append s [char::table cell_fall knurl_5x5 [dict get $col fall_delay] 16]
-    append s [char::table rise_transition knurl_5x5 [dict get $col rise_tr] 16]
-    append s [char::table fall_transition knurl_5x5 [dict get $col fall_tr] 16]
-    append s "            \}\n"
-    append s "            internal_power () \{\n                related_pin : \"$clk\";\n"
-    append s [char::table rise_power knurl_power_5x5 [dict get $col rise_e] 16]
-    append s [char::table fall_power knurl_power_5x5 [dict get $col fall_e] 16]
-    append s "            \}\n"
+    append s [char::arc_groups $clk non_unate rising_edge $clkq]
     dict for {ap r} $asyncs {
         lassign $r edge pts2
         set d [lmap i [lsort -integer [dict keys $pts2]] {dict get $pts2 $i delay}]

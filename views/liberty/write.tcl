@@ -22,6 +22,27 @@ namespace eval char {
         return $s
     }
 
+    # timing and internal_power groups of one arc from measured points (point index ->
+    # dict of rise_delay fall_delay rise_tr fall_tr rise_e fall_e), tables slew-major.
+    proc arc_groups {related sense type pts} {
+        set col {}
+        foreach k {rise_delay fall_delay rise_tr fall_tr rise_e fall_e} {
+            dict set col $k [lmap i [lsort -integer [dict keys $pts]] {dict get $pts $i $k}]
+        }
+        set s "            timing () \{\n                related_pin : \"$related\";\n"
+        append s "                timing_sense : \"$sense\";\n                timing_type : \"$type\";\n"
+        append s [table cell_rise knurl_5x5 [dict get $col rise_delay] 16]
+        append s [table cell_fall knurl_5x5 [dict get $col fall_delay] 16]
+        append s [table rise_transition knurl_5x5 [dict get $col rise_tr] 16]
+        append s [table fall_transition knurl_5x5 [dict get $col fall_tr] 16]
+        append s "            \}\n"
+        append s "            internal_power () \{\n                related_pin : \"$related\";\n"
+        append s [table rise_power knurl_power_5x5 [dict get $col rise_e] 16]
+        append s [table fall_power knurl_power_5x5 [dict get $col fall_e] 16]
+        append s "            \}\n"
+        return $s
+    }
+
     proc pg_pins {} {
         return {        pg_pin ("VGND") {
             pg_type : "primary_ground";
