@@ -1,9 +1,11 @@
 #!/bin/bash
 # knurl/check.sh CELL LAYOUT_DIR REF_SPICE WORKDIR
 # Inner-loop and test check of one synthesised cell: Magic full DRC between kit taps and in
-# an abutment array (the sign-off harness's own script), netgen LVS against the reference
-# netlist.  Passes only when both DRC totals are 0 and netgen reports a unique match with
-# no property errors.
+# an abutment array (the sign-off harness's own script), the kit KLayout deck
+# (sky130A_mr.drc, feol/beol/offgrid on, signoff/drc_klayout.sh) on the same two
+# arrangement GDS files (it sees implants, which Magic's DRC does not check), netgen LVS
+# against the reference netlist.  Passes only when all four DRC totals are 0 and netgen
+# reports a unique match with no property errors.
 set -u
 cell=$1; dir=$(realpath "$2"); ref=$(realpath "$3"); work=$4
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -18,6 +20,18 @@ for mode in tap array; do
     tot=$(sed -n 's/^DRC_TOTAL //p' "$work/drc_$mode.log")
     echo "DRC $mode: ${tot:-missing}"; grep '^DRC_RULE' "$work/drc_$mode.log"
     [ "$tot" = 0 ] || fail=1
+    # KLayout on the arrangement Magic wrote; a run that did not complete writes no
+    # report and counts as a failure.
+    rm -f "$work/klayout/$mode.klayout"
+    "$root/signoff/drc_klayout.sh" "$work/drc_$mode/$mode.gds" "${cell}__$mode" "$work/klayout" "$mode" \
+        >"$work/klayout_$mode.log" 2>&1
+    if [ -f "$work/klayout/$mode.klayout" ]; then
+        grep '^VERDICT' "$work/klayout/$mode.klayout" | sed 's/^VERDICT [a-z]* //'
+        grep '^rule ' "$work/klayout/$mode.klayout"
+        grep -q '^VERDICT clean' "$work/klayout/$mode.klayout" || fail=1
+    else
+        echo "KLayout DRC $mode: did not complete"; tail -3 "$work/klayout_$mode.log"; fail=1
+    fi
 done
 SO_LAYOUT=$dir/$cell.mag SO_CELL=$cell SO_KIND=lvs SO_OUT=$work/ext \
     magic -dnull -noconsole -rcfile "$rc" "$root/signoff/magic_extract.tcl" </dev/null >"$work/ext.log" 2>&1

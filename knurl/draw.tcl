@@ -233,6 +233,26 @@ namespace eval knurl::draw {
         return $k
     }
 
+    # Implant mask hints (Magic "MASKHINTS_<layer>" property, rectangles in file units of
+    # 0.005 um): nsdm over both outer rows, psdm over the middle, full width.
+    # (file units may be negative: the hint reaches past the abutment box.)  Magic adds
+    # them to the nsdm/psdm it grows from the diffusion when it writes GDS.  They are
+    # written straight into the saved .mag (main.tcl): the `property` command takes lambda
+    # (0.01 um), on which the boundary 1.015 does not fall.
+    proc maskhints {W} {
+        set g [R grid]; set H [T cell.h]
+        set n [knurl::tmpl::nsdm_top]; set p [knurl::tmpl::psdm_bot]
+        if {$p - $n < -1e-6} { error "internal: psdm bottom $p below nsdm top $n" }
+        set u {}
+        # Past the outer edges by half of nsd.1 (as the kit's cells and taps: -0.19), so
+        # that the merged band across an outer-rail abutment is one shape without steps.
+        set e [expr {[R implant.w] / 2.0}]
+        foreach v [list 0 -$e $W $n  0 [expr {$H - $n}] $W [expr {$H + $e}]] { lappend u [expr {round($v / $g)}] }
+        set ns "string MASKHINTS_NSDM [join $u]"
+        set u {}
+        foreach v [list 0 $p $W [expr {$H - $p}]] { lappend u [expr {round($v / $g)}] }
+        return [list $ns "string MASKHINTS_PSDM [join $u]"]
+    }
     proc pin {name idx layer x0 y0 x1 y1 use class} {
         box values [f $x0] [f $y0] [f $x1] [f $y1]
         label $name c $layer

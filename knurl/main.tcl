@@ -107,6 +107,10 @@ proc knurl::run {spice out} {
     # Write into a temporary folder, then move into place.
     select top cell
     save $cell
+    # Implant hints go into the .mag text; re-read it (flush) so the GDS carries them too.
+    knurl::add_maskhints $cell.mag [knurl::draw::maskhints $Wum]
+    flush $cell
+    select top cell
     gds write $cell
     cd $here
     set g [knurl::rule grid]
@@ -245,6 +249,11 @@ proc knurl::finish_gds {file} {
     }
     append out [string range $b $p end]
     set fh [open $file w]; fconfigure $fh -translation binary; puts -nonewline $fh $out; close $fh
+}
+proc knurl::add_maskhints {file lines} {
+    set fh [open $file r]; set t [read $fh]; close $fh
+    if {![regsub {\n<< end >>\n} $t "\n[join $lines \n]\n<< end >>\n" t]} { error "internal: no << end >> in $file" }
+    set fh [open $file w]; fconfigure $fh -translation lf; puts -nonewline $fh $t; close $fh
 }
 # Magic stamps the save time into the .mag: replace it so rebuilds are byte-identical.
 proc knurl::finish_mag {file bbox} {

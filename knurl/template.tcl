@@ -50,6 +50,15 @@ namespace eval knurl::tmpl {
         set b [expr {[T nwell.y0] + [R diff.nwell.encl]}]
         snap [expr {max($a, $b)}]
     }
+    # Implants (nsdm/psdm) cover the cell edge to edge, as sky130_fd_sc_hd cells do, so
+    # that any neighbour (kit tap, kit cell, a mirrored copy) abuts without a sliver
+    # (nsd.1/psd.1 0.38 width and spacing).  The boundary between them is fixed per
+    # template, not per cell: nsdm up to the highest N diffusion + nsd.5a, psdm down from
+    # the lowest P diffusion - psd.5a.  With this template that is 1.015 / 1.36, which also
+    # keeps 0.38 to the kit tap's opposite-row implants (its psdm ends at 0.975, its nsdm
+    # starts at 1.395) and 0.11 (licon.9) from the poly contacts.
+    proc nsdm_top {} { snap [expr {[ndiff_top_max] + [R implant.encl]}] }
+    proc psdm_bot {} { snap [expr {[pdiff_bot_min] - [R implant.encl]}] }
     # Diffusion y range of a device of type t and width w (lower-half coordinates).
     proc diff_y {t w} {
         if {$t eq "n"} { set y0 [ndiff_bot]; return [list $y0 [expr {$y0 + $w}]] }

@@ -21,21 +21,21 @@ layouts: $(SYNTH_LAYOUTS)
 define synth_cell_rules
 $(BUILD)/layout/$(1)/$(1).mag: cells/$(1)/$(1).sch $(KNURL_SRC)
 	@bin/knurl $$< -o $$(dir $$@)
-$(BUILD)/results/synth/$(1).res: $(BUILD)/layout/$(1)/$(1).mag $(BUILD)/netlist/$(1).spice knurl/check.sh
-	@tests/record.sh $$@ "synth $(1): DRC 0, LVS match" \
+$(BUILD)/results/synth/$(1).res: $(BUILD)/layout/$(1)/$(1).mag $(BUILD)/netlist/$(1).spice knurl/check.sh signoff/drc_klayout.sh
+	@tests/record.sh $$@ "synth $(1): Magic and KLayout DRC 0, LVS match" \
 	    knurl/check.sh $(1) $(BUILD)/layout/$(1) $(BUILD)/netlist/$(1).spice $(BUILD)/check/$(1)
 endef
 define synth_case_rules
 $(BUILD)/layout/synth/$(1)/$(1).mag: tests/cases/synth/$(1).spice $(KNURL_SRC)
 	@bin/knurl $$< -o $$(dir $$@)
-$(BUILD)/results/synth/case_$(1).res: $(BUILD)/layout/synth/$(1)/$(1).mag knurl/check.sh
-	@tests/record.sh $$@ "synth case $(1): DRC 0, LVS match" \
+$(BUILD)/results/synth/case_$(1).res: $(BUILD)/layout/synth/$(1)/$(1).mag knurl/check.sh signoff/drc_klayout.sh
+	@tests/record.sh $$@ "synth case $(1): Magic and KLayout DRC 0, LVS match" \
 	    knurl/check.sh $(1) $(BUILD)/layout/synth/$(1) tests/cases/synth/$(1).spice $(BUILD)/check/synth/$(1)
 endef
 $(foreach c,$(CELLS),$(eval $(call synth_cell_rules,$(c))))
 $(foreach c,$(sort $(basename $(notdir $(wildcard tests/cases/synth/*.spice)))),$(eval $(call synth_case_rules,$(c))))
 
-# Tests: DRC 0 (tap and array) and LVS match for every clean cell and case.
+# Tests: Magic and KLayout DRC 0 (tap and array) and LVS match for every clean cell and case.
 TEST_RESULTS += $(foreach c,$(SYNTH_CELLS),$(BUILD)/results/synth/$(c).res) \
                 $(foreach c,$(SYNTH_CASES),$(BUILD)/results/synth/case_$(c).res)
 

@@ -27,7 +27,7 @@ Rebuilds are byte-identical: the .mag timestamp and the GDS library/structure da
 | `route.tcl` | Lee/Dijkstra maze router on li1 + met1 with rip-up and reroute; pins on li1 track crossings |
 | `negotiate.tcl` | negotiated-congestion (PathFinder) fallback when the plain router cannot finish |
 | `draw.tcl` | Magic paint: wells, rails, scnfet/scpfethvt devices (areaid.sc), contacts, li1/met1 with same-net gap fill, labels and ports |
-| `check.sh` | Magic full DRC between kit taps and in an abutment array (signoff/magic_drc.tcl) + netgen LVS |
+| `check.sh` | Magic full DRC between kit taps and in an abutment array (signoff/magic_drc.tcl), the kit KLayout deck on the same two arrangements (signoff/drc_klayout.sh) + netgen LVS |
 | `bad_input.sh`, `report.sh` | bad-input test driver; reports/synth.md |
 
 ## Template (lower half; the upper half is its mirror about the VPWR rail)
@@ -40,13 +40,18 @@ diffusion from 2.485 down (poly end caps keep poly.2 to the mirrored neighbour).
 middle met1 rail by an mcon on the contact and a met1 stub (track 7 stays free for nets crossing to the
 other half); VGND straps end on the outer li1 rails (mcons every 0.46).
 
+Implants run edge to edge at fixed heights (MASKHINTS_NSDM/PSDM written into the .mag): nsdm from
+0.19 below the outer edge up to 1.015 (highest N diffusion + nsd.5a), psdm from 1.36 (lowest P
+diffusion - psd.5a) across the middle to its mirror. Any neighbour, kit tap, kit cell or a mirrored
+copy, then abuts without an implant sliver (nsdm.1/psdm.1 in the kit KLayout deck).
+
 Pins: one li1 node on an odd column, tracks 2..5, with no other net's met1 on it or beside it and no
 other mcon within ct.2, so OpenROAD can drop a via on it.
 
 ## Status (2026-12-16)
 
-Clean (Magic full DRC 0 between kit taps and in an abutment array, netgen LVS unique match, also 0 on the
-kit KLayout deck when run by hand; tests in mk/synth.mk; sizes in reports/synth.md):
+Clean (Magic full DRC 0 and kit KLayout deck 0, each between kit taps and in an abutment array,
+netgen LVS unique match; tests in mk/synth.mk; sizes in reports/synth.md):
 tests/cases/synth inv (3 sites), nand2 (4), nor2 (4), aoi21 (6), tgmux2 (transmission-gate mux, 7),
 clkinv (clocked inverter, 5).
 
