@@ -135,8 +135,11 @@ namespace eval knurl::draw {
         }
         set pcx [expr {$c2 + [R licon.poly.encl]}]
         set pcy [expr {$c2 + [R licon.poly.encl2]}]
+        set tierof [dict create]
+        foreach gt [dict get $pl gates] { dict set tierof [lindex $gt 0] [lindex $gt 2] }
         foreach lg [dict get $pl legs] {
             lassign $lg t g w name gnet
+            set ypc [knurl::tmpl::ypad [dict get $tierof $g]]
             set x [expr {$g * $dx}]
             lassign [knurl::tmpl::diff_y $t $w] y0 y1
             if {$t eq "n"} {
@@ -147,7 +150,8 @@ namespace eval knurl::draw {
             rect $h [expr {$t eq "n" ? "scnfet" : "scpfethvt"}] [expr {$x - $pw2}] $y0 [expr {$x + $pw2}] $y1
         }
         foreach gt [dict get $pl gates] {
-            lassign $gt g net
+            lassign $gt g net tier
+            set ypc [knurl::tmpl::ypad $tier]
             set x [expr {$g * $dx}]
             rect $h poly [expr {$x - $pcx}] [expr {$ypc - $pcy}] [expr {$x + $pcx}] [expr {$ypc + $pcy}]
             sq $h polycont $x $ypc $c2

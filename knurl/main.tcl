@@ -21,8 +21,10 @@ proc knurl::run {spice out} {
     set done 0; set firsterr ""
     # Small cells have many cheap alternatives: negotiate briefly on each.
     set knurl::negotiate::maxiter [expr {[llength $legs] > 12 ? 80 : 15}]
-    foreach pitch {3 4} {
-        set knurl::place::pitch $pitch
+    # Pitch 2 = staggered pads (0.46 um where the pads allow it, else 0.69).
+    foreach pitch {2 3 4} {
+        set knurl::place::stagger [expr {$pitch == 2}]
+        set knurl::place::pitch [expr {max(3, $pitch)}]
         # Each partition option placed; the narrowest (by its best column order) first.
         set opts {}
         foreach halves [knurl::partition::options $legs $ni] {
@@ -190,19 +192,27 @@ proc knurl::place_route {pls ni ports} {
                 dict set tnames $k "diffusion contact x=[format %.2f [expr {$pos * [knurl::tmpl::dx]}]]"
             }
         }
+        set tierof [dict create]
         foreach gt [dict get $pl gates] {
-            lassign $gt g net
-            set k [knurl::route::key $h $g [knurl::tmpl::jgate]]
+            lassign $gt g net tier
+            dict set tierof $g $tier
+            set k [knurl::route::key $h $g [knurl::tmpl::jpad $tier]]
             claim fixed $k $net
-            if {[knurl::tmpl::pad_blocks_j2]} {
-                foreach di {-1 0 1} { dict lappend blocks [knurl::route::key $h [expr {$g + $di}] 2] $net }
+            # The pad's li1 comes within li.3 of the track below (low pad: j2) or above
+            # (high pad: j5) for three columns: those nodes are the gate net's only.
+            set jb [expr {$tier ? ([knurl::tmpl::high_blocks_j5] ? 5 : "") : ([knurl::tmpl::pad_blocks_j2] ? 2 : "")}]
+            if {$jb ne ""} {
+                foreach di {-1 0 1} { dict lappend blocks [knurl::route::key $h [expr {$g + $di}] $jb] $net }
+            }
+            if {$tier && [knurl::tmpl::high_blocks_j3]} {
+                foreach di {-1 0 1} { dict lappend blocks [knurl::route::key $h [expr {$g + $di}] 3] $net }
             }
             dict lappend terms $net $k
             dict set tnames $k "gate x=[format %.2f [expr {$g * [knurl::tmpl::dx]}]]"
         }
         foreach lg [dict get $pl legs] {
             lassign $lg t g w name gnet
-            dict set tnames [knurl::route::key $h $g [knurl::tmpl::jgate]] "$name.G"
+            dict set tnames [knurl::route::key $h $g [knurl::tmpl::jpad [dict get $tierof $g]]] "$name.G"
         }
     }
     foreach {net ks} $terms { dict set terms $net [lsort -unique $ks] }

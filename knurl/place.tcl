@@ -1,7 +1,8 @@
 # Stage 4: placement of aligned columns in one half of the template.  Positions are
 # column indices (x = 0.23 i).  Rules (all from the tech table via the template):
 #  - every gate column carries one poly-contact pad in the channel, so gates of the half
-#    are at least 3 columns apart (pad 0.27 + poly.2 0.21 > 0.46);
+#    are at least 3 columns apart (pad 0.27 + poly.2 0.21 > 0.46), or 2 when one of the
+#    two pads is raised to the high tier (stagger; template.tcl ypc_high);
 #  - a diffusion chain starts with a contact one column left of its first gate and ends
 #    with one right of its last gate; a break in a row needs 3 columns between the end
 #    contact and the next start contact (difftap.3);
@@ -16,25 +17,61 @@ namespace eval knurl::place {
     variable pitch 3
     # Spare sites added to the right of the placement when routing needs room.
     variable extra 0
+    # Staggered pads (template.tcl ypc_high): when set, two neighbouring gates may be 2
+    # columns (0.46 um) apart if one of them has its pad in the high tier.
+    variable stagger 0
+    # Can the gate of column c take a high pad?  Its P diffusion, and the P diffusion
+    # around it (sd regions are as wide as the wider of their two legs), must stay
+    # licon.9 + psdm.5a clear of the raised contact.
+    proc can_high {cols c pdevs} {
+        set lim [expr {[knurl::tmpl::phigh_wmax] + 1e-6}]
+        set e [dict get [lindex $cols $c] p]
+        if {$e ne "" && [dict get [lindex $pdevs [lindex $e 0]] w] > $lim} { return 0 }
+        # The nearest P legs on either side, of any chain: their diffusion (a shared sd
+        # region, or a chain's end contact one column past its last gate) reaches to
+        # within licon.14 of this column.
+        foreach dir {-1 1} {
+            for {set k [expr {$c + $dir}]} {$k >= 0 && $k < [llength $cols]} {incr k $dir} {
+                set f [dict get [lindex $cols $k] p]
+                if {$f eq ""} continue
+                if {[dict get [lindex $pdevs [lindex $f 0]] w] > $lim} { return 0 }
+                break
+            }
+        }
+        return 1
+    }
     proc columns {cols ndevs pdevs netinfo} {
         set devs [dict create n $ndevs p $pdevs]
         set lastany -100
+        set lasttier 0
         set st [dict create n {g -100 chain {} net {} w 0} p {g -100 chain {} net {} w 0}]
         set gates {}; set legs {}; set sd {}
+        variable stagger
+        set ci -1
         foreach col $cols {
+            incr ci
             variable pitch
-            set g [expr {max(3, $lastany + $pitch)}]
+            # Densest position allowed by each rule; at pitch 2 (stagger) one of the two
+            # neighbouring pads must be high.
+            set tier 0
+            set p1 $pitch
+            if {$stagger} {
+                if {$lasttier} { set p1 2 } elseif {[can_high $cols $ci $pdevs]} { set p1 2; set tier 1 }
+            }
+            set g [expr {max(3, $lastany + $p1)}]
             foreach t {n p} {
                 set e [dict get $col $t]
                 if {$e eq ""} continue
                 lassign $e idx left right chain
                 set s [dict get $st $t]
                 if {[dict get $s chain] eq $chain} {
-                    set g [expr {max($g, [dict get $s g] + $pitch)}]
+                    set g [expr {max($g, [dict get $s g] + $p1)}]
                 } elseif {[dict get $s chain] ne ""} {
                     set g [expr {max($g, [dict get $s g] + 5)}]
                 }
             }
+            # A gate that did not need the pitch-2 slot keeps the low pad.
+            if {$tier && $g - $lastany >= $pitch} { set tier 0 }
             set gnet ""
             foreach t {n p} {
                 set e [dict get $col $t]
@@ -58,8 +95,9 @@ namespace eval knurl::place {
                 lappend legs [list $t $g $w [dict get $dv name] $gnet]
                 dict set st $t [dict create g $g chain $chain net $right w $w dev [dict get $dv name]]
             }
-            lappend gates [list $g $gnet]
+            lappend gates [list $g $gnet $tier]
             set lastany $g
+            set lasttier $tier
         }
         foreach t {n p} {
             set s [dict get $st $t]

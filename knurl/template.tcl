@@ -31,6 +31,39 @@ namespace eval knurl::tmpl {
         set lim [expr {[pdiff_top] - [T p.wmax] - [R licon.w] / 2.0 - [R licon.pdiff.s]}]
         snap [expr {min([ytrack [jgate]], $lim)}]
     }
+    # Staggered gate pads (gate pitch 2 columns = 0.46 um).  Two poly-contact pads side by
+    # side at 0.46 are 0.19 apart (pad 0.27 = licon.1 + 2 x licon.8): less than poly.2.
+    # So neighbouring gates alternate between the low pad (ypc, track j3) and a high pad
+    # raised by the pad height (licon.1 + 2 x licon.8a) plus the vertical offset at which
+    # the two pads' corners are poly.2 apart: 0.33 + sqrt(0.21^2 - 0.19^2) -> 0.42.
+    # The high pad sits on track j4 (0.055 above it); it needs the P diffusion around it
+    # (its own leg and the legs two columns either side) to end licon.9 + psdm.5a above
+    # its contact, i.e. P legs no wider than phigh_wmax (0.58).
+    proc pad_w {} { expr {[R licon.w] + 2 * [R licon.poly.encl]} }
+    proc pad_h {} { expr {[R licon.w] + 2 * [R licon.poly.encl2]} }
+    proc ypc_high {} {
+        set gap [expr {2 * [dx] - [pad_w]}]
+        set s [R poly.s]
+        set dy [expr {$gap >= $s ? 0.0 : sqrt($s * $s - $gap * $gap)}]
+        set g [R grid]
+        # Round the offset up to the grid: never closer than poly.2.
+        set dy [expr {ceil($dy / $g - 1e-6) * $g}]
+        snap [expr {[ypc] + [pad_h] + $dy}]
+    }
+    proc jgate_high {} { return 4 }
+    proc phigh_wmax {} {
+        snap [expr {[pdiff_top] - ([ypc_high] + [R licon.w] / 2.0 + [R licon.pdiff.s])}]
+    }
+    # Track of the pad of a gate in tier 0 (low) or 1 (high).
+    proc jpad {tier} { expr {$tier ? [jgate_high] : [jgate]} }
+    proc ypad {tier} { expr {$tier ? [ypc_high] : [ypc]} }
+    # Does the high pad's li1 (horizontal, li.5 left/right) come within li.3 of track j5?
+    proc high_blocks_j5 {} {
+        expr {([ytrack 5] - [R li.w] / 2.0) - ([ypc_high] + [R li.w] / 2.0) < [R li.s] - 1e-6}
+    }
+    proc high_blocks_j3 {} {
+        expr {([ypc_high] - [R li.w] / 2.0) - ([ytrack 3] + [R li.w] / 2.0) < [R li.s] - 1e-6}
+    }
     # Does the gate pad's li1 come within li.3 of track j2?
     proc pad_blocks_j2 {} {
         expr {([ypc] - [R li.w] / 2.0) - ([ytrack 2] + [R li.w] / 2.0) < [R li.s] - 1e-6}

@@ -23,7 +23,7 @@ Rebuilds are byte-identical: the .mag timestamp and the GDS library/structure da
 | `template.tcl` | the double-height template: rows, tracks, diffusion edges, gate-pad height, derived from rules |
 | `partition.tcl` | lower/upper half: diffusion clusters, exhaustive for <= 14 clusters, then leg-by-leg FM refinement from three starts; score = wider half, then nets crossing the middle rail |
 | `order.tcl` | Euler trails per row (bounded enumeration), N/P gate alignment by LCS (one poly per column only when both gates are the same net), best few orders by width then net span |
-| `place.tcl` | column positions: gates >= 3 columns apart (0.69 um; 4 on retry), contacts, diffusion breaks, width in sites |
+| `place.tcl` | column positions: gates 2 columns apart (0.46 um) where one of the two poly pads can be raised to the high tier, else >= 3 (0.69 um; 4 on retry), contacts, diffusion breaks, width in sites |
 | `route.tcl` | Lee/Dijkstra maze router on li1 + met1 with rip-up and reroute; pins on li1 track crossings |
 | `negotiate.tcl` | negotiated-congestion (PathFinder) fallback when the plain router cannot finish |
 | `draw.tcl` | Magic paint: wells, rails, scnfet/scpfethvt devices (areaid.sc), contacts, li1/met1 with same-net gap fill, labels and ports |
@@ -45,6 +45,11 @@ Implants run edge to edge at fixed heights (MASKHINTS_NSDM/PSDM written into the
 diffusion - psd.5a) across the middle to its mirror. Any neighbour, kit tap, kit cell or a mirrored
 copy, then abuts without an implant sliver (nsdm.1/psdm.1 in the kit KLayout deck).
 
+Staggered gate pads: a second pad tier at y = 1.585 (low pad 1.165 + pad height 0.33 + 0.09, where the
+corners of two pads 0.46 apart are poly.2 apart), on track j4; allowed where the P diffusion around it is
+at most 0.58 um wide (licon.9 + psdm.5a). Neighbouring gates then alternate low/high at 0.46 um pitch.
+The high pad's li1 blocks track j5 for other nets over three columns.
+
 Pins: one li1 node on an odd column, tracks 2..5, with no other net's met1 on it or beside it and no
 other mcon within ct.2, so OpenROAD can drop a via on it.
 
@@ -53,7 +58,7 @@ other mcon within ct.2, so OpenROAD can drop a via on it.
 Clean (Magic full DRC 0 and kit KLayout deck 0, each between kit taps and in an abutment array,
 netgen LVS unique match; tests in mk/synth.mk; sizes in reports/synth.md):
 tests/cases/synth inv (3 sites), nand2 (4), nor2 (4), aoi21 (6), tgmux2 (transmission-gate mux, 7),
-clkinv (clocked inverter, 5).
+clkinv (clocked inverter, 5), nand3n (narrow devices, gates at 0.46 um, 5).
 
 Not yet: the full adders and the flops. The adders partition and place (about 24-25 sites at gate pitch 3,
 three times the 8-site target) but neither router finishes: negotiated routing plateaus at 15-50
