@@ -63,7 +63,12 @@ proc knurl::run {spice out} {
             set ntry [expr {[llength $legs] > 12 ? 1 : 6}]
             foreach pr [lrange $pairs 0 [expr {$ntry - 1}]] {
                 lassign $pr a b
-                if {![catch {knurl::place_route [list [lindex $cands 0 $a] [lindex $cands 1 $b]] $ni $ports} res]} { set done 1; break }
+                set t1 [::tcl::clock::milliseconds]
+                set ok [expr {![catch {knurl::place_route [list [lindex $cands 0 $a] [lindex $cands 1 $b]] $ni $ports} res]}]
+                if {[info exists ::env(KNURL_DEBUG)]} {
+                    puts stderr "knurl: try pitch $pitch width [lindex $opt 0] (+[lindex $opt 2] spare) pair $a $b: [expr {$ok ? "routed" : "failed"}] in [expr {[::tcl::clock::milliseconds] - $t1}] ms"
+                }
+                if {$ok} { set done 1; break }
                 if {$firsterr eq ""} { set firsterr $res }
             }
             if {$done} break
