@@ -60,12 +60,18 @@ netgen LVS unique match; tests in mk/synth.mk; sizes in reports/synth.md):
 tests/cases/synth inv (3 sites), nand2 (4), nor2 (4), aoi21 (6), tgmux2 (transmission-gate mux, 7),
 clkinv (clocked inverter, 5), nand3n (narrow devices, gates at 0.46 um, 5).
 
-Not yet: the full adders and the flops. The adders partition and place (about 24-25 sites at gate pitch 3,
-three times the 8-site target) but neither router finishes: negotiated routing plateaus at 15-50
-conflicts (most near the middle rail and the gate-pad row). Two limits of this template:
-- gate pitch 0.69 um: every gate column has its own poly-contact pad on the one pad track between the
-  N and P rows (pads 0.27 wide need poly.2 0.21); 0.46 um pitch needs staggered or shared gate contacts,
-  e.g. pads between rows of the other half, or a second pad track where both legs are 0.42 wide;
-- one pad track per half leaves few li1 tracks across the channel, so met1 carries most crossings.
-Next steps, in order: a second gate-pad track for narrow legs (most devices in cells/ are 0.42 um), then
-0.46 um gate pitch, then route the adders; the flops follow.
+Not yet: the full adders and the flops. Measured 2026-12-16 (KNURL_DEBUG=1 prints every attempt):
+fa_dpl_1 places at 17 sites with staggered pads (20 at pitch 3), fa_srcpl_1 at 18 (20); neither
+routes, also with 3 or 6 spare sites (20-24 sites, 130-190 s per attempt on the loaded machine):
+negotiation stops at a few nets fighting around the middle-rail crossings (track 7) and the pad rows.
+Why still 16-18 sites (fa_dpl_1, best order per half): 9-12 gate columns per half, of which only 4-7
+hold an N and a P gate (pass-transistor logic: N and P gates of one column rarely share a net), only
+3-4 pads can go high (the 1.0 um P legs of the four inverters forbid high pads next to them), and 3-4
+diffusion breaks per half cost 5 columns each (difftap.3 between end contacts). Next steps, in order:
+- split columns: an N gate and a P gate of different nets in one column (N pad low at 1.165, P pad at
+  >= 1.705 = low pad + pad height + poly.2, P legs <= 0.46);
+- fewer or cheaper breaks: let the other row's gates fill a break (order.tcl aligns rows without
+  knowing where breaks fall), keep the wide inverter legs at chain ends, away from narrow runs;
+- more li1 across the channel and the middle rail (staggered pads block j2..j5 locally; crossings
+  between halves need track 7 in both halves), or a partition that keeps nets in one half;
+- then route the adders; the flops follow.
