@@ -68,9 +68,12 @@ Why still 16-18 sites (fa_dpl_1, best order per half): 9-12 gate columns per hal
 hold an N and a P gate (pass-transistor logic: N and P gates of one column rarely share a net), only
 3-4 pads can go high (the 1.0 um P legs of the four inverters forbid high pads next to them), and 3-4
 diffusion breaks per half cost 5 columns each (difftap.3 between end contacts). Next steps, in order:
-- split columns: an N gate and a P gate of different nets in one column (N pad low at 1.165, P pad at
-  >= 1.705 = low pad + pad height + poly.2, P legs <= 0.46);
-- fewer or cheaper breaks: let the other row's gates fill a break (order.tcl aligns rows without
+- fewer or cheaper breaks first (the largest cost: fa_dpl_1's upper half has gates at columns
+  3 5 | 10 12 14 | 19 | 22 | 27 29, three breaks of 5 columns);
+- split columns (an N and a P gate of different nets in one column: N pad low at 1.165, P pad at 1.705 =
+  low pad + pad height + poly.2, P legs <= 0.46) were tried and dropped: a split column needs pitch 3
+  on both sides, so it rarely beats two staggered columns, and no case nor either adder chose it;
+- for the breaks: let the other row's gates fill a break (order.tcl aligns rows without
   knowing where breaks fall), keep the wide inverter legs at chain ends, away from narrow runs;
 - more li1 across the channel and the middle rail (staggered pads block j2..j5 locally; crossings
   between halves need track 7 in both halves), or a partition that keeps nets in one half;
