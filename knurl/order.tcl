@@ -55,7 +55,10 @@ namespace eval knurl::order {
 
     # Align two decompositions into columns: {n ELEM p ELEM} with ELEM {idx left right chain}
     # or {} ; gate nets must match where both are present.
-    proc align {ndevs nd pdevs pd} {
+    # fill = 1: where one row starts a new chain (a diffusion break, 5 columns), emit the
+    # other row's unmatched gates first when that keeps the LCS length, so they fill the
+    # break instead of widening the row elsewhere.
+    proc align {ndevs nd pdevs pd {fill 0}} {
         set ns {}; set ci 0
         foreach ch $nd { foreach e $ch { lappend ns [concat $e $ci] }; incr ci }
         set ps {}; set ci 0
@@ -75,13 +78,21 @@ namespace eval knurl::order {
             }
         }
         set cols {}; set i 0; set j 0
+        set lastn ""; set lastp ""
         while {$i < $a || $j < $b} {
-            if {$i < $a && $j < $b && [lindex $gn $i] eq [lindex $gp $j]} {
-                lappend cols [list n [lindex $ns $i] p [lindex $ps $j]]; incr i; incr j
+            set nbrk [expr {$i < $a && $lastn ne "" && [lindex $ns $i 3] != $lastn}]
+            set pbrk [expr {$j < $b && $lastp ne "" && [lindex $ps $j 3] != $lastp}]
+            if {$fill && $nbrk && !$pbrk && $j < $b && $L($i,[expr {$j+1}]) == $L($i,$j)} {
+                lappend cols [list n {} p [lindex $ps $j]]; set lastp [lindex $ps $j 3]; incr j
+            } elseif {$fill && $pbrk && !$nbrk && $i < $a && $L([expr {$i+1}],$j) == $L($i,$j)} {
+                lappend cols [list n [lindex $ns $i] p {}]; set lastn [lindex $ns $i 3]; incr i
+            } elseif {$i < $a && $j < $b && [lindex $gn $i] eq [lindex $gp $j]} {
+                lappend cols [list n [lindex $ns $i] p [lindex $ps $j]]
+                set lastn [lindex $ns $i 3]; set lastp [lindex $ps $j 3]; incr i; incr j
             } elseif {$j >= $b || ($i < $a && $L([expr {$i+1}],$j) >= $L($i,[expr {$j+1}]))} {
-                lappend cols [list n [lindex $ns $i] p {}]; incr i
+                lappend cols [list n [lindex $ns $i] p {}]; set lastn [lindex $ns $i 3]; incr i
             } else {
-                lappend cols [list n {} p [lindex $ps $j]]; incr j
+                lappend cols [list n {} p [lindex $ps $j]]; set lastp [lindex $ps $j 3]; incr j
             }
         }
         return $cols
@@ -99,12 +110,14 @@ namespace eval knurl::order {
         set seen [dict create]
         foreach nd $nds {
             foreach pd $pds {
-                set cols [align $ndevs $nd $pdevs $pd]
-                set pl [knurl::place::columns $cols $ndevs $pdevs $netinfo]
-                set sig [list [dict get $pl gates] [dict get $pl sd]]
-                if {[dict exists $seen $sig]} continue
-                dict set seen $sig 1
-                lappend all [list [dict get $pl width] [dict get $pl span] [llength $all] $pl]
+                foreach fill {0 1} {
+                    set cols [align $ndevs $nd $pdevs $pd $fill]
+                    set pl [knurl::place::columns $cols $ndevs $pdevs $netinfo]
+                    set sig [list [dict get $pl gates] [dict get $pl sd]]
+                    if {[dict exists $seen $sig]} continue
+                    dict set seen $sig 1
+                    lappend all [list [dict get $pl width] [dict get $pl span] [llength $all] $pl]
+                }
             }
         }
         set all [lsort -integer -index 2 $all]

@@ -22,7 +22,7 @@ Rebuilds are byte-identical: the .mag timestamp and the GDS library/structure da
 | `fold.tcl` | expand m/nf, fold legs wider than the row (N 0.655, P 1.00) into equal legs on the 0.005 grid |
 | `template.tcl` | the double-height template: rows, tracks, diffusion edges, gate-pad height, derived from rules |
 | `partition.tcl` | lower/upper half: diffusion clusters, exhaustive for <= 14 clusters, then leg-by-leg FM refinement from three starts; score = wider half, then nets crossing the middle rail |
-| `order.tcl` | Euler trails per row (bounded enumeration), N/P gate alignment by LCS (one poly per column only when both gates are the same net), best few orders by width then net span |
+| `order.tcl` | Euler trails per row (bounded enumeration), N/P gate alignment by LCS (one poly per column only when both gates are the same net; a second alignment lets the other row's gates fill a diffusion break), best few orders by width then net span |
 | `place.tcl` | column positions: gates 2 columns apart (0.46 um) where one of the two poly pads can be raised to the high tier, else >= 3 (0.69 um; 4 on retry), contacts, diffusion breaks, width in sites |
 | `route.tcl` | Lee/Dijkstra maze router on li1 + met1 with rip-up and reroute; pins on li1 track crossings |
 | `negotiate.tcl` | negotiated-congestion (PathFinder) fallback when the plain router cannot finish |
@@ -61,7 +61,8 @@ tests/cases/synth inv (3 sites), nand2 (4), nor2 (4), aoi21 (6), tgmux2 (transmi
 clkinv (clocked inverter, 5), nand3n (narrow devices, gates at 0.46 um, 5).
 
 Not yet: the full adders and the flops. Measured 2026-12-16 (KNURL_DEBUG=1 prints every attempt):
-fa_dpl_1 places at 17 sites with staggered pads (20 at pitch 3), fa_srcpl_1 at 18 (20); neither
+fa_dpl_1 places at 16 sites with staggered pads and break filling (17 without filling, 20 at pitch 3),
+fa_srcpl_1 at 16 (18, 20); neither
 routes, also with 3 or 6 spare sites (20-24 sites, 130-190 s per attempt on the loaded machine):
 negotiation stops at a few nets fighting around the middle-rail crossings (track 7) and the pad rows.
 Why still 16-18 sites (fa_dpl_1, best order per half): 9-12 gate columns per half, of which only 4-7
@@ -73,8 +74,9 @@ diffusion breaks per half cost 5 columns each (difftap.3 between end contacts). 
 - split columns (an N and a P gate of different nets in one column: N pad low at 1.165, P pad at 1.705 =
   low pad + pad height + poly.2, P legs <= 0.46) were tried and dropped: a split column needs pitch 3
   on both sides, so it rarely beats two staggered columns, and no case nor either adder chose it;
-- for the breaks: let the other row's gates fill a break (order.tcl aligns rows without
-  knowing where breaks fall), keep the wide inverter legs at chain ends, away from narrow runs;
+- for the breaks: order.tcl now also tries an alignment that emits the other row's unmatched gates
+  where one row breaks (fill, when it keeps the LCS length): 17 -> 16 and 18 -> 16 sites; next, keep
+  the wide inverter legs at chain ends, away from narrow runs, and search orders for fewer breaks;
 - more li1 across the channel and the middle rail (staggered pads block j2..j5 locally; crossings
   between halves need track 7 in both halves), or a partition that keeps nets in one half;
 - then route the adders; the flops follow.
