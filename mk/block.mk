@@ -1,0 +1,107 @@
+# Stage: the proof block (issue 7), a pipelined 4-bit adder with one scan chain, placed and
+# routed by plain OpenROAD Tcl (flow/pnr.tcl) beside sky130_fd_sc_hd rows.
+#   make block        route every mapping in BLOCK_MAPS, write reports/block.md
+# Mappings (flow/map_<m>.tcl, role -> cell):
+#   kit   kit cells only: the anchor
+#   inv   kit cells + the synthesiser's double-height inverter case (tests/cases/synth/inv.spice)
+#         on the output paths: proves -additional_sites rows, the pdngen row fix,
+#         check_power_grid on both nets and pin access to knurl li1 pins
+#   knurl the library cells (not built yet: they are not clean; SYNTH_CELLS is empty)
+BLOCK       := $(BUILD)/block
+BLOCK_MAPS  ?= kit inv
+BLOCK_UTIL  ?= 40
+BLOCK_SRC   := flow/pnr.tcl flow/adder4_netlist.tcl
+OPENROAD    ?= openroad
+HD_VERILOG  := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
+
+# ---- views of the double-height stand-in (test scaffolding, under build/ only) ----------
+# The Liberty spec is tests/cases/block/inv.char.tcl (a bare dict: the characteriser reads
+# the file as one Tcl dict).  The LEF is assembled by hand from the SITE that
+# views/lef/assemble_lef.tcl writes with no cells, and the macro: assemble_lef.tcl's macro
+# regexp cannot span lines ((?n) mode), so it refuses every cell today (reported).
+BKV := $(BLOCK)/knurl_views
+$(BKV)/inv.lef: $(BUILD)/layout/synth/inv/inv.mag views/lef/write_lef.tcl
+	@mkdir -p $(@D)
+	@KNURL_MAG=$< KNURL_OUT=$@ $(MAGIC) views/lef/write_lef.tcl >$@.log 2>&1 || { echo "write_lef inv failed: $@.log"; exit 1; }
+$(BKV)/knurl.lef: $(BKV)/inv.lef views/lef/assemble_lef.tcl tech/knurl_tech.tcl
+	@tclsh views/lef/assemble_lef.tcl $@.site
+	@{ sed '/^END LIBRARY/d' $@.site; sed -n '/^MACRO /,/^END inv/p' $<; echo; echo "END LIBRARY"; } >$@
+$(BKV)/rc.result: $(BUILD)/layout/synth/inv/inv.mag $(SO_SCRIPTS)
+	@signoff/rc_extract.sh $< inv $(BKV)
+$(BKV)/inv_tt.cell: tests/cases/block/inv.char.tcl $(BKV)/rc.result $(BKV)/inv.lef $(CHAR_SRC)
+	@tclsh views/liberty/characterise.tcl $< $(BKV)/rc/inv.spice inv tt $@ \
+	  $$(awk '/^  SIZE/ {print $$2*$$4; exit}' $(BKV)/inv.lef)
+$(BKV)/knurl_tt.lib: $(BKV)/inv_tt.cell $(CHAR_SRC)
+	@tclsh views/liberty/assemble.tcl tt $@ $<
+
+# ---- netlist, place and route, gate-level simulation, per mapping -------------------------
+KNURL_VIEWS_kit :=
+KNURL_VIEWS_inv := $(BKV)/knurl.lef $(BKV)/knurl_tt.lib
+MODELS_kit      :=
+MODELS_inv      := tests/cases/block/inv.v
+HD_MODELS       := $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
+IVERILOG        := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.1
+define block_rules
+$(BLOCK)/$(1)/adder4.v: flow/map_$(1).tcl flow/adder4_netlist.tcl
+	@tclsh flow/adder4_netlist.tcl $$< $$@
+$(BLOCK)/$(1)/routed/metrics.tcl: $(BLOCK)/$(1)/adder4.v $(BLOCK_SRC) $(KNURL_VIEWS_$(1))
+	@mkdir -p $$(@D); rm -f $$@
+	@BLOCK_NETLIST=$$< BLOCK_OUT=$$(@D) BLOCK_UTIL=$(BLOCK_UTIL) \
+	  KNURL_LEF=$(word 1,$(KNURL_VIEWS_$(1))) KNURL_LIB=$(word 2,$(KNURL_VIEWS_$(1))) \
+	  $(OPENROAD) -exit -no_init flow/pnr.tcl >$$(@D)/pnr.log 2>&1 \
+	  || { tail -20 $$(@D)/pnr.log; echo "block $(1): OpenROAD failed, see $$(@D)/pnr.log"; exit 1; }
+	@test -s $$@ || { echo "block $(1): no metrics, see $$(@D)/pnr.log"; exit 1; }
+# gate-level simulation of the routed netlist
+$(BLOCK)/$(1)/sim.log: $(BLOCK)/$(1)/routed/metrics.tcl tests/cases/block/adder4_tb.v $(MODELS_$(1))
+	@$(IVERILOG) -o $(BLOCK)/$(1)/sim.vvp $(HD_MODELS) $(MODELS_$(1)) tests/cases/block/adder4_tb.v \
+	  $(BLOCK)/$(1)/routed/adder4.v >$$@ 2>&1 && vvp -n $(BLOCK)/$(1)/sim.vvp >>$$@ 2>&1 || true
+# damage: the first scan flop's D and SCD swapped in the routed netlist must fail the scan test
+$(BLOCK)/$(1)/sim_swap.log: $(BLOCK)/$(1)/routed/metrics.tcl tests/cases/block/adder4_tb.v $(MODELS_$(1))
+	@perl -0pe 's/( r00_\S+ \(.*?)\.D\(([^)]*)\)(.*?)\.SCD\(([^)]*)\)/$$$$1.D($$$$4)$$$$3.SCD($$$$2)/s' \
+	  $(BLOCK)/$(1)/routed/adder4.v >$(BLOCK)/$(1)/swap.v
+	@if cmp -s $(BLOCK)/$(1)/routed/adder4.v $(BLOCK)/$(1)/swap.v; then echo "swap not applied" >$$@; exit 0; fi
+	@$(IVERILOG) -o $(BLOCK)/$(1)/swap.vvp $(HD_MODELS) $(MODELS_$(1)) tests/cases/block/adder4_tb.v \
+	  $(BLOCK)/$(1)/swap.v >$$@ 2>&1 && vvp -n $(BLOCK)/$(1)/swap.vvp >>$$@ 2>&1 || true
+endef
+$(foreach m,kit inv knurl,$(eval $(call block_rules,$(m))))
+
+.PHONY: block
+block: reports/block.md
+reports/block.md: $(foreach m,$(BLOCK_MAPS),$(BLOCK)/$(m)/routed/metrics.tcl $(BLOCK)/$(m)/sim.log) flow/report.tcl
+	@tclsh flow/report.tcl $@ "make block (BLOCK_UTIL=$(BLOCK_UTIL))" $(foreach m,$(BLOCK_MAPS),$(m)=$(BLOCK)/$(m))
+
+# ---- tests ------------------------------------------------------------------------------
+# The kit anchor and the double-height stand-in are routed in CI (about 40 s each).
+TEST_RESULTS += $(BUILD)/results/block/route_kit.res $(BUILD)/results/block/route_inv.res \
+                $(BUILD)/results/block/sim_kit.res $(BUILD)/results/block/sim_inv.res \
+                $(BUILD)/results/block/damage_scan_swap.res $(BUILD)/results/block/damage_no_row_fix.res
+BLOCK_MIN_DH_kit := 0
+BLOCK_MIN_DH_inv := 6
+$(BUILD)/results/block/route_%.res: $(BLOCK)/%/routed/metrics.tcl flow/check_route.tcl
+	@tests/record.sh $@ "block $*: DRT 0 violations, all pins accessed, power grid connected" \
+	  tclsh flow/check_route.tcl $(<D) $(BLOCK_MIN_DH_$*)
+$(BUILD)/results/block/sim_%.res: $(BLOCK)/%/sim.log flow/check_sim.sh
+	@tests/record.sh $@ "block $*: gate-level sim of the routed netlist (sums, scan shift, capture)" \
+	  flow/check_sim.sh $<
+# damage: the first scan flop's D and SCD swapped must fail the scan test
+$(BUILD)/results/block/damage_scan_swap.res: $(BLOCK)/inv/sim_swap.log flow/check_sim.sh
+	@tests/record.sh $@ "damage: scan flop D/SCD swap caught by the block's scan test" \
+	  tests/expect_error.sh "FAIL scan shift" flow/check_sim.sh $<
+# damage: pdngen over the double-height rows (no row fix) must fail check_power_grid
+$(BUILD)/results/block/damage_no_row_fix.res: $(BLOCK)/inv/adder4.v $(BLOCK_SRC) $(KNURL_VIEWS_inv)
+	@mkdir -p $(BLOCK)/damage_no_row_fix
+	@tests/record.sh $@ "damage: pdngen without the double-height row fix caught by check_power_grid" \
+	  tests/expect_error.sh "PSM-0039] Unconnected instance" env BLOCK_DAMAGE=no_row_fix BLOCK_NETLIST=$< \
+	  BLOCK_OUT=$(BLOCK)/damage_no_row_fix BLOCK_UTIL=$(BLOCK_UTIL) KNURL_LEF=$(word 1,$(KNURL_VIEWS_inv)) \
+	  KNURL_LIB=$(word 2,$(KNURL_VIEWS_inv)) $(OPENROAD) -exit -no_init flow/pnr.tcl
+
+# The knurl mapping, before layout: the same netlist on the knurl cells' Verilog models must
+# pass the same testbench (map and models agree on pin names and functions).
+KNURL_MODELS := $(wildcard cells/*/*.v)
+TEST_RESULTS += $(BUILD)/results/block/sim_knurl_prelayout.res
+$(BLOCK)/knurl/sim_prelayout.log: $(BLOCK)/knurl/adder4.v tests/cases/block/adder4_tb.v tests/cases/block/inv.v $(KNURL_MODELS)
+	@$(IVERILOG) -o $(BLOCK)/knurl/pre.vvp $(KNURL_MODELS) tests/cases/block/inv.v tests/cases/block/adder4_tb.v \
+	  $< >$@ 2>&1 && vvp -n $(BLOCK)/knurl/pre.vvp >>$@ 2>&1 || true
+$(BUILD)/results/block/sim_knurl_prelayout.res: $(BLOCK)/knurl/sim_prelayout.log flow/check_sim.sh
+	@tests/record.sh $@ "block knurl mapping: sim on the knurl cells' models (sums, scan shift, capture)" \
+	  flow/check_sim.sh $<

@@ -1,0 +1,5 @@
+name inv
+kind comb
+inputs {A}
+outputs {Y}
+functions {Y "!A"}
