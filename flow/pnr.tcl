@@ -73,7 +73,7 @@ puts "knurl: [llength $saved] double-height rows restored after taps and pdngen"
 # ---- placement --------------------------------------------------------------------------
 # the knurl inverters are plain inverters to the resizer: nothing here resizes or removes
 # cells (no repair_design), so no dont_touch is needed yet.
-global_placement -density [expr {$::env(BLOCK_UTIL) / 100.0 + 0.1}]
+global_placement -density [expr {min(1.0, $::env(BLOCK_UTIL) / 100.0 + 0.1)}]
 detailed_placement
 check_placement -verbose
 # a grid whose rails do not match the cells' rails: fail here, before routing

@@ -1,18 +1,27 @@
 #!/usr/bin/env tclsh
 # reports/block.md from the routed runs: one column per mapping.
-# usage: tclsh flow/report.tcl OUT COMMAND map=dir ...
+# usage: tclsh flow/report.tcl OUT COMMAND map=dir ... [-- SWEEP_DIR map ... -- util ...]
+# The sweep part adds one row per utilisation from SWEEP_DIR/<map>_<util>/routed (runs that
+# are missing show "-", runs that did not finish show "failed").
 # Numbers come from dir/routed/metrics.tcl (flow/pnr.tcl), pin access from the OpenROAD log
 # (DRT-0078: pins given access points; DRT-0073: a pin with no access point), the gate-level
 # simulation verdict from dir/sim.log.
 lassign $argv out cmd
+set args [lrange $argv 2 end]
+set sweep {}
+if {[set i [lsearch -exact $args --]] >= 0} { set sweep [lrange $args $i+1 end]; set args [lrange $args 0 $i-1] }
+proc pa_counts {log} {
+    set pins [expr {[regexp {DRT-0078\]\s+Complete (\d+) pins} $log -> p] ? $p : "-"}]
+    return [list $pins [regexp -all {DRT-0073} $log]]
+}
 set maps {}
-foreach a [lrange $argv 2 end] {
+foreach a $args {
     lassign [split $a =] m dir
     set fh [open $dir/routed/metrics.tcl]; set d [read $fh]; close $fh
     set fh [open $dir/routed/pnr.log]; set log [read $fh]; close $fh
-    regexp {DRT-0078\]\s+Complete (\d+) pins} $log -> pins
+    lassign [pa_counts $log] pins unreach
     dict set d pa_pins $pins
-    dict set d pa_unreachable [regexp -all {DRT-0073} $log]
+    dict set d pa_unreachable $unreach
     dict set d drt_iter0 [expr {[regexp {Number of violations = (\d+)} $log -> v0] ? $v0 : "-"}]
     set fh [open $dir/sim.log]; set s [read $fh]; close $fh
     dict set d sim [expr {[regexp {VERDICT pass} $s] ? "pass" : "FAIL"}]
@@ -41,6 +50,38 @@ append t "| | [join [dict keys $maps] { | }] |\n|---|[string repeat ---| [dict s
 foreach {k label} $rows {
     append t "| $label |"
     foreach {m d} $maps { append t " [dict get $d $k] |" }
+    append t "\n"
+}
+if {[llength $sweep]} {
+    set j [lsearch -exact $sweep --]
+    set sdir [lindex $sweep 0]; set smaps [lrange $sweep 1 $j-1]; set utils [lrange $sweep $j+1 end]
+    append t "\n## Utilisation sweep\n\nTarget core utilisation -> final DRT violations / pins without access point\n"
+    append t "(DRT-0073) / measured utilisation incl. taps. Max routable: the highest target with 0 violations\n"
+    append t "and 0 unreachable pins.\n\n"
+    append t "| target % | [join $smaps { | }] |\n|---|[string repeat ---| [llength $smaps]]\n"
+    set best [dict create]
+    foreach u $utils {
+        append t "| $u |"
+        foreach m $smaps {
+            set f $sdir/${m}_$u/routed/metrics.tcl
+            if {![file exists $f]} { append t " - |"; continue }
+            set fh [open $f]; set d [read $fh]; close $fh
+            set fh [open [file dirname $f]/pnr.log]; set log [read $fh]; close $fh
+            if {![dict exists $d drt_violations]} {
+                set code ""
+                set why [expr {[regexp {ERROR (\w+-\d+)\]} $log -> code] ? "stopped: $code" : "did not finish"}]
+                if {$code eq "DPL-0036"} { set why "detailed placement failed (DPL-0036)" }
+                append t " $why |"; continue
+            }
+            lassign [pa_counts $log] pins unreach
+            set v [dict get $d drt_violations]
+            append t " $v / $unreach / [dict get $d util] |"
+            if {$v == 0 && $unreach == 0} { dict set best $m $u }
+        }
+        append t "\n"
+    }
+    append t "| max routable |"
+    foreach m $smaps { append t " [expr {[dict exists $best $m] ? [dict get $best $m] : "-"}] |" }
     append t "\n"
 }
 append t "\nBlock: flow/adder4_netlist.tcl (structural, from the cell map): 9 input, 12 skew, 3 carry,\n"

@@ -68,7 +68,8 @@ $(foreach m,kit inv knurl,$(eval $(call block_rules,$(m))))
 .PHONY: block
 block: reports/block.md
 reports/block.md: $(foreach m,$(BLOCK_MAPS),$(BLOCK)/$(m)/routed/metrics.tcl $(BLOCK)/$(m)/sim.log) flow/report.tcl
-	@tclsh flow/report.tcl $@ "make block (BLOCK_UTIL=$(BLOCK_UTIL))" $(foreach m,$(BLOCK_MAPS),$(m)=$(BLOCK)/$(m))
+	@tclsh flow/report.tcl $@ "make block (BLOCK_UTIL=$(BLOCK_UTIL))$(if $(wildcard $(BLOCK)/sweep),; make block-sweep)" \
+	  $(foreach m,$(BLOCK_MAPS),$(m)=$(BLOCK)/$(m)) $(if $(wildcard $(BLOCK)/sweep),-- $(BLOCK)/sweep $(BLOCK_MAPS) -- $(SWEEP_UTILS))
 
 # ---- tests ------------------------------------------------------------------------------
 # The kit anchor and the double-height stand-in are routed in CI (about 40 s each).
@@ -105,3 +106,21 @@ $(BLOCK)/knurl/sim_prelayout.log: $(BLOCK)/knurl/adder4.v tests/cases/block/adde
 $(BUILD)/results/block/sim_knurl_prelayout.res: $(BLOCK)/knurl/sim_prelayout.log flow/check_sim.sh
 	@tests/record.sh $@ "block knurl mapping: sim on the knurl cells' models (sums, scan shift, capture)" \
 	  flow/check_sim.sh $<
+
+# ---- utilisation sweep (report only, not in CI) -------------------------------------------
+# make block-sweep: route every mapping at rising core utilisation; reports/block.md then
+# gains a table of final DRT violations and pins without access at each point.
+SWEEP_UTILS ?= 40 50 60 65 70 75 80 85
+define sweep_rules
+$(BLOCK)/sweep/$(1)_$(2)/routed/metrics.tcl: $(BLOCK)/$(1)/adder4.v $(BLOCK_SRC) $(KNURL_VIEWS_$(1))
+	@mkdir -p $$(@D); rm -f $$@
+	@BLOCK_NETLIST=$$< BLOCK_OUT=$$(@D) BLOCK_UTIL=$(2) \
+	  KNURL_LEF=$(word 1,$(KNURL_VIEWS_$(1))) KNURL_LIB=$(word 2,$(KNURL_VIEWS_$(1))) \
+	  timeout 900 $(OPENROAD) -exit -no_init flow/pnr.tcl >$$(@D)/pnr.log 2>&1 \
+	  || echo "failed" >$$@
+endef
+$(foreach m,kit inv,$(foreach u,$(SWEEP_UTILS),$(eval $(call sweep_rules,$(m),$(u)))))
+.PHONY: block-sweep
+block-sweep: $(foreach m,$(BLOCK_MAPS),$(foreach u,$(SWEEP_UTILS),$(BLOCK)/sweep/$(m)_$(u)/routed/metrics.tcl))
+	@tclsh flow/report.tcl reports/block.md "make block (BLOCK_UTIL=$(BLOCK_UTIL)); make block-sweep" \
+	  $(foreach m,$(BLOCK_MAPS),$(m)=$(BLOCK)/$(m)) -- $(BLOCK)/sweep $(BLOCK_MAPS) -- $(SWEEP_UTILS)
