@@ -65,6 +65,8 @@ fa_dpl_1 places at 16 sites with staggered pads and break filling (17 without fi
 fa_srcpl_1 at 16 (18, 20); neither
 routes, also with 3 or 6 spare sites (20-24 sites, 130-190 s per attempt on the loaded machine):
 negotiation stops at a few nets fighting around the middle-rail crossings (track 7) and the pad rows.
+The full retry chain (pitch 2, 3, 4 at 16, 20, 24-25 sites) fails too, each time around tracks 6-7 of
+the lower half: the capacity to cross the middle rail, not the width, is what stops the adders now.
 Why still 16-18 sites (fa_dpl_1, best order per half): 9-12 gate columns per half, of which only 4-7
 hold an N and a P gate (pass-transistor logic: N and P gates of one column rarely share a net), only
 3-4 pads can go high (the 1.0 um P legs of the four inverters forbid high pads next to them), and 3-4
@@ -77,6 +79,8 @@ diffusion breaks per half cost 5 columns each (difftap.3 between end contacts). 
 - for the breaks: order.tcl now also tries an alignment that emits the other row's unmatched gates
   where one row breaks (fill, when it keeps the LCS length): 17 -> 16 and 18 -> 16 sites; next, keep
   the wide inverter legs at chain ends, away from narrow runs, and search orders for fewer breaks;
-- more li1 across the channel and the middle rail (staggered pads block j2..j5 locally; crossings
-  between halves need track 7 in both halves), or a partition that keeps nets in one half;
+- first for routing: more capacity across the middle rail (a crossing needs track 7 in both halves,
+  every second column at most, next to the P contacts and VPWR stubs of track 6), e.g. met1 crossings
+  over the rail are impossible (it is met1), so li1 under it must be planned, or a partition that
+  keeps nets in one half; staggered pads also block j2..j5 locally;
 - then route the adders; the flops follow.
