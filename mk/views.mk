@@ -20,8 +20,11 @@ $(BUILD)/views/kit/%.pinmoved.lef: $(BUILD)/views/kit/%.lef views/lef/move_pin.t
 VIEWS_KIT := sky130_fd_sc_hd__fa_1
 TEST_RESULTS += $(foreach c,$(VIEWS_KIT),$(BUILD)/results/views/lef_$(c).res $(BUILD)/results/views/lef_damage_$(c).res)
 
-$(BUILD)/results/views/lef_%.res: $(BUILD)/views/kit/%.lef views/lef/check_lef.py
-	@tests/record.sh $@ "LEF check on kit $*" $(PYTHON_EXE) views/lef/check_lef.py $< $(KIT_GDS) $*
+# the stand-in's abstract goes through the library assembly (SITE + MACROs) before the check
+$(BUILD)/views/kit/%.lib.lef: $(BUILD)/views/kit/%.lef views/lef/assemble_lef.tcl tech/knurl_tech.tcl
+	@tclsh views/lef/assemble_lef.tcl $@ $<
+$(BUILD)/results/views/lef_%.res: $(BUILD)/views/kit/%.lib.lef views/lef/check_lef.py
+	@tests/record.sh $@ "LEF check on kit $* (assembled library LEF)" $(PYTHON_EXE) views/lef/check_lef.py $< $(KIT_GDS) $*
 
 $(BUILD)/results/views/lef_damage_%.res: $(BUILD)/views/kit/%.pinmoved.lef views/lef/check_lef.py
 	@tests/record.sh $@ "damage: LEF pin moved off its shape caught ($*)" \

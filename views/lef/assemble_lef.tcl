@@ -8,9 +8,14 @@ set text "VERSION 5.7 ;\nBUSBITCHARS \"\[\]\" ;\nDIVIDERCHAR \"/\" ;\nUNITS\n  D
 append text "SITE $site\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE [format %.2f [knurl::tmpl site.w]] BY [format %.2f [knurl::tmpl cell.h]] ;\nEND $site\n\n"
 foreach f [lsort [lrange $argv 1 end]] {
     set fh [open $f]; set t [read $fh]; close $fh
-    if {![regexp {(?n)^MACRO .*^END \S+\s*$} $t macro]} { error "$f: no MACRO" }
-    # Magic ends the file with "END LIBRARY" after the macro; keep only the macro
-    regsub {(?n)^END LIBRARY.*$} $macro "" macro
+    # the macro runs from its "MACRO name" line to its "END name" line (Magic adds a header
+    # before it and "END LIBRARY" after it)
+    if {![regexp -line {^MACRO (\S+)\s*$} $t line name]} { error "$f: no MACRO" }
+    set a [string first $line $t]
+    if {![regexp -line -indices "^END [string map {. \\.} $name]\\s*\$" [string range $t $a end] e]} {
+        error "$f: MACRO $name has no END $name"
+    }
+    set macro [string range $t $a [expr {$a + [lindex $e 1]}]]
     append text [string trimright $macro] "\n\n"
 }
 append text "END LIBRARY\n"
