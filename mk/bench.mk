@@ -56,6 +56,16 @@ $(BENCH_RES)/swap_SUM_COUT_%.res: $(BUILD)/netlist/%.spice bench/swap_pins.tcl $
 	@tests/record.sh $@ "bench fails $* with SUM and COUT swapped" tests/expect_error.sh "FAIL $*" \
 	    bench/sim.sh --cell $* --netlist $(BUILD)/bench/neg/$*/swapped.spice --subckt $* --corner tt \
 	    --out $(BUILD)/bench/neg/$*/tt
+# D and SCD exchanged inside every scan flop: the .vec must tell them apart (issue 2: a bench
+# that would pass with D and SCD swapped is a defect).
+BENCH_SCAN := $(filter knurl__sdff% knurl__sedff%,$(CELLS))
+BENCH_NEG += $(foreach c,$(BENCH_SCAN),$(BENCH_RES)/swap_D_SCD_$(c).res)
+$(BENCH_RES)/swap_D_SCD_%.res: $(BUILD)/netlist/%.spice bench/swap_pins.tcl $(BENCH_SCRIPTS) tests/expect_error.sh
+	@mkdir -p $(BUILD)/bench/neg_dscd/$*
+	@tclsh bench/swap_pins.tcl $< $* D SCD > $(BUILD)/bench/neg_dscd/$*/swapped.spice
+	@tests/record.sh $@ "bench fails $* with D and SCD swapped" tests/expect_error.sh "FAIL $*" \
+	    bench/sim.sh --cell $* --netlist $(BUILD)/bench/neg_dscd/$*/swapped.spice --subckt $* --corner tt \
+	    --out $(BUILD)/bench/neg_dscd/$*/tt
 BENCH_BAD := $(sort $(basename $(notdir $(wildcard tests/cases/bench_bad/*.spice))))
 BENCH_NEG += $(foreach b,$(BENCH_BAD),$(BENCH_RES)/bad_$(b).res)
 $(BENCH_RES)/bad_%.res: tests/cases/bench_bad/%.spice $(BENCH_SCRIPTS) tests/expect_error.sh
