@@ -15,17 +15,14 @@ OPENROAD    ?= openroad
 HD_VERILOG  := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
 
 # ---- views of the double-height stand-in (test scaffolding, under build/ only) ----------
-# The Liberty spec is tests/cases/block/inv.char.tcl (a bare dict: the characteriser reads
-# the file as one Tcl dict).  The LEF is assembled by hand from the SITE that
-# views/lef/assemble_lef.tcl writes with no cells, and the macro: assemble_lef.tcl's macro
-# regexp cannot span lines ((?n) mode), so it refuses every cell today (reported).
+# The Liberty spec is tests/cases/block/inv.char.tcl; the LEF is the SITE and the macro,
+# assembled by views/lef/assemble_lef.tcl as for the library.
 BKV := $(BLOCK)/knurl_views
 $(BKV)/inv.lef: $(BUILD)/layout/synth/inv/inv.mag views/lef/write_lef.tcl
 	@mkdir -p $(@D)
 	@KNURL_MAG=$< KNURL_OUT=$@ $(MAGIC) views/lef/write_lef.tcl >$@.log 2>&1 || { echo "write_lef inv failed: $@.log"; exit 1; }
 $(BKV)/knurl.lef: $(BKV)/inv.lef views/lef/assemble_lef.tcl tech/knurl_tech.tcl
-	@tclsh views/lef/assemble_lef.tcl $@.site
-	@{ sed '/^END LIBRARY/d' $@.site; sed -n '/^MACRO /,/^END inv/p' $<; echo; echo "END LIBRARY"; } >$@
+	@tclsh views/lef/assemble_lef.tcl $@ $<
 $(BKV)/rc.result: $(BUILD)/layout/synth/inv/inv.mag $(SO_SCRIPTS)
 	@signoff/rc_extract.sh $< inv $(BKV)
 $(BKV)/inv_tt.cell: tests/cases/block/inv.char.tcl $(BKV)/rc.result $(BKV)/inv.lef $(CHAR_SRC)
