@@ -109,8 +109,21 @@ namespace eval knurl::draw {
             set x [expr {$pos * $dx}]
             set x0 [expr {$lg ne "" ? $lg * $dx + $pw2 : $x - $cend}]
             set x1 [expr {$rg ne "" ? $rg * $dx - $pw2 : $x + $cend}]
-            lassign [knurl::tmpl::diff_y $t [expr {max($wl, $wr)}]] y0 y1
-            rect $h [expr {$t eq "n" ? "ndiff" : "pdiff"}] $x0 $y0 $x1 $y1
+            set dl [expr {$t eq "n" ? "ndiff" : "pdiff"}]
+            if {$lg ne "" && $rg ne "" && $wl != $wr} {
+                # Legs of different widths share this source/drain: draw it at the narrower
+                # width from gate to gate, and the wider part only from poly.4 beyond the
+                # narrower leg's poly, so that poly never runs beside diffusion closer
+                # than poly.4 (0.075).
+                lassign [knurl::tmpl::diff_y $t [expr {min($wl, $wr)}]] y0 y1
+                rect $h $dl $x0 $y0 $x1 $y1
+                lassign [knurl::tmpl::diff_y $t [expr {max($wl, $wr)}]] y0 y1
+                if {$wl < $wr} { set xa [expr {$x0 + [R poly.diff.s]}]; set xb $x1 } else { set xa $x0; set xb [expr {$x1 - [R poly.diff.s]}] }
+                rect $h $dl $xa $y0 $xb $y1
+            } else {
+                lassign [knurl::tmpl::diff_y $t [expr {max($wl, $wr)}]] y0 y1
+                rect $h $dl $x0 $y0 $x1 $y1
+            }
             if {$con} {
                 set yc [knurl::tmpl::ytrack [knurl::tmpl::jcont $t]]
                 sq $h [expr {$t eq "n" ? "ndiffc" : "pdiffc"}] $x $yc $c2

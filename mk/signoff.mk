@@ -25,9 +25,9 @@ so_bench_sky130_fd_sc_hd__fa_1     := knurl__fa_dpl_1
 so_bench_sky130_fd_sc_hd__sdfxtp_1 := knurl__sdff_1
 
 # knurl cells to sign off: a list of names from cells/ (layout build/layout/<c>/<c>.mag, made
-# by the synthesiser's rules).  Empty until the cells are wired in; SIGNOFF_CELLS=auto takes
+# by the synthesiser's rules): by default the synthesiser's clean cells; SIGNOFF_CELLS=auto takes
 # every cell whose layout exists now.
-SIGNOFF_CELLS ?=
+SIGNOFF_CELLS ?= $(SYNTH_CELLS)
 ifeq ($(strip $(SIGNOFF_CELLS)),auto)
 override SIGNOFF_CELLS := $(foreach c,$(CELLS),$(if $(wildcard $(BUILD)/layout/$(c)/$(c).mag),$(c)))
 endif
