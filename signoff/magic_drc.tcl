@@ -60,16 +60,28 @@ switch $mode {
         taps [expr {$tapw + $w}] $nrows
     }
     array {
-        # Row 0: R0 R0 MY; row 1 (flipped, stacked rail-to-rail): MX MX R180.
-        foreach j {0 1} orients {{"" "" h} {v v 180}} {
-            set x $tapw
-            foreach o $orients {
-                place $cell $x [expr {$j * $h}] $o
-                set x [expr {$x + $w}]
+        # Two abutting pairs per row, a tap column before, between and after them:
+        #   row 0: tap | R0 R0 | tap | R0 MY | tap
+        #   row 1 (flipped, stacked rail-to-rail): MX MX and MX R180.
+        # Both left/right abutments (same orientation, mirrored) are in every row.  The
+        # pairs have taps beside them because a block has them within the latch-up distance
+        # (LU.2/LU.3, 15 um): three 10 um cells between two end taps fail LU on a cell
+        # that is clean in any real placement.
+        set x 0
+        taps $x [expr {2 * $nrows}]
+        set x $tapw
+        foreach pair {{{"" ""} {v v}} {{"" h} {v 180}}} {
+            foreach j {0 1} {
+                set xx $x
+                foreach o [lindex $pair $j] {
+                    place $cell $xx [expr {$j * $h}] $o
+                    set xx [expr {$xx + $w}]
+                }
             }
+            set x [expr {$x + 2 * $w}]
+            taps $x [expr {2 * $nrows}]
+            set x [expr {$x + $tapw}]
         }
-        taps 0 [expr {2 * $nrows}]
-        taps [expr {$tapw + 3 * $w}] [expr {2 * $nrows}]
     }
     default { error "signoff: unknown SO_MODE '$mode' (tap or array)" }
 }

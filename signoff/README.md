@@ -14,9 +14,7 @@ writes `reports/signoff.md`; `make test` counts one result per cell and check. R
 | originality | `originality.sh` + `originality.py` | best diff/poly/met1 match with any sky130_fd_sc_hd cell <= 0.95 |
 
 Arrangements (`magic_drc.tcl`): **tap** = `tapvpwrvgnd_1 | cell | tapvpwrvgnd_1`, one tap per
-2.72 um row on each side (R0 in even rows, MX in odd rows); **array** = a row `R0 R0 MY`, a second
-row stacked on it flipped (`MX MX R180`; VGND to VGND for a double-height cell), taps at every row
-end. The cell is placed by its abutment box (`FIXED_BBOX`, which `gds read` takes from prBoundary),
+2.72 um row on each side (R0 in even rows, MX in odd rows); **array** = per row two abutting pairs `R0 R0` and `R0 MY` with a tap column before, between and after them, a second row stacked on it flipped (`MX MX`, `MX R180`; VGND to VGND for a double-height cell): every left/right abutment is tested, and every cell is within the latch-up tap distance as in a block. The cell is placed by its abutment box (`FIXED_BBOX`, which `gds read` takes from prBoundary),
 so a layout without one is refused. The arrangement GDS is written by Magic (`gds write`), with
 kit cells and GDS inputs copied byte for byte.
 
