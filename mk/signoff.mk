@@ -56,7 +56,7 @@ so_checks_none   := magic_tap magic_array klayout_tap klayout_array lvs rc
 
 # Damage kinds that other stages' checks catch (listed in the report, counted there).
 SO_ELSEWHERE := \
-    "LEF pin moved off its shape: views LEF check, results/views/lef_damage_<kit cell>" \
+    "LEF pin moved off its shape: views LEF check, results/views/lefdamage_<kit cell>" \
     "Liberty delay halved: views Liberty re-simulation, results/views/resim_damage_kit_fa_1"
 # Pending: listed in the report, never counted as passing (filled in below).
 SO_PENDING :=

@@ -47,7 +47,7 @@ caught damage.
 | refwidth | one device's W changed in a copy of fa_1's reference netlist | LVS property errors (netgen still says "match uniquely") |
 
 LEF pin moved off its shape and Liberty delay halved are caught by the views stage's own checks
-(`mk/views.mk`: `lef_damage_<cell>`, `resim_damage_kit_fa_1`); the report lists them.
+(`mk/views.mk`: `lefdamage_<cell>`, `resim_damage_kit_fa_1`); the report lists them.
 The views stage reads the RC netlist from
 `build/signoff/<cell>/rc/<cell>.spice`: keep that path.
 
