@@ -3,7 +3,6 @@
 # a kit abstract written by the same script must pass, and a damaged copy must fail.
 KIT_GDS  := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
-PYTHON_EXE ?= /opt/eda/bin/python3
 
 # (raw/, lib/ and pinmoved/ are separate folders: one pattern per kind, no overlapping stems)
 # LEF of a kit stand-in, written by views/lef/write_lef.tcl exactly as for knurl cells

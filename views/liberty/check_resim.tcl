@@ -53,8 +53,9 @@ proc main {argv} {
     set fh [open $lib]; set text [read $fh]; close $fh
     set ct [group_text $text "cell (\"$cell\")"]
     if {$ct eq ""} { error "$lib: no cell $cell" }
+    set arcs [arcs_of $ct]
     set best {}
-    foreach a [arcs_of $ct] {
+    foreach a $arcs {
         lassign $a out rel kind i1 i2 vals func
         set r [expr {[llength $i1] / 2}]; set c [expr {[llength $i2] / 2}]
         set v [lindex $vals [expr {$r * [llength $i2] + $c}]]
@@ -66,11 +67,11 @@ proc main {argv} {
     lassign $best table out rel kind slew load func
     # inputs: every name in the functions of the cell's outputs
     set inputs {}
-    foreach a [arcs_of $ct] { lappend inputs [lindex $a 1] }
+    foreach a $arcs { lappend inputs [lindex $a 1] }
     set inputs [lsort -unique $inputs]
-    set outputs [lsort -unique [lmap a [arcs_of $ct] {lindex $a 0}]]
+    set outputs [lsort -unique [lmap a $arcs {lindex $a 0}]]
     set functions {}
-    foreach a [arcs_of $ct] { dict set functions [lindex $a 0] [lindex $a 6] }
+    foreach a $arcs { dict set functions [lindex $a 0] [lindex $a 6] }
     set spec [dict create name $cell inputs $inputs outputs $outputs functions $functions]
     set char::slews [list $slew]
     set char::loads [list $load]

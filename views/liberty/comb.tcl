@@ -109,15 +109,16 @@ namespace eval char {
     }
 
     # Leakage per input state from .op (one instance per state in one deck), in nW.
-    proc measure_leakage {spec netlist subckt corner dir} {
+    # Pins in 'fixed' (pin -> 0/1) are held there and left out of the states.
+    proc measure_leakage {spec netlist subckt corner dir {fixed {}}} {
         set ports [subckt_ports $netlist $subckt]
         set deck [deck_header $corner $netlist]
         append deck "Vhi hi 0 {vdd}\n"
         set i 0
-        set sts [states [dict get $spec inputs]]
+        set sts [states [lmap p [dict get $spec inputs] {expr {[dict exists $fixed $p] ? [continue] : $p}}]]
         foreach st $sts {
             set conn [supply_conn $i]
-            dict for {p v} $st { dict set conn $p [expr {$v ? "hi" : "0"}] }
+            dict for {p v} [dict merge $st $fixed] { dict set conn $p [expr {$v ? "hi" : "0"}] }
             foreach o [dict get $spec outputs] { dict set conn $o o${i}_$o }
             append deck "Vdd$i vpwr$i 0 {vdd}\n"
             append deck [instance $i $subckt $ports $conn]

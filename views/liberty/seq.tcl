@@ -334,30 +334,12 @@ namespace eval char {
         return $out
     }
 
-    # Leakage over the states of the inputs with the clock low, Q settled by .op, in nW.
+    # Leakage averaged over the states of the other inputs with the clock low, in nW.
     proc ff_leakage {spec netlist subckt corner dir} {
-        set vdd [corner $corner vdd]
-        set deck [deck_header $corner $netlist]
-        append deck "Vhi hi 0 {vdd}\n"
-        set pins [lsearch -all -inline -not [dict get $spec inputs] [dict get $spec clock]]
-        set sts [states $pins]
-        set i 0
-        foreach st $sts {
-            set conn [supply_conn $i]
-            dict set conn [dict get $spec clock] 0
-            dict for {p v} $st { dict set conn $p [expr {$v ? "hi" : "0"}] }
-            foreach o [dict get $spec outputs] { dict set conn $o o${i}_$o }
-            append deck "Vdd$i vpwr$i 0 {vdd}\n"
-            append deck [instance $i $subckt [subckt_ports $netlist $subckt] $conn]
-            incr i
-        }
-        append deck ".control\nop\n"
-        for {set j 0} {$j < $i} {incr j} { append deck "print i(vdd$j)\n" }
-        append deck ".endc\n"
-        set res [run $dir leakage $deck]
+        set leak [measure_leakage $spec $netlist $subckt $corner $dir [dict create [dict get $spec clock] 0]]
         set sum 0.0
-        for {set j 0} {$j < $i} {incr j} { set sum [expr {$sum - [need $res i(vdd$j) "leakage $j"] * $vdd * 1e9}] }
-        return [expr {$sum / $i}]
+        foreach l $leak { set sum [expr {$sum + [lindex $l 1]}] }
+        return [expr {$sum / [llength $leak]}]
     }
 }
 

@@ -108,8 +108,6 @@ namespace eval char {
         append s "        index_1(\"[numlist $slews]\");\n        index_2(\"[numlist $loads]\");\n    \}\n"
         append s "    lu_table_template (\"knurl_constraint_3\") \{\n        variable_1 : \"related_pin_transition\";\n"
         append s "        index_1(\"[numlist [constraint_slews]]\");\n    \}\n"
-        append s "    lu_table_template (\"knurl_scalar_mpw\") \{\n        variable_1 : \"related_pin_transition\";\n"
-        append s "        index_1(\"[numlist [constraint_slews]]\");\n    \}\n"
         return $s
     }
     # Constraint tables (setup/hold/recovery/removal) over the clock's slew only, 3 points

@@ -54,10 +54,6 @@ library ("knurl__tt_025C_1v80") {
         variable_1 : "related_pin_transition";
         index_1("0.010000, 0.500000, 1.500000");
     }
-    lu_table_template ("knurl_scalar_mpw") {
-        variable_1 : "related_pin_transition";
-        index_1("0.010000, 0.500000, 1.500000");
-    }
     cell ("sky130_fd_sc_hd__fa_1") {
         leakage_power () {
             value : 0.034811;
