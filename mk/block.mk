@@ -6,9 +6,11 @@
 #   inv   kit cells + the synthesiser's double-height inverter case (tests/cases/synth/inv.spice)
 #         on the output paths: proves -additional_sites rows, the pdngen row fix,
 #         check_power_grid on both nets and pin access to knurl li1 pins
+#   lib   kit cells + the knurl library's signed-off cells (flow/map_lib.tcl) through the
+#         committed views lef/knurl.lef and lib/knurl__tt_025C_1v80.lib: the library in a block
 #   knurl the library cells (not built yet: they are not clean; SYNTH_CELLS is empty)
 BLOCK       := $(BUILD)/block
-BLOCK_MAPS  ?= kit inv
+BLOCK_MAPS  ?= kit inv lib
 BLOCK_UTIL  ?= 40
 BLOCK_SRC   := flow/pnr.tcl flow/adder4_netlist.tcl
 OPENROAD    ?= openroad
@@ -36,6 +38,8 @@ KNURL_VIEWS_kit :=
 KNURL_VIEWS_inv := $(BKV)/knurl.lef $(BKV)/knurl_tt.lib
 MODELS_kit      :=
 MODELS_inv      := tests/cases/block/inv.v
+KNURL_VIEWS_lib := lef/knurl.lef lib/knurl__tt_025C_1v80.lib
+MODELS_lib      := $(foreach c,$(SYNTH_CELLS),cells/$(c)/$(c).v)
 HD_MODELS       := $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
 IVERILOG        := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.1
 define block_rules
@@ -60,7 +64,7 @@ $(BLOCK)/$(1)/sim_swap.log: $(BLOCK)/$(1)/routed/metrics.tcl tests/cases/block/a
 	@$(IVERILOG) -o $(BLOCK)/$(1)/swap.vvp $(HD_MODELS) $(MODELS_$(1)) tests/cases/block/adder4_tb.v \
 	  $(BLOCK)/$(1)/swap.v >$$@ 2>&1 && vvp -n $(BLOCK)/$(1)/swap.vvp >>$$@ 2>&1 || true
 endef
-$(foreach m,kit inv knurl,$(eval $(call block_rules,$(m))))
+$(foreach m,kit inv lib knurl,$(eval $(call block_rules,$(m))))
 
 .PHONY: block
 block: reports/block.md
@@ -72,9 +76,12 @@ reports/block.md: $(foreach m,$(BLOCK_MAPS),$(BLOCK)/$(m)/routed/metrics.tcl $(B
 # The kit anchor and the double-height stand-in are routed in CI (about 40 s each).
 TEST_RESULTS += $(BUILD)/results/block/route_kit.res $(BUILD)/results/block/route_inv.res \
                 $(BUILD)/results/block/sim_kit.res $(BUILD)/results/block/sim_inv.res \
+                $(BUILD)/results/block/route_lib.res $(BUILD)/results/block/sim_lib.res \
                 $(BUILD)/results/block/damage_scan_swap.res $(BUILD)/results/block/damage_no_row_fix.res
 BLOCK_MIN_DH_kit := 0
 BLOCK_MIN_DH_inv := 6
+# every sdff-role register of flow/map_lib.tcl is knurl__sdff_1
+BLOCK_MIN_DH_lib := 21
 $(BUILD)/results/block/route_%.res: $(BLOCK)/%/routed/metrics.tcl flow/check_route.tcl
 	@tests/record.sh $@ "block $*: DRT 0 violations, all pins accessed, power grid connected" \
 	  tclsh flow/check_route.tcl $(<D) $(BLOCK_MIN_DH_$*)
@@ -116,7 +123,7 @@ $(BLOCK)/sweep/$(1)_$(2)/routed/metrics.tcl: $(BLOCK)/$(1)/adder4.v $(BLOCK_SRC)
 	  timeout 900 $(OPENROAD) -exit -no_init flow/pnr.tcl >$$(@D)/pnr.log 2>&1 \
 	  || echo "failed" >$$@
 endef
-$(foreach m,kit inv,$(foreach u,$(SWEEP_UTILS),$(eval $(call sweep_rules,$(m),$(u)))))
+$(foreach m,kit inv lib,$(foreach u,$(SWEEP_UTILS),$(eval $(call sweep_rules,$(m),$(u)))))
 .PHONY: block-sweep
 block-sweep: $(foreach m,$(BLOCK_MAPS),$(foreach u,$(SWEEP_UTILS),$(BLOCK)/sweep/$(m)_$(u)/routed/metrics.tcl))
 	@tclsh flow/report.tcl reports/block.md "make block (BLOCK_UTIL=$(BLOCK_UTIL)); make block-sweep" \

@@ -42,19 +42,27 @@ lib_file_tt  := lib/knurl__tt_025C_1v80.lib
 lib_file_ss  := lib/knurl__ss_100C_1v60.lib
 CHAR_SRC     := $(wildcard views/liberty/*.tcl)
 
-$(BUILD)/views/lef/%.lef: $(BUILD)/layout/%/%.mag views/lef/write_lef.tcl
-	@mkdir -p $(@D)
-	@KNURL_MAG=$< KNURL_OUT=$@ $(MAGIC) views/lef/write_lef.tcl >$@.log 2>&1 || { echo "write_lef $* failed: $@.log"; exit 1; }
+# one explicit rule per cell (a pattern cannot repeat the stem in build/layout/<c>/<c>.mag)
+define lef_rule
+$(BUILD)/views/lef/$(1).lef: $(BUILD)/layout/$(1)/$(1).mag views/lef/write_lef.tcl
+	@mkdir -p $$(@D)
+	@KNURL_MAG=$$< KNURL_OUT=$$@ $(MAGIC) views/lef/write_lef.tcl >$$@.log 2>&1 || { echo "write_lef $(1) failed: $$@.log"; exit 1; }
+endef
+$(foreach c,$(CELLS),$(eval $(call lef_rule,$(c))))
 
 $(BUILD)/views/knurl.lef: $(foreach c,$(VIEW_CELLS),$(BUILD)/views/lef/$(c).lef) views/lef/assemble_lef.tcl tech/knurl_tech.tcl
 	@tclsh views/lef/assemble_lef.tcl $@ $(filter %.lef,$^)
 
 # Liberty: one cell group per cell and corner, area from the LEF SIZE.
-define lib_rules
-$(BUILD)/views/lib/$(1)/%.cell: cells/%/%.char.tcl $(BUILD)/signoff/%/rc.result $(BUILD)/views/lef/%.lef $(CHAR_SRC)
+# (one explicit rule per cell and corner: a pattern cannot repeat the stem in cells/<c>/<c>.char.tcl)
+define lib_cell_rule
+$(BUILD)/views/lib/$(1)/$(2).cell: cells/$(2)/$(2).char.tcl $(BUILD)/signoff/$(2)/rc.result $(BUILD)/views/lef/$(2).lef $(CHAR_SRC)
 	@mkdir -p $$(@D)
-	@tclsh views/liberty/characterise.tcl $$< $(BUILD)/signoff/$$*/rc/$$*.spice $$* $(1) $$@ \
-	  $$$$(awk '/^  SIZE/ {print $$$$2*$$$$4; exit}' $(BUILD)/views/lef/$$*.lef)
+	@tclsh views/liberty/characterise.tcl $$< $(BUILD)/signoff/$(2)/rc/$(2).spice $(2) $(1) $$@ \
+	  $$$$(awk '/^  SIZE/ {print $$$$2*$$$$4; exit}' $(BUILD)/views/lef/$(2).lef)
+endef
+$(foreach k,$(LIB_CORNERS),$(foreach c,$(CELLS),$(eval $(call lib_cell_rule,$(k),$(c)))))
+define lib_rules
 $(BUILD)/views/$(notdir $(lib_file_$(1))): $(foreach c,$(VIEW_CELLS),$(BUILD)/views/lib/$(1)/$(c).cell) $(CHAR_SRC)
 	@tclsh views/liberty/assemble.tcl $(1) $$@ $$(filter %.cell,$$^)
 endef
@@ -62,11 +70,16 @@ $(foreach k,$(LIB_CORNERS),$(eval $(call lib_rules,$(k))))
 
 # `make views` writes the committed views from the build; the tests below require that the
 # committed files equal a fresh build (so a stale LEF or Liberty fails CI).
-VIEW_FILES := lef/knurl.lef $(foreach k,$(LIB_CORNERS),$(lib_file_$(k)))
+VIEW_FILES := lef/knurl.lef $(foreach k,$(LIB_CORNERS),$(lib_file_$(k))) verilog/knurl.v
+# Verilog: the cells' behavioural models (the ones the benches use), in name order
+$(BUILD)/views/knurl.v: $(foreach c,$(VIEW_CELLS),cells/$(c)/$(c).v)
+	@{ echo "// knurl library: behavioural models of the cells with views (make views), from cells/<c>/<c>.v"; \
+	   for f in $(sort $^); do echo; cat $$f; done; } >$@
 .PHONY: views
-views: $(BUILD)/views/knurl.lef $(foreach k,$(LIB_CORNERS),$(BUILD)/views/$(notdir $(lib_file_$(k))))
-	@mkdir -p lef lib
+views: $(BUILD)/views/knurl.lef $(foreach k,$(LIB_CORNERS),$(BUILD)/views/$(notdir $(lib_file_$(k)))) $(BUILD)/views/knurl.v
+	@mkdir -p lef lib verilog
 	@cp $(BUILD)/views/knurl.lef lef/knurl.lef
+	@cp $(BUILD)/views/knurl.v verilog/knurl.v
 	@$(foreach k,$(LIB_CORNERS),cp $(BUILD)/views/$(notdir $(lib_file_$(k))) $(lib_file_$(k));)
 	@echo "views written: $(VIEW_FILES)"
 
@@ -97,3 +110,50 @@ $(BUILD)/views/char_inv/%.lib: tests/cases/liberty/inv.char.tcl tests/cases/synt
 $(BUILD)/results/views/char_inv.res: $(BUILD)/views/char_inv/a.lib $(BUILD)/views/char_inv/b.lib views/liberty/check_sta.sh
 	@tests/record.sh $@ "characteriser: inverter case twice byte-identical, OpenSTA reads it without warnings" \
 	  bash -c 'cmp $(BUILD)/views/char_inv/a.lib $(BUILD)/views/char_inv/b.lib && views/liberty/check_sta.sh $(BUILD)/views/char_inv/a.lib'
+
+# ---- checks of the committed views of knurl cells ----------------------------------------
+# The committed LEF and Liberty must equal a fresh build from the layouts and RC netlists
+# (a stale view fails CI); each cell's LEF pins lie on its layout pins; OpenSTA reads both
+# corners with the hd Liberty without warnings; one arc per cell and corner re-simulates
+# within 10 % (check_resim's rule: slowest CLK->Q or combinational delay, middle point).
+TEST_RESULTS += $(BUILD)/results/views/fresh_lef.res \
+                $(foreach k,$(LIB_CORNERS),$(BUILD)/results/views/fresh_lib_$(k).res) \
+                $(BUILD)/results/views/sta_knurl.res \
+                $(foreach c,$(VIEW_CELLS),$(BUILD)/results/views/lefcheck_knurl_$(c).res) \
+                $(foreach k,$(LIB_CORNERS),$(foreach c,$(VIEW_CELLS),$(BUILD)/results/views/resim_$(c)_$(k).res))
+$(BUILD)/results/views/fresh_lef.res: $(BUILD)/views/knurl.lef lef/knurl.lef
+	@tests/record.sh $@ "committed lef/knurl.lef equals a fresh build (make views)" cmp $^
+TEST_RESULTS += $(BUILD)/results/views/fresh_verilog.res
+$(BUILD)/results/views/fresh_verilog.res: $(BUILD)/views/knurl.v verilog/knurl.v
+	@tests/record.sh $@ "committed verilog/knurl.v equals the cells' models (make views)" cmp $^
+define fresh_lib_rule
+$(BUILD)/results/views/fresh_lib_$(1).res: $(BUILD)/views/$(notdir $(lib_file_$(1))) $(lib_file_$(1))
+	@tests/record.sh $$@ "committed $(lib_file_$(1)) equals a fresh characterisation (make views)" cmp $$^
+endef
+$(foreach k,$(LIB_CORNERS),$(eval $(call fresh_lib_rule,$(k))))
+$(BUILD)/results/views/sta_knurl.res: $(foreach k,$(LIB_CORNERS),$(lib_file_$(k))) views/liberty/check_sta.sh
+	@tests/record.sh $@ "OpenSTA reads the committed knurl Liberty (tt, ss) with the hd Liberty, no warnings" \
+	  views/liberty/check_sta.sh $(foreach k,$(LIB_CORNERS),$(lib_file_$(k)))
+define knurl_view_checks
+$(BUILD)/results/views/lefcheck_knurl_$(1).res: lef/knurl.lef $(BUILD)/layout/$(1)/$(1).mag views/lef/check_lef.py
+	@tests/record.sh $$@ "LEF check on $(1) (committed lef/knurl.lef against its layout)" \
+	  $(PYTHON_EXE) views/lef/check_lef.py lef/knurl.lef $(BUILD)/layout/$(1)/$(1).gds $(1)
+$(foreach k,$(LIB_CORNERS),$(BUILD)/results/views/resim_$(1)_$(k).res): $(BUILD)/results/views/resim_$(1)_%.res: $(BUILD)/signoff/$(1)/rc.result $(CHAR_SRC) $(lib_file_tt) $(lib_file_ss)
+	@tests/record.sh $$@ "Liberty re-simulation of $(1) at $$* within 10 %" \
+	  tclsh views/liberty/check_resim.tcl $$(lib_file_$$*) $(1) $(BUILD)/signoff/$(1)/rc/$(1).spice $(1) $$* $(BUILD)/views/resim/$(1)_$$*
+endef
+$(foreach c,$(VIEW_CELLS),$(eval $(call knurl_view_checks,$(c))))
+
+# damage on a flop: knurl__sdff_1's delays halved must fail its (CLK->Q) re-simulation
+TEST_RESULTS += $(BUILD)/results/views/resim_damage_knurl__sdff_1.res
+$(BUILD)/views/resim/knurl_tt_halved.lib: $(lib_file_tt) views/liberty/halve_delays.tcl
+	@mkdir -p $(@D)
+	@tclsh views/liberty/halve_delays.tcl $< >$@
+$(BUILD)/results/views/resim_damage_knurl__sdff_1.res: $(BUILD)/views/resim/knurl_tt_halved.lib $(BUILD)/signoff/knurl__sdff_1/rc.result $(CHAR_SRC)
+	@tests/record.sh $@ "damage: Liberty delay halved caught by re-simulation (knurl__sdff_1 CLK->Q)" \
+	  tests/expect_error.sh "(-50.0 %)" \
+	  tclsh views/liberty/check_resim.tcl $< knurl__sdff_1 $(BUILD)/signoff/knurl__sdff_1/rc/knurl__sdff_1.spice knurl__sdff_1 tt $(BUILD)/views/resim/knurl__sdff_1_halved
+
+# `make` builds every view of every clean cell (under build/views; `make views` commits them)
+ALL_TARGETS += $(BUILD)/views/knurl.lef $(BUILD)/views/knurl.v \
+               $(foreach k,$(LIB_CORNERS),$(BUILD)/views/$(notdir $(lib_file_$(k))))

@@ -60,7 +60,7 @@ namespace eval char {
                     }
                 }
                 foreach o [dict get $spec outputs] { dict set conn $o [expr {$o eq $O ? "out$i" : "oth${i}_$o"}] }
-                append deck "Vdd$i vpwr$i 0 {vdd}\n"
+                append deck "*@point\nVdd$i vpwr$i 0 {vdd}\n"
                 append deck [pwl in$i in$i 0 [list [list $t1 1] [list $t2 0]] $sl $vdd]
                 append deck [instance $i $subckt $ports $conn]
                 append deck "Cl$i out$i 0 ${cl}p\n"
@@ -80,7 +80,7 @@ namespace eval char {
                 incr i
             }
         }
-        append deck ".tran 10p ${tend}n\n"
+        append deck "*@end\n.tran 10p ${tend}n\n"
         set tag [join [list $P $O {*}[dict values $side]] _]
         set res [run $dir arc_$tag $deck]
         set out [dict create]

@@ -97,7 +97,7 @@ namespace eval char {
         foreach sl $slews {
             foreach cl $loads {
                 set w [ff_waves $spec $s0 [list [list 5.5 $s1] [list 11.5 $s0]] {{2 1} {5 0} {8 1} {11 0} {14 1}}]
-                append deck [ff_instance $spec $netlist $subckt $corner $i $w [dict create $clk $sl] $cl]
+                append deck "*@point\n"; append deck [ff_instance $spec $netlist $subckt $corner $i $w [dict create $clk $sl] $cl]
                 append deck ".meas tran dr$i trig v(${clk}_$i) val='vdd/2' rise=2 targ v(q$i) val='vdd/2' rise=1 td=7n\n"
                 append deck ".meas tran df$i trig v(${clk}_$i) val='vdd/2' rise=3 targ v(q$i) val='vdd/2' fall=1 td=13n\n"
                 append deck ".meas tran tr$i trig v(q$i) val='$lo*vdd' rise=1 td=7n targ v(q$i) val='$hi*vdd' rise=1 td=7n\n"
@@ -108,7 +108,7 @@ namespace eval char {
                 incr i
             }
         }
-        append deck ".tran 10p 17n\n"
+        append deck "*@end\n.tran 10p 17n\n"
         set res [run $dir clkq $deck]
         set out [dict create]
         foreach pt $pts {
@@ -135,14 +135,14 @@ namespace eval char {
         foreach sl $slews {
             foreach cl $loads {
                 set w [ff_waves $spec $st {} {{2 1} {4 0}} [dict create $ap {1 {{6 0} {10 1}}}]]
-                append deck [ff_instance $spec $netlist $subckt $corner $i $w [dict create $ap $sl] $cl]
+                append deck "*@point\n"; append deck [ff_instance $spec $netlist $subckt $corner $i $w [dict create $ap $sl] $cl]
                 append deck ".meas tran d$i trig v(${ap}_$i) val='vdd/2' fall=1 targ v(q$i) val='vdd/2' $edge=1 td=5n\n"
                 append deck ".meas tran t$i trig v(q$i) val='$a*vdd' $edge=1 td=5n targ v(q$i) val='$b*vdd' $edge=1 td=5n\n"
                 lappend pts [list $i $sl $cl]
                 incr i
             }
         }
-        append deck ".tran 10p 10n\n"
+        append deck "*@end\n.tran 10p 10n\n"
         set res [run $dir async_$ap $deck]
         set out [dict create]
         foreach pt $pts {
@@ -176,11 +176,28 @@ namespace eval char {
                         }
                         if {$found ne ""} break
                     }
+                    # A pin that only chooses between loading and keeping (an enable: with DE
+                    # low the flop keeps IQ) has no state where Q must move for DE's hold on
+                    # its rise or setup on its fall: the right outcome is that Q stays.  Then
+                    # Q starts at the expected value, and a point passes when Q ends there
+                    # (a late or early DE edge flips it), as for removal.
+                    set stays 0
+                    if {$found eq ""} {
+                        foreach qi {0 1} {
+                            foreach st [states [lsearch -all -inline -not [sync_pins $spec] $P]] {
+                                set a [ff_next $spec [dict merge $st [dict create $P $vold]] $qi]
+                                set b [ff_next $spec [dict merge $st [dict create $P $vnew]] $qi]
+                                set want [expr {$kind eq "setup" ? $b : $a}]
+                                if {$a != $b && $qi == $want} { set found [list $st $qi $want]; set stays 1; break }
+                            }
+                            if {$found ne ""} break
+                        }
+                    }
                     if {$found eq ""} { error "no state sensitises $kind of $P $edge" }
                     lassign $found st qi expect
                     foreach cs [constraint_slews] {
                         lappend pts [dict create pin $P kind $kind edge $edge cslew $cs st $st qi $qi \
-                            expect $expect vold $vold vnew $vnew]
+                            expect $expect vold $vold vnew $vnew stays $stays]
                     }
                 }
             }
@@ -268,12 +285,12 @@ namespace eval char {
                 lappend offs $off
                 set w [ff_point_waves $spec $pt $off $tc]
                 set sl [dict create $clk [dict get $pt cslew]]
-                append deck [ff_instance $spec $netlist $subckt $corner $i $w $sl 0.0034]
+                append deck "*@point\n"; append deck [ff_instance $spec $netlist $subckt $corner $i $w $sl 0.0034]
                 set dirn [expr {[dict get $pt expect] ? "rise" : "fall"}]
                 append deck ".meas tran x$i when v(q$i)='vdd/2' $dirn=1 td=[expr {$tc - 0.5}]n\n"
                 append deck ".meas tran e$i find v(q$i) at=[expr {$tend - 0.1}]n\n"
             }
-            append deck ".meas tran vref param='vdd'\n.tran 10p ${tend}n\n"
+            append deck "*@end\n.meas tran vref param='vdd'\n.tran 10p ${tend}n\n"
             set res [run $dir constraints_$step $deck]
             set vh [expr {[need $res vref "vdd"] / 2.0}]
             for {set i 0} {$i < $n} {incr i} {
@@ -281,7 +298,7 @@ namespace eval char {
                 set e [need $res e$i "constraint $i end value"]
                 set ok_end [expr {[dict get $pt expect] ? $e > $vh : $e < $vh}]
                 set x [expr {[dict exists $res x$i] ? [dict get $res x$i] * 1e9 - $tc : ""}]
-                set stays [expr {[dict get $pt kind] eq "removal"}]
+                set stays [expr {[dict get $pt kind] eq "removal" || ([dict exists $pt stays] && [dict get $pt stays])}]
                 if {$step == 0} {
                     if {!$ok_end || ($x eq "" && !$stays)} {
                         error "constraint [dict get $pt kind] of [dict get $pt pin] ([dict get $pt edge]): fails even with margin [lindex $hi $i] ns ($dir/constraints_0.log)"
@@ -289,10 +306,11 @@ namespace eval char {
                     lappend dref $x
                     continue
                 }
-                # removal: Q must simply stay; minimum pulse widths move the loading edge, so
+                # removal (and 'stays' points): Q must simply stay; minimum pulse widths move the loading edge, so
                 # only the outcome counts; the others must also not be slowed by over 10 %.
-                switch -glob [dict get $pt kind] {
-                    removal { set pass $ok_end }
+                if {$stays} { set kind_rule stays } else { set kind_rule [dict get $pt kind] }
+                switch -glob $kind_rule {
+                    stays - removal { set pass $ok_end }
                     mpw*    { set pass [expr {$ok_end && $x ne ""}] }
                     default { set pass [expr {$ok_end && $x ne "" && $x <= 1.1 * [lindex $dref $i] + 0.001}] }
                 }
@@ -314,12 +332,12 @@ namespace eval char {
             set w [ff_waves $spec $st {} {}]
             lassign [dict get $w $p] v0 -
             dict set w $p [list $v0 [list [list 2 [expr {1 - $v0}]] [list 4 $v0]]]
-            append deck [ff_instance $spec $netlist $subckt $corner $i $w [dict create $p 0.05] 0.0005]
+            append deck "*@point\n"; append deck [ff_instance $spec $netlist $subckt $corner $i $w [dict create $p 0.05] 0.0005]
             append deck ".meas tran ca$i integ i(v${p}_$i) from=1.5n to=3.5n\n"
             append deck ".meas tran cb$i integ i(v${p}_$i) from=3.5n to=5.5n\n"
             incr i
         }
-        append deck ".tran 10p 6n\n"
+        append deck "*@end\n.tran 10p 6n\n"
         set res [run $dir caps $deck]
         set out [dict create]
         set i 0

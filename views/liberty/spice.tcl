@@ -1,7 +1,8 @@
 # ngspice driving for the Liberty characteriser: corners, decks, batch runs, .meas parsing.
-# Plain tclsh (no Magic).  One deck holds many copies of the cell (one per table point),
-# so the models load once per arc instead of once per point: that is what keeps a full
-# library characterisation inside the CI budget.
+# Plain tclsh (no Magic).  Models: the two knurl devices cut from the kit's library
+# (models.tcl), which load in milliseconds, so every table point is a deck of its own and the
+# points of an arc run in parallel.
+source [file join [file dirname [info script]] models.tcl]
 namespace eval char {
     # Corners as the kit names them; supply and temperature set here, never by the models.
     variable corners {
@@ -25,9 +26,8 @@ namespace eval char {
 
     # Header common to every deck: models, temperature, supply value, the cell netlist.
     proc deck_header {corner netlist} {
-        set pdk $::env(PDK_ROOT)/sky130A
         set s "* knurl characterisation deck\n"
-        append s ".lib $pdk/libs.tech/combined/sky130.lib.spice [corner $corner section]\n"
+        append s ".include [model_file [corner $corner section]]\n"
         append s ".temp [corner $corner temp]\n"
         append s ".include [file normalize $netlist]\n"
         append s ".param vdd=[corner $corner vdd]\n"
@@ -72,35 +72,83 @@ namespace eval char {
         return "$s)\n"
     }
 
+    # Decks with table points: a caller marks each point's block with a line "*@point" and the
+    # lines shared by all points after the last block (.tran, shared .meas) with "*@end".
+    # Such a deck is cut into decks of points_per_deck points that run as parallel ngspice
+    # processes.  The cut never depends on the machine (only how many processes run at once
+    # does), so results are the same everywhere: the byte-identical regeneration of the
+    # Liberty depends on that.  One point per deck: the models load in milliseconds
+    # (models.tcl), and each point gets its own time steps.
+    variable points_per_deck 1
+    proc jobs {} {
+        if {[info exists ::env(KNURL_CHAR_JOBS)]} { return $::env(KNURL_CHAR_JOBS) }
+        if {[catch {exec nproc} n]} { return 2 }
+        return $n
+    }
+
     # Run ngspice in batch in folder 'dir' on deck text; returns the dict of .meas results.
     # A measurement ngspice could not make (no crossing) is absent from the dict; callers
     # treat a missing value as an error, never as zero.
     proc run {dir name deck} {
+        variable points_per_deck
         file mkdir $dir
         set f [open $dir/.spiceinit w]
         puts $f "set ngbehavior=hsa\nset ng_nomodcheck"
         close $f
-        set f [open $dir/$name.sp w]; puts -nonewline $f "$deck.end\n"; close $f
+        set parts [split_deck $deck $points_per_deck]
+        set names {}
+        if {[llength $parts] == 1} {
+            lappend names $name
+        } else {
+            for {set k 0} {$k < [llength $parts]} {incr k} { lappend names ${name}_p$k }
+        }
+        foreach n $names text $parts {
+            set f [open $dir/$n.sp w]; puts -nonewline $f "$text.end\n"; close $f
+        }
+        # all parts at once, at most [jobs] processes; a failing ngspice is judged from its
+        # log below, so xargs' own status is not used
         set here [pwd]
         cd $dir
-        set rc [catch {exec ngspice -b $name.sp >& $name.log} err]
+        catch {exec xargs -P [jobs] -n 1 sh -c {ngspice -b "$0.sp" >"$0.log" 2>&1} << [join $names \n]}
         cd $here
-        set fh [open $dir/$name.log]; set log [read $fh]; close $fh
-        # A .meas that finds no crossing prints "Error: measure ..."; that is a result (the
-        # value is then absent), not a failed run.  Any other error is.
-        foreach m [regexp -all -inline -line {^.*(?:Error|error:).*$} $log] {
-            if {![string match "*measure*" $m] && ![string match "*no. of data*" $m]} {
-                error "ngspice $dir/$name.sp: $m"
-            }
-        }
-        if {$rc && ![string match "*child process exited abnormally*" $err]} { error "ngspice $dir/$name.sp: $err" }
         set res [dict create]
-        foreach line [split $log \n] {
-            if {[regexp {^\s*([a-z0-9_()]+)\s*=\s*([-+0-9.eE]+)} $line -> k v]} {
-                dict set res $k $v
+        foreach n $names {
+            if {![file exists $dir/$n.log]} { error "ngspice $dir/$n.sp: no log" }
+            set fh [open $dir/$n.log]; set log [read $fh]; close $fh
+            # A .meas that finds no crossing prints "Error: measure ..."; that is a result (the
+            # value is then absent), not a failed run.  Any other error is.
+            foreach m [regexp -all -inline -line {^.*(?:Error|error:).*$} $log] {
+                if {![string match "*measure*" $m] && ![string match "*no. of data*" $m]} {
+                    error "ngspice $dir/$n.sp: $m"
+                }
+            }
+            if {![regexp {(?n)^\s*(Total elapsed time|Total analysis time|No. of Data Rows|Reference value|\S+\s*=)} $log]} {
+                error "ngspice $dir/$n.sp: no results in $n.log"
+            }
+            foreach line [split $log \n] {
+                if {[regexp {^\s*([a-z0-9_()]+)\s*=\s*([-+0-9.eE]+)} $line -> k v]} {
+                    dict set res $k $v
+                }
             }
         }
         return $res
+    }
+
+    # The deck as a list of decks: unmarked, itself; marked, header + a chunk of point
+    # blocks + the shared tail, per chunk.
+    proc split_deck {deck per} {
+        set at [string first "*@point\n" $deck]
+        if {$at < 0} { return [list $deck] }
+        set end [string first "*@end\n" $deck]
+        if {$end < 0} { error "deck has *@point blocks but no *@end" }
+        set head [string range $deck 0 [expr {$at - 1}]]
+        set tail [string range $deck [expr {$end + 6}] end]
+        set blocks [lrange [split [string map [list "*@point\n" \x01] [string range $deck $at [expr {$end - 1}]]] \x01] 1 end]
+        set parts {}
+        for {set k 0} {$k < [llength $blocks]} {incr k $per} {
+            lappend parts "$head[join [lrange $blocks $k [expr {$k + $per - 1}]] {}]$tail"
+        }
+        return $parts
     }
 
     proc need {res key what} {
