@@ -43,24 +43,38 @@ namespace eval knurl::draw {
         gapfill $m1rects [R m1.s] metal1
         set lirects {}; set m1rects {}
     }
+    # Fills are themselves shapes of the net: a fill can leave a notch narrower than the
+    # spacing against another shape or fill (e.g. a contact pad, a route bar and the fill
+    # between two nodes meeting at one corner), so fill again until nothing changes.
     proc gapfill {rects s layer} {
         set bynet [dict create]
         foreach r $rects { dict lappend bynet [lindex $r 0] [lrange $r 1 end] }
         set fills {}
         dict for {net rs} $bynet {
-            set n [llength $rs]
-            for {set a 0} {$a < $n} {incr a} {
-                lassign [lindex $rs $a] ax0 ay0 ax1 ay1
-                for {set b [expr {$a+1}]} {$b < $n} {incr b} {
-                    lassign [lindex $rs $b] bx0 by0 bx1 by1
-                    set dx [expr {max($bx0 - $ax1, $ax0 - $bx1)}]
-                    set dy [expr {max($by0 - $ay1, $ay0 - $by1)}]
-                    set gap [expr {max($dx, $dy)}]
-                    if {$gap <= 1e-6 || $gap >= $s - 1e-6} continue
-                    if {$dx > 0} { set fx0 [expr {min($ax1,$bx1)}]; set fx1 [expr {max($ax0,$bx0)}] } else { set fx0 [expr {max($ax0,$bx0)}]; set fx1 [expr {min($ax1,$bx1)}] }
-                    if {$dy > 0} { set fy0 [expr {min($ay1,$by1)}]; set fy1 [expr {max($ay0,$by0)}] } else { set fy0 [expr {max($ay0,$by0)}]; set fy1 [expr {min($ay1,$by1)}] }
-                    lappend fills [list $net $fx0 $fy0 $fx1 $fy1]
+            set seen [dict create]
+            foreach r $rs { dict set seen $r 1 }
+            set new $rs
+            while {[llength $new]} {
+                set added {}
+                set n [llength $rs]
+                for {set a 0} {$a < $n} {incr a} {
+                    lassign [lindex $rs $a] ax0 ay0 ax1 ay1
+                    for {set b [expr {$a+1}]} {$b < $n} {incr b} {
+                        lassign [lindex $rs $b] bx0 by0 bx1 by1
+                        set dx [expr {max($bx0 - $ax1, $ax0 - $bx1)}]
+                        set dy [expr {max($by0 - $ay1, $ay0 - $by1)}]
+                        set gap [expr {max($dx, $dy)}]
+                        if {$gap <= 1e-6 || $gap >= $s - 1e-6} continue
+                        if {$dx > 0} { set fx0 [expr {min($ax1,$bx1)}]; set fx1 [expr {max($ax0,$bx0)}] } else { set fx0 [expr {max($ax0,$bx0)}]; set fx1 [expr {min($ax1,$bx1)}] }
+                        if {$dy > 0} { set fy0 [expr {min($ay1,$by1)}]; set fy1 [expr {max($ay0,$by0)}] } else { set fy0 [expr {max($ay0,$by0)}]; set fy1 [expr {min($ay1,$by1)}] }
+                        set f [list [format %.3f $fx0] [format %.3f $fy0] [format %.3f $fx1] [format %.3f $fy1]]
+                        if {[dict exists $seen $f]} continue
+                        dict set seen $f 1
+                        lappend added $f
+                    }
                 }
+                foreach f $added { lappend rs $f; lappend fills [list $net {*}$f] }
+                set new $added
             }
         }
         foreach r [concat $rects $fills] {
