@@ -267,8 +267,14 @@ namespace eval knurl::route {
                 }
             }
         }
-        set path [dijkstra $net $nodes $targets owner {}]
-        if {$path eq ""} { error "net $net: no free li1 track crossing for its pin" }
+        # A pin reached from met1 through a via would be an li1 island of one node (0.17 x
+        # 0.17, below li.6's 0.0561 um2): such a target is dropped and the next tried.
+        while 1 {
+            set path [dijkstra $net $nodes $targets owner {}]
+            if {$path eq ""} { error "net $net: no free li1 track crossing for its pin" }
+            if {[llength $path] < 2 || ![m1 [lindex $path end-1]]} break
+            set targets [lsearch -all -inline -not -exact $targets [lindex $path end]]
+        }
         set edges [lindex $routed 1]; set prev ""
         foreach k $path {
             if {$k ni $nodes} { lappend nodes $k }
