@@ -26,8 +26,21 @@ proc knurl::run {spice out} {
         set knurl::place::stagger [expr {$pitch == 2}]
         set knurl::place::pitch [expr {max(3, $pitch)}]
         # Each partition option placed; the narrowest (by its best column order) first.
+        set tp [::tcl::clock::milliseconds]
         set opts {}
+        set wbest ""
         foreach halves [knurl::partition::options $legs $ni] {
+            # Large cells route only the narrowest option (below): an option that cannot
+            # be as narrow as one already placed is not placed at all (placing a flop's
+            # 36 legs in one half took 20 s per pitch, for a width never tried).
+            if {[llength $legs] > 12 && $wbest ne ""} {
+                set lb 0
+                foreach hl $halves {
+                    set nn 0; foreach dv $hl { if {[dict get $dv type] eq "n"} { incr nn } }
+                    set lb [expr {max($lb, [knurl::place::min_width $nn [expr {[llength $hl] - $nn}]])}]
+                }
+                if {$lb > $wbest} continue
+            }
             set cands {}
             set w 0
             foreach h {0 1} {
@@ -39,6 +52,10 @@ proc knurl::run {spice out} {
                 lappend cands $c
             }
             lappend opts [list $w [llength $opts] $cands]
+            if {$wbest eq "" || $w < $wbest} { set wbest $w }
+        }
+        if {[info exists ::env(KNURL_DEBUG)]} {
+            puts stderr "knurl: pitch $pitch: [llength $opts] partition options placed in [expr {[::tcl::clock::milliseconds] - $tp}] ms"
         }
         # Attempts: each option at its own width and with one or two spare sites (room for
         # detours), narrowest first.

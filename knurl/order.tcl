@@ -100,25 +100,36 @@ namespace eval knurl::order {
 
     # Column orders for one half, best first (narrowest, then shortest total net span):
     # the router tries them in turn.  Returns up to $keep distinct placements.
-    proc best {ndevs pdevs netinfo {keep 6}} {
+    # The column sequences do not depend on the gate pitch: main.tcl retries the same half
+    # at pitch 2, 3 and 4, so they are computed once per half and kept here.
+    variable colcache [dict create]
+    proc column_orders {ndevs pdevs} {
+        variable colcache
+        set key [list $ndevs $pdevs]
+        if {[dict exists $colcache $key]} { return [dict get $colcache $key] }
         set nds [decompositions $ndevs]
         set pds [decompositions $pdevs]
         # Fewest chains first (fewest diffusion breaks), bounded for speed.
         set nds [lrange [lsort -command bychains $nds] 0 59]
         set pds [lrange [lsort -command bychains $pds] 0 59]
-        set all {}
-        set seen [dict create]
+        set out {}
         foreach nd $nds {
             foreach pd $pds {
-                foreach fill {0 1} {
-                    set cols [align $ndevs $nd $pdevs $pd $fill]
-                    set pl [knurl::place::columns $cols $ndevs $pdevs $netinfo]
-                    set sig [list [dict get $pl gates] [dict get $pl sd]]
-                    if {[dict exists $seen $sig]} continue
-                    dict set seen $sig 1
-                    lappend all [list [dict get $pl width] [dict get $pl span] [llength $all] $pl]
-                }
+                foreach fill {0 1} { lappend out [align $ndevs $nd $pdevs $pd $fill] }
             }
+        }
+        dict set colcache $key $out
+        return $out
+    }
+    proc best {ndevs pdevs netinfo {keep 6}} {
+        set all {}
+        set seen [dict create]
+        foreach cols [column_orders $ndevs $pdevs] {
+            set pl [knurl::place::columns $cols $ndevs $pdevs $netinfo]
+            set sig [list [dict get $pl gates] [dict get $pl sd]]
+            if {[dict exists $seen $sig]} continue
+            dict set seen $sig 1
+            lappend all [list [dict get $pl width] [dict get $pl span] [llength $all] $pl]
         }
         set all [lsort -integer -index 2 $all]
         set all [lsort -integer -index 1 $all]

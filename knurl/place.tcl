@@ -125,6 +125,18 @@ namespace eval knurl::place {
         return [dict create width $width span $span gates $gates legs $legs sd $sd cols $cols]
     }
 
+    # A lower bound of the width in sites of any placement of a half with these legs:
+    # every column holds at most one N and one P gate, so there are at least max(N, P)
+    # gate columns, the first at column 3, then at least 2 columns apart (the densest,
+    # staggered pitch), and the last end contact one column further; width as columns().
+    proc min_width {nn np} {
+        set k [expr {max($nn, $np)}]
+        if {!$k} { return 0 }
+        set maxc [expr {3 + 2 * ($k - 1) + 1}]
+        set edge [expr {$maxc * [knurl::tmpl::dx] + [knurl::rule licon.w] / 2.0 + [knurl::rule licon.diff.encl] + [knurl::rule diff.s] / 2.0}]
+        return [expr {int(ceil($edge / [knurl::tmpl site.w] - 1e-6))}]
+    }
+
     # An S/D node between devices a and b of one chain needs no contact only when the net
     # touches nothing but those two diffusions.
     proc needs_contact {netinfo net a b} {

@@ -51,8 +51,14 @@ namespace eval knurl::tmpl {
         snap [expr {[ypc] + [pad_h] + $dy}]
     }
     proc jgate_high {} { return 4 }
+    # A constant of the template, asked for once per gate column by every placement tried
+    # (thousands per flop): computed once.
     proc phigh_wmax {} {
-        snap [expr {[pdiff_top] - ([ypc_high] + [R licon.w] / 2.0 + [R licon.pdiff.s])}]
+        variable phigh
+        if {![info exists phigh]} {
+            set phigh [snap [expr {[pdiff_top] - ([ypc_high] + [R licon.w] / 2.0 + [R licon.pdiff.s])}]]
+        }
+        return $phigh
     }
     # Track of the pad of a gate in tier 0 (low) or 1 (high).
     proc jpad {tier} { expr {$tier ? [jgate_high] : [jgate]} }
