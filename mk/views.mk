@@ -34,9 +34,12 @@ $(BUILD)/results/views/lefdamage_%.res: $(BUILD)/views/kit/pinmoved/%.lef views/
 	  $(PYTHON_EXE) views/lef/check_lef.py $< $(KIT_GDS) $*
 
 # ---- views of knurl cells ------------------------------------------------------------------
-# Cells with views: the synthesiser's clean cells (SYNTH_CELLS, mk/synth.mk).  Their layouts
+# Cells with views: clean cells of the synthesiser (SYNTH_CELLS, mk/synth.mk).  Their layouts
 # come from build/layout/<c>/, RC netlists from the sign-off stage (build/signoff/<c>/rc/).
-VIEW_CELLS   ?= $(SYNTH_CELLS)
+# Cells with committed views.  Each flop costs about 25 CPU-minutes per corner to characterise
+# (views/README.md) and CI re-characterises every one of them to prove the committed files
+# fresh, so cells join here one by one as the CI budget is measured, not all of SYNTH_CELLS.
+VIEW_CELLS   ?= knurl__sdff_1 knurl__edff_1
 LIB_CORNERS  := tt ss
 lib_file_tt  := lib/knurl__tt_025C_1v80.lib
 lib_file_ss  := lib/knurl__ss_100C_1v60.lib

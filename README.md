@@ -29,7 +29,8 @@ transistor-level xschem schematics into DRC- and LVS-clean double-height cell la
 | `build/` | everything generated (git-ignored) |
 
 | `views/` | LEF abstract and Liberty (in-house ngspice characteriser in Tcl), their checks |
-| `lef/`, `lib/` | committed views: `lef/knurl.lef`, `lib/knurl__tt_025C_1v80.lib`, `lib/knurl__ss_100C_1v60.lib` (`make views`) |
+| `lef/`, `lib/`, `verilog/` | committed views of the clean cells: `lef/knurl.lef`, `lib/knurl__tt_025C_1v80.lib`, `lib/knurl__ss_100C_1v60.lib`, `verilog/knurl.v` (`make views`; CI fails when they differ from a fresh build) |
+| `flow/` | the proof block (plain OpenROAD Tcl) and how to use the library in a flow |
 
 ## Stage commands
 | command | what |
@@ -40,7 +41,25 @@ transistor-level xschem schematics into DRC- and LVS-clean double-height cell la
 | `make cells-report` | reports/cells.md: devices, gate width, swing, pre-layout delay per cell |
 | `make signoff-report` | every sign-off check, reports/signoff.md; see signoff/README.md |
 | `make reports/synth.md` | synthesiser report: width, area, wire, met1 shapes, time per cell |
-| `make views` | regenerate the committed LEF and Liberty from the build; see views/README.md |
+| `make views` | regenerate the committed LEF, Liberty and Verilog from the build; see views/README.md |
+| `make block` | route the proof block per cell map (kit, inv, lib), reports/block.md |
+
+## Using the library in an OpenROAD flow
+The double-height cells sit on their own SITE `knurl_dh` over pairs of hd rows. In plain OpenROAD
+(this is what `flow/pnr.tcl` does):
+```tcl
+read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+read_lef lef/knurl.lef                         ;# SITE knurl_dh + the knurl MACROs
+read_liberty lib/knurl__tt_025C_1v80.lib       ;# with the hd Liberty of the same corner
+initialize_floorplan ... -site unithd -additional_sites knurl_dh
+# pdngen and tapcell see a 5.44 um row as one row and make every second VGND rail VPWR:
+# remove the knurl_dh rows, run tapcell + pdngen, recreate the rows (flow/pnr.tcl), and
+# always run check_power_grid -net VGND / -net VPWR.
+```
+In ORFS: `ADDITIONAL_LEFS = lef/knurl.lef`, `ADDITIONAL_LIBS = lib/knurl__tt_025C_1v80.lib`,
+`ADDITIONAL_GDS = build/layout/<cell>/<cell>.gds` (from `make`), `ADDITIONAL_SITES = knurl_dh`, and the
+same row fix around pdngen in a `PDN_TCL` of your own. Simulation models: `verilog/knurl.v`.
 
 ## Tests
 Every check writes one result line (`PASS ...` / `FAIL ...`) under `build/results/`; `make test` runs them all
