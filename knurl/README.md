@@ -60,7 +60,10 @@ netgen LVS unique match; tests in mk/synth.mk; sizes in reports/synth.md):
 tests/cases/synth inv (3 sites), nand2 (4), nor2 (4), aoi21 (6), tgmux2 (transmission-gate mux, 7),
 clkinv (clocked inverter, 5), nand3n (narrow devices, gates at 0.46 um, 5).
 
-Not yet: the full adders and the flops. Measured 2026-12-16 (KNURL_DEBUG=1 prints every attempt):
+Library cells clean and signed off (mk/synth.mk SYNTH_CELLS): knurl__sdff_1 (19 sites), knurl__edff_1 (22),
+knurl__sdff_2 (23), knurl__edff_2 (23). Views (lef/, lib/) exist for sdff_1 and edff_1.
+
+Not yet: the full adders and the other six flops. Measured 2026-12-16 (KNURL_DEBUG=1 prints every attempt):
 fa_dpl_1 places at 16 sites with staggered pads and break filling (17 without filling, 20 at pitch 3),
 fa_srcpl_1 at 16 (18, 20); neither
 routes, also with 3 or 6 spare sites (20-24 sites, 130-190 s per attempt on the loaded machine):
