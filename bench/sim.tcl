@@ -39,11 +39,8 @@ array set corners {tt {tt 1.8 25} ss {ss 1.6 100}}
 if {![info exists corners($corner)]} { die "unknown corner '$corner' (tt or ss)" }
 lassign $corners($corner) section vdd temp
 if {![info exists ::env(PDK_ROOT)]} { die "PDK_ROOT is not set" }
-# The corner's models cut to the two devices knurl cells (and the hd cells used as anchors)
-# contain, as the characteriser uses them (views/liberty/models.tcl): the kit's own text,
-# 0.03 s to load instead of 15 s.  A netlist with any other device fails in ngspice.
-source [file join $top_dir views/liberty/models.tcl]
-if {[catch {char::model_file $section} modellib]} { die "models: $modellib" }
+set modellib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+if {![file exists $modellib]} { die "model library not found: $modellib" }
 
 set celldir $top_dir/cells/$cell
 set vecfile $celldir/$cell.vec
@@ -200,7 +197,7 @@ close $fh
 set edge [expr {$slew / 0.8}]     ;# 0-100 % ramp whose 10-90 % time is the stated slew
 set tstop [expr {$nsteps * $step}]
 set d "* knurl bench: $cell on $subckt, corner $corner\n"
-append d ".include \"$modellib\"\n.include \"$out/dut.spice\"\n"
+append d ".lib \"$modellib\" $section\n.include \"$out/dut.spice\"\n"
 append d ".temp $temp\nVpwr vpwr 0 $vdd\nVdrv vdrv 0 $vdd\n"
 foreach p $inputs {
     set lp [string tolower $p]

@@ -360,338 +360,6 @@ MACRO knurl__edff_1
   END
 END knurl__edff_1
 
-MACRO knurl__edff_2
-  CLASS CORE ;
-  FOREIGN knurl__edff_2 ;
-  ORIGIN 0.000 0.000 ;
-  SIZE 10.580 BY 5.440 ;
-  SYMMETRY X Y ;
-  SITE knurl_dh ;
-  PIN CLK
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
-    PORT
-      LAYER li1 ;
-        RECT 0.605 1.250 0.775 1.275 ;
-        RECT 0.525 1.080 0.855 1.250 ;
-    END
-  END CLK
-  PIN D
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.159000 ;
-    PORT
-      LAYER li1 ;
-        RECT 7.965 1.250 8.135 1.275 ;
-        RECT 7.885 1.080 8.215 1.250 ;
-        RECT 7.965 0.765 8.135 1.080 ;
-    END
-  END D
-  PIN DE
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.285000 ;
-    PORT
-      LAYER li1 ;
-        RECT 2.905 1.250 3.305 1.275 ;
-        RECT 2.825 1.105 3.305 1.250 ;
-        RECT 8.885 1.250 9.285 1.275 ;
-        RECT 8.885 1.105 9.365 1.250 ;
-        RECT 2.825 1.080 3.155 1.105 ;
-        RECT 9.035 1.080 9.365 1.105 ;
-      LAYER met1 ;
-        RECT 3.075 1.260 3.365 1.305 ;
-        RECT 8.825 1.260 9.115 1.305 ;
-        RECT 3.075 1.120 9.115 1.260 ;
-        RECT 3.075 1.075 3.365 1.120 ;
-        RECT 8.825 1.075 9.115 1.120 ;
-    END
-  END DE
-  PIN Q
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNADIFFAREA 1.270500 ;
-    PORT
-      LAYER li1 ;
-        RECT 8.115 4.845 8.445 5.015 ;
-        RECT 8.195 3.825 8.595 3.995 ;
-        RECT 8.195 3.315 8.365 3.825 ;
-        RECT 8.115 3.145 8.445 3.315 ;
-      LAYER met1 ;
-        RECT 8.135 4.815 8.425 5.045 ;
-        RECT 8.210 4.025 8.350 4.815 ;
-        RECT 8.135 3.795 8.425 4.025 ;
-    END
-  END Q
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER li1 ;
-        RECT 0.835 3.065 1.005 3.395 ;
-        RECT 7.195 3.145 7.525 3.315 ;
-        RECT 9.035 3.145 9.365 3.315 ;
-        RECT 0.375 2.045 0.545 2.375 ;
-        RECT 1.525 2.045 1.695 2.375 ;
-        RECT 2.595 2.125 2.925 2.295 ;
-        RECT 6.735 2.125 7.065 2.295 ;
-        RECT 9.345 2.045 9.515 2.375 ;
-      LAYER met1 ;
-        RECT 0.775 2.960 1.065 3.345 ;
-        RECT 7.215 2.960 7.505 3.345 ;
-        RECT 9.055 2.960 9.345 3.345 ;
-        RECT 0.000 2.480 10.580 2.960 ;
-        RECT 0.315 2.095 0.605 2.480 ;
-        RECT 1.465 2.095 1.755 2.480 ;
-        RECT 2.615 2.095 2.905 2.480 ;
-        RECT 6.755 2.095 7.045 2.480 ;
-        RECT 9.285 2.095 9.575 2.480 ;
-    END
-  END VPWR
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER li1 ;
-        RECT 0.375 0.085 0.545 0.675 ;
-        RECT 1.525 0.085 1.695 0.675 ;
-        RECT 2.675 0.085 2.845 0.675 ;
-        RECT 7.195 0.425 7.525 0.595 ;
-        RECT 7.275 0.085 7.445 0.425 ;
-        RECT 0.000 -0.085 10.580 0.085 ;
-      LAYER met1 ;
-        RECT 0.000 -0.240 10.580 0.240 ;
-    END
-    PORT
-      LAYER li1 ;
-        RECT 0.000 5.355 10.580 5.525 ;
-        RECT 0.835 4.765 1.005 5.355 ;
-        RECT 7.275 5.015 7.445 5.355 ;
-        RECT 9.115 5.015 9.285 5.355 ;
-        RECT 7.195 4.845 7.525 5.015 ;
-        RECT 9.035 4.845 9.365 5.015 ;
-      LAYER met1 ;
-        RECT 0.000 5.200 10.580 5.680 ;
-    END
-  END VGND
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT -0.180 1.305 10.760 4.135 ;
-    END
-  END VPB
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.000 0.000 10.580 0.965 ;
-    END
-  END VNB
-  OBS
-      LAYER pwell ;
-        RECT 0.000 4.475 10.580 5.440 ;
-      LAYER li1 ;
-        RECT 0.375 5.015 0.545 5.095 ;
-        RECT 4.055 5.015 4.225 5.095 ;
-        RECT 0.145 4.765 0.545 5.015 ;
-        RECT 1.295 4.845 3.075 5.015 ;
-        RECT 3.365 4.845 4.225 5.015 ;
-        RECT 0.145 4.675 0.375 4.765 ;
-        RECT 0.145 3.995 0.315 4.675 ;
-        RECT 1.525 4.505 2.155 4.675 ;
-        RECT 1.525 4.360 1.925 4.505 ;
-        RECT 0.525 4.335 0.855 4.360 ;
-        RECT 0.525 4.190 1.235 4.335 ;
-        RECT 1.445 4.190 1.775 4.360 ;
-        RECT 2.365 4.190 2.695 4.360 ;
-        RECT 0.605 4.165 1.235 4.190 ;
-        RECT 1.525 3.995 1.695 4.190 ;
-        RECT 2.445 3.995 2.615 4.190 ;
-        RECT 2.905 4.165 3.075 4.845 ;
-        RECT 4.055 4.765 4.225 4.845 ;
-        RECT 4.515 5.015 4.685 5.095 ;
-        RECT 4.515 4.845 6.755 5.015 ;
-        RECT 9.805 4.845 10.435 5.015 ;
-        RECT 4.515 4.765 4.685 4.845 ;
-        RECT 3.285 4.335 3.615 4.360 ;
-        RECT 3.285 4.190 3.995 4.335 ;
-        RECT 4.205 4.190 4.535 4.360 ;
-        RECT 5.125 4.335 5.455 4.360 ;
-        RECT 4.745 4.190 5.455 4.335 ;
-        RECT 6.045 4.190 6.375 4.360 ;
-        RECT 3.365 4.165 3.995 4.190 ;
-        RECT 4.285 3.995 4.455 4.190 ;
-        RECT 4.745 4.165 5.375 4.190 ;
-        RECT 6.125 3.995 6.295 4.190 ;
-        RECT 0.145 3.825 1.695 3.995 ;
-        RECT 2.215 3.825 6.295 3.995 ;
-        RECT 6.585 3.995 6.755 4.845 ;
-        RECT 9.115 4.505 9.515 4.675 ;
-        RECT 9.115 4.360 9.345 4.505 ;
-        RECT 6.965 4.335 7.295 4.360 ;
-        RECT 7.885 4.335 8.215 4.360 ;
-        RECT 8.805 4.335 9.285 4.360 ;
-        RECT 6.965 4.190 9.285 4.335 ;
-        RECT 9.725 4.190 10.055 4.360 ;
-        RECT 7.045 4.165 9.285 4.190 ;
-        RECT 6.585 3.825 7.905 3.995 ;
-        RECT 0.375 3.065 0.545 3.825 ;
-        RECT 2.215 2.635 2.385 3.825 ;
-        RECT 2.675 3.485 5.145 3.655 ;
-        RECT 4.915 3.395 5.145 3.485 ;
-        RECT 3.135 3.145 3.845 3.315 ;
-        RECT 1.985 2.465 2.385 2.635 ;
-        RECT 0.835 1.615 1.005 2.375 ;
-        RECT 1.985 2.295 2.215 2.465 ;
-        RECT 1.985 2.045 2.385 2.295 ;
-        RECT 2.155 1.955 2.385 2.045 ;
-        RECT 0.835 1.445 1.925 1.615 ;
-        RECT 1.065 0.765 1.235 1.445 ;
-        RECT 1.755 1.250 1.925 1.445 ;
-        RECT 1.675 1.080 2.005 1.250 ;
-        RECT 2.215 0.765 2.385 1.955 ;
-        RECT 1.005 0.675 1.235 0.765 ;
-        RECT 2.155 0.675 2.385 0.765 ;
-        RECT 3.595 0.765 3.765 3.145 ;
-        RECT 4.055 1.250 4.225 3.315 ;
-        RECT 4.515 2.635 4.685 3.315 ;
-        RECT 4.975 3.065 5.145 3.395 ;
-        RECT 5.435 3.065 5.605 3.395 ;
-        RECT 6.125 2.635 6.295 3.825 ;
-        RECT 7.735 2.975 7.905 3.825 ;
-        RECT 9.805 3.655 9.975 4.190 ;
-        RECT 9.575 3.485 9.975 3.655 ;
-        RECT 9.575 2.975 9.745 3.485 ;
-        RECT 10.265 3.315 10.435 4.845 ;
-        RECT 9.955 3.145 10.435 3.315 ;
-        RECT 7.735 2.805 9.745 2.975 ;
-        RECT 4.515 2.465 4.915 2.635 ;
-        RECT 4.745 1.275 4.915 2.465 ;
-        RECT 5.665 2.465 6.295 2.635 ;
-        RECT 7.275 2.465 8.365 2.635 ;
-        RECT 5.125 2.125 5.455 2.295 ;
-        RECT 5.205 1.615 5.375 2.125 ;
-        RECT 5.665 1.955 5.835 2.465 ;
-        RECT 6.045 2.125 6.375 2.295 ;
-        RECT 7.275 1.955 7.445 2.465 ;
-        RECT 8.195 2.295 8.365 2.465 ;
-        RECT 8.115 2.125 8.595 2.295 ;
-        RECT 8.885 2.045 9.055 2.375 ;
-        RECT 8.825 1.955 9.055 2.045 ;
-        RECT 5.665 1.785 6.525 1.955 ;
-        RECT 5.205 1.445 6.065 1.615 ;
-        RECT 4.745 1.250 5.145 1.275 ;
-        RECT 3.975 1.080 4.305 1.250 ;
-        RECT 4.745 1.105 5.225 1.250 ;
-        RECT 4.895 1.080 5.225 1.105 ;
-        RECT 4.515 0.765 4.685 0.935 ;
-        RECT 5.435 0.765 5.605 1.445 ;
-        RECT 6.355 1.275 6.525 1.785 ;
-        RECT 6.815 1.785 7.445 1.955 ;
-        RECT 7.965 1.785 9.055 1.955 ;
-        RECT 6.815 1.445 6.985 1.785 ;
-        RECT 7.965 1.615 8.135 1.785 ;
-        RECT 7.505 1.445 8.135 1.615 ;
-        RECT 7.505 1.275 7.675 1.445 ;
-        RECT 5.895 1.250 6.525 1.275 ;
-        RECT 7.045 1.250 7.675 1.275 ;
-        RECT 5.815 1.105 6.525 1.250 ;
-        RECT 6.965 1.105 7.675 1.250 ;
-        RECT 5.815 1.080 6.145 1.105 ;
-        RECT 6.965 1.080 7.295 1.105 ;
-        RECT 6.965 0.935 7.215 1.080 ;
-        RECT 6.815 0.765 7.215 0.935 ;
-        RECT 8.425 0.935 8.595 1.615 ;
-        RECT 8.425 0.765 8.825 0.935 ;
-        RECT 3.595 0.675 3.825 0.765 ;
-        RECT 4.455 0.675 4.685 0.765 ;
-        RECT 0.835 0.425 1.235 0.675 ;
-        RECT 1.985 0.425 2.385 0.675 ;
-        RECT 0.835 0.345 1.005 0.425 ;
-        RECT 1.985 0.345 2.155 0.425 ;
-        RECT 3.135 0.345 3.305 0.675 ;
-        RECT 3.595 0.425 3.995 0.675 ;
-        RECT 3.825 0.345 3.995 0.425 ;
-        RECT 4.285 0.425 4.685 0.675 ;
-        RECT 6.815 0.595 6.985 0.765 ;
-        RECT 4.975 0.425 6.985 0.595 ;
-        RECT 8.655 0.595 8.825 0.765 ;
-        RECT 8.655 0.425 9.595 0.595 ;
-        RECT 4.285 0.345 4.455 0.425 ;
-      LAYER met1 ;
-        RECT 1.235 4.815 1.525 5.045 ;
-        RECT 3.305 5.000 3.595 5.045 ;
-        RECT 2.000 4.860 3.595 5.000 ;
-        RECT 1.310 4.660 1.450 4.815 ;
-        RECT 2.000 4.705 2.140 4.860 ;
-        RECT 1.080 4.520 1.450 4.660 ;
-        RECT 1.080 4.365 1.220 4.520 ;
-        RECT 1.925 4.475 2.215 4.705 ;
-        RECT 1.005 4.135 1.295 4.365 ;
-        RECT 2.460 3.980 2.600 4.860 ;
-        RECT 3.305 4.815 3.595 4.860 ;
-        RECT 5.145 4.815 5.435 5.045 ;
-        RECT 9.745 4.815 10.035 5.045 ;
-        RECT 2.845 4.320 3.135 4.365 ;
-        RECT 3.765 4.320 4.055 4.365 ;
-        RECT 4.685 4.320 4.975 4.365 ;
-        RECT 2.845 4.135 3.290 4.320 ;
-        RECT 3.765 4.180 4.975 4.320 ;
-        RECT 3.765 4.135 4.055 4.180 ;
-        RECT 4.685 4.135 4.975 4.180 ;
-        RECT 2.460 3.840 2.830 3.980 ;
-        RECT 2.690 3.685 2.830 3.840 ;
-        RECT 2.615 3.455 2.905 3.685 ;
-        RECT 3.150 3.345 3.290 4.135 ;
-        RECT 3.840 3.345 3.980 4.135 ;
-        RECT 5.220 3.345 5.360 4.815 ;
-        RECT 9.285 4.660 9.575 4.705 ;
-        RECT 9.820 4.660 9.960 4.815 ;
-        RECT 9.285 4.520 9.960 4.660 ;
-        RECT 9.285 4.475 9.575 4.520 ;
-        RECT 3.075 3.115 3.365 3.345 ;
-        RECT 3.840 3.160 4.285 3.345 ;
-        RECT 3.995 3.115 4.285 3.160 ;
-        RECT 4.455 3.300 4.745 3.345 ;
-        RECT 5.220 3.300 5.665 3.345 ;
-        RECT 4.455 3.160 5.665 3.300 ;
-        RECT 4.455 3.115 4.745 3.160 ;
-        RECT 5.375 3.115 5.665 3.160 ;
-        RECT 3.535 2.280 3.825 2.325 ;
-        RECT 6.065 2.280 6.355 2.325 ;
-        RECT 3.535 2.140 6.355 2.280 ;
-        RECT 3.535 2.095 3.825 2.140 ;
-        RECT 6.065 2.095 6.355 2.140 ;
-        RECT 8.365 2.095 8.655 2.325 ;
-        RECT 8.440 1.645 8.580 2.095 ;
-        RECT 1.695 1.600 1.985 1.645 ;
-        RECT 3.995 1.600 4.285 1.645 ;
-        RECT 1.695 1.460 4.285 1.600 ;
-        RECT 1.695 1.415 1.985 1.460 ;
-        RECT 3.995 1.415 4.285 1.460 ;
-        RECT 5.835 1.600 6.125 1.645 ;
-        RECT 6.755 1.600 7.045 1.645 ;
-        RECT 5.835 1.460 7.045 1.600 ;
-        RECT 5.835 1.415 6.125 1.460 ;
-        RECT 6.755 1.415 7.045 1.460 ;
-        RECT 8.365 1.415 8.655 1.645 ;
-        RECT 4.455 0.920 4.745 0.965 ;
-        RECT 5.375 0.920 5.665 0.965 ;
-        RECT 4.455 0.780 5.665 0.920 ;
-        RECT 4.455 0.735 4.745 0.780 ;
-        RECT 5.375 0.735 5.665 0.780 ;
-        RECT 3.075 0.580 3.365 0.625 ;
-        RECT 4.915 0.580 5.205 0.625 ;
-        RECT 3.075 0.440 5.205 0.580 ;
-        RECT 3.075 0.395 3.365 0.440 ;
-        RECT 4.915 0.395 5.205 0.440 ;
-  END
-END knurl__edff_2
-
 MACRO knurl__sdff_1
   CLASS CORE ;
   FOREIGN knurl__sdff_1 ;
@@ -1053,365 +721,5 @@ MACRO knurl__sdff_1
         RECT 7.215 0.395 7.505 0.625 ;
   END
 END knurl__sdff_1
-
-MACRO knurl__sdff_2
-  CLASS CORE ;
-  FOREIGN knurl__sdff_2 ;
-  ORIGIN 0.000 0.000 ;
-  SIZE 10.580 BY 5.440 ;
-  SYMMETRY X Y ;
-  SITE knurl_dh ;
-  PIN CLK
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
-    PORT
-      LAYER li1 ;
-        RECT 0.605 1.250 0.775 1.275 ;
-        RECT 0.525 1.080 0.855 1.250 ;
-    END
-  END CLK
-  PIN D
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.159000 ;
-    PORT
-      LAYER li1 ;
-        RECT 4.975 1.250 5.605 1.275 ;
-        RECT 4.895 1.105 5.605 1.250 ;
-        RECT 4.895 1.080 5.225 1.105 ;
-        RECT 5.435 0.765 5.605 1.105 ;
-        RECT 9.575 0.765 9.975 0.935 ;
-      LAYER met1 ;
-        RECT 5.375 0.920 5.665 0.965 ;
-        RECT 9.515 0.920 9.805 0.965 ;
-        RECT 5.375 0.780 9.805 0.920 ;
-        RECT 5.375 0.735 5.665 0.780 ;
-        RECT 9.515 0.735 9.805 0.780 ;
-    END
-  END D
-  PIN SCD
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.159000 ;
-    PORT
-      LAYER li1 ;
-        RECT 7.965 1.250 8.135 1.275 ;
-        RECT 7.885 1.080 8.215 1.250 ;
-        RECT 7.965 0.595 8.135 1.080 ;
-        RECT 7.965 0.425 8.365 0.595 ;
-        RECT 10.265 0.425 10.435 0.935 ;
-      LAYER met1 ;
-        RECT 8.135 0.580 8.425 0.625 ;
-        RECT 10.205 0.580 10.495 0.625 ;
-        RECT 8.135 0.440 10.495 0.580 ;
-        RECT 8.135 0.395 8.425 0.440 ;
-        RECT 10.205 0.395 10.495 0.440 ;
-    END
-  END SCD
-  PIN SCE
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.285000 ;
-    PORT
-      LAYER li1 ;
-        RECT 2.905 1.250 3.305 1.275 ;
-        RECT 2.825 1.105 3.305 1.250 ;
-        RECT 8.885 1.250 9.285 1.275 ;
-        RECT 8.885 1.105 9.365 1.250 ;
-        RECT 2.825 1.080 3.155 1.105 ;
-        RECT 9.035 1.080 9.365 1.105 ;
-      LAYER met1 ;
-        RECT 3.075 1.260 3.365 1.305 ;
-        RECT 8.825 1.260 9.115 1.305 ;
-        RECT 3.075 1.120 9.115 1.260 ;
-        RECT 3.075 1.075 3.365 1.120 ;
-        RECT 8.825 1.075 9.115 1.120 ;
-    END
-  END SCE
-  PIN Q
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNADIFFAREA 1.270500 ;
-    PORT
-      LAYER li1 ;
-        RECT 8.115 4.845 8.445 5.015 ;
-        RECT 7.965 3.825 8.365 3.995 ;
-        RECT 8.195 3.315 8.365 3.825 ;
-        RECT 8.115 3.145 8.445 3.315 ;
-      LAYER met1 ;
-        RECT 8.135 4.815 8.425 5.045 ;
-        RECT 8.210 4.025 8.350 4.815 ;
-        RECT 8.135 3.795 8.425 4.025 ;
-    END
-  END Q
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER li1 ;
-        RECT 0.835 3.065 1.005 3.395 ;
-        RECT 7.195 3.145 7.525 3.315 ;
-        RECT 9.035 3.145 9.365 3.315 ;
-        RECT 0.375 2.045 0.545 2.375 ;
-        RECT 1.525 2.045 1.695 2.375 ;
-        RECT 2.595 2.125 2.925 2.295 ;
-        RECT 6.735 2.125 7.065 2.295 ;
-        RECT 9.345 2.045 9.515 2.375 ;
-      LAYER met1 ;
-        RECT 0.775 2.960 1.065 3.345 ;
-        RECT 7.215 2.960 7.505 3.345 ;
-        RECT 9.055 2.960 9.345 3.345 ;
-        RECT 0.000 2.480 10.580 2.960 ;
-        RECT 0.315 2.095 0.605 2.480 ;
-        RECT 1.465 2.095 1.755 2.480 ;
-        RECT 2.615 2.095 2.905 2.480 ;
-        RECT 6.755 2.095 7.045 2.480 ;
-        RECT 9.285 2.095 9.575 2.480 ;
-    END
-  END VPWR
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER li1 ;
-        RECT 0.375 0.085 0.545 0.675 ;
-        RECT 1.525 0.085 1.695 0.675 ;
-        RECT 2.675 0.085 2.845 0.675 ;
-        RECT 7.195 0.425 7.525 0.595 ;
-        RECT 7.275 0.085 7.445 0.425 ;
-        RECT 0.000 -0.085 10.580 0.085 ;
-      LAYER met1 ;
-        RECT 0.000 -0.240 10.580 0.240 ;
-    END
-    PORT
-      LAYER li1 ;
-        RECT 0.000 5.355 10.580 5.525 ;
-        RECT 0.835 4.765 1.005 5.355 ;
-        RECT 7.275 5.015 7.445 5.355 ;
-        RECT 9.115 5.015 9.285 5.355 ;
-        RECT 7.195 4.845 7.525 5.015 ;
-        RECT 9.035 4.845 9.365 5.015 ;
-      LAYER met1 ;
-        RECT 0.000 5.200 10.580 5.680 ;
-    END
-  END VGND
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT -0.180 1.305 10.760 4.135 ;
-    END
-  END VPB
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.000 0.000 10.580 0.965 ;
-    END
-  END VNB
-  OBS
-      LAYER pwell ;
-        RECT 0.000 4.475 10.580 5.440 ;
-      LAYER li1 ;
-        RECT 0.375 5.015 0.545 5.095 ;
-        RECT 4.055 5.015 4.225 5.095 ;
-        RECT 0.145 4.765 0.545 5.015 ;
-        RECT 1.295 4.845 3.075 5.015 ;
-        RECT 3.365 4.845 4.225 5.015 ;
-        RECT 0.145 4.675 0.375 4.765 ;
-        RECT 0.145 3.995 0.315 4.675 ;
-        RECT 1.525 4.505 2.155 4.675 ;
-        RECT 1.525 4.360 1.925 4.505 ;
-        RECT 0.525 4.335 0.855 4.360 ;
-        RECT 0.525 4.190 1.235 4.335 ;
-        RECT 1.445 4.190 1.775 4.360 ;
-        RECT 2.365 4.190 2.695 4.360 ;
-        RECT 0.605 4.165 1.235 4.190 ;
-        RECT 1.525 3.995 1.695 4.190 ;
-        RECT 0.145 3.825 1.695 3.995 ;
-        RECT 2.445 3.995 2.615 4.190 ;
-        RECT 2.905 4.165 3.075 4.845 ;
-        RECT 4.055 4.765 4.225 4.845 ;
-        RECT 4.515 5.015 4.685 5.095 ;
-        RECT 4.515 4.845 6.755 5.015 ;
-        RECT 9.955 4.845 10.435 5.015 ;
-        RECT 4.515 4.765 4.685 4.845 ;
-        RECT 3.285 4.190 3.615 4.360 ;
-        RECT 4.205 4.190 4.535 4.360 ;
-        RECT 5.125 4.335 5.455 4.360 ;
-        RECT 4.745 4.190 5.455 4.335 ;
-        RECT 3.365 4.165 3.535 4.190 ;
-        RECT 4.285 3.995 4.455 4.190 ;
-        RECT 4.745 4.165 5.375 4.190 ;
-        RECT 5.665 4.165 5.835 4.845 ;
-        RECT 6.045 4.190 6.375 4.360 ;
-        RECT 6.125 3.995 6.295 4.190 ;
-        RECT 2.445 3.825 6.295 3.995 ;
-        RECT 6.585 3.995 6.755 4.845 ;
-        RECT 6.965 4.335 7.295 4.360 ;
-        RECT 7.885 4.335 8.215 4.360 ;
-        RECT 8.805 4.335 9.135 4.360 ;
-        RECT 6.965 4.190 9.515 4.335 ;
-        RECT 9.725 4.190 10.055 4.360 ;
-        RECT 7.045 4.165 9.515 4.190 ;
-        RECT 9.805 4.165 9.975 4.190 ;
-        RECT 9.345 3.995 9.515 4.165 ;
-        RECT 10.265 3.995 10.435 4.845 ;
-        RECT 6.585 3.825 6.985 3.995 ;
-        RECT 9.345 3.825 10.435 3.995 ;
-        RECT 0.375 3.065 0.545 3.825 ;
-        RECT 2.445 2.635 2.615 3.825 ;
-        RECT 6.125 3.655 6.295 3.825 ;
-        RECT 6.815 3.655 6.985 3.825 ;
-        RECT 2.905 3.315 3.075 3.655 ;
-        RECT 3.365 3.485 4.685 3.655 ;
-        RECT 5.435 3.485 5.835 3.655 ;
-        RECT 6.125 3.485 6.525 3.655 ;
-        RECT 6.815 3.485 7.905 3.655 ;
-        RECT 2.905 3.145 3.845 3.315 ;
-        RECT 1.985 2.465 2.615 2.635 ;
-        RECT 0.835 2.295 1.005 2.375 ;
-        RECT 1.985 2.295 2.215 2.465 ;
-        RECT 0.835 2.045 1.235 2.295 ;
-        RECT 1.985 2.045 2.385 2.295 ;
-        RECT 1.005 1.955 1.235 2.045 ;
-        RECT 2.155 1.955 2.385 2.045 ;
-        RECT 1.065 1.275 1.235 1.955 ;
-        RECT 2.215 1.785 2.615 1.955 ;
-        RECT 1.755 1.445 2.155 1.615 ;
-        RECT 1.755 1.275 1.925 1.445 ;
-        RECT 2.445 1.275 2.615 1.785 ;
-        RECT 1.065 1.250 1.925 1.275 ;
-        RECT 1.065 1.105 2.005 1.250 ;
-        RECT 1.065 0.765 1.235 1.105 ;
-        RECT 1.675 1.080 2.005 1.105 ;
-        RECT 2.215 1.105 2.615 1.275 ;
-        RECT 2.215 0.765 2.385 1.105 ;
-        RECT 1.005 0.675 1.235 0.765 ;
-        RECT 2.155 0.675 2.385 0.765 ;
-        RECT 3.595 0.765 3.765 3.145 ;
-        RECT 4.055 1.250 4.225 3.485 ;
-        RECT 5.435 3.395 5.665 3.485 ;
-        RECT 4.975 3.065 5.145 3.395 ;
-        RECT 5.435 3.065 5.605 3.395 ;
-        RECT 6.355 2.975 6.525 3.485 ;
-        RECT 7.735 2.975 7.905 3.485 ;
-        RECT 9.575 3.485 9.975 3.655 ;
-        RECT 9.575 2.975 9.745 3.485 ;
-        RECT 10.265 3.315 10.435 3.825 ;
-        RECT 9.955 3.145 10.435 3.315 ;
-        RECT 6.355 2.805 6.755 2.975 ;
-        RECT 7.735 2.805 9.745 2.975 ;
-        RECT 6.585 2.635 6.755 2.805 ;
-        RECT 4.745 2.465 6.295 2.635 ;
-        RECT 6.585 2.465 7.445 2.635 ;
-        RECT 4.745 2.295 4.915 2.465 ;
-        RECT 6.125 2.295 6.295 2.465 ;
-        RECT 4.515 2.125 4.915 2.295 ;
-        RECT 5.125 2.125 5.455 2.295 ;
-        RECT 6.045 2.125 6.375 2.295 ;
-        RECT 5.205 1.955 5.375 2.125 ;
-        RECT 7.275 1.955 7.445 2.465 ;
-        RECT 5.205 1.785 6.525 1.955 ;
-        RECT 7.045 1.785 7.445 1.955 ;
-        RECT 7.735 2.465 9.055 2.635 ;
-        RECT 5.205 1.615 5.375 1.785 ;
-        RECT 7.045 1.615 7.215 1.785 ;
-        RECT 7.735 1.615 7.905 2.465 ;
-        RECT 8.825 2.375 9.055 2.465 ;
-        RECT 8.115 2.125 8.445 2.295 ;
-        RECT 8.195 1.955 8.365 2.125 ;
-        RECT 8.885 2.045 9.055 2.375 ;
-        RECT 8.195 1.785 8.595 1.955 ;
-        RECT 4.515 1.445 5.375 1.615 ;
-        RECT 6.585 1.445 7.215 1.615 ;
-        RECT 7.505 1.445 7.905 1.615 ;
-        RECT 3.975 1.080 4.305 1.250 ;
-        RECT 4.515 0.765 4.685 1.445 ;
-        RECT 6.585 1.275 6.755 1.445 ;
-        RECT 7.505 1.275 7.675 1.445 ;
-        RECT 5.895 1.250 6.755 1.275 ;
-        RECT 7.045 1.250 7.675 1.275 ;
-        RECT 5.815 1.105 6.755 1.250 ;
-        RECT 6.965 1.105 7.675 1.250 ;
-        RECT 5.815 1.080 6.145 1.105 ;
-        RECT 6.965 1.080 7.295 1.105 ;
-        RECT 6.965 0.935 7.215 1.080 ;
-        RECT 3.595 0.675 3.825 0.765 ;
-        RECT 4.455 0.675 4.685 0.765 ;
-        RECT 0.835 0.425 1.235 0.675 ;
-        RECT 1.985 0.425 2.385 0.675 ;
-        RECT 0.835 0.345 1.005 0.425 ;
-        RECT 1.985 0.345 2.155 0.425 ;
-        RECT 3.135 0.345 3.305 0.675 ;
-        RECT 3.595 0.425 3.995 0.675 ;
-        RECT 3.825 0.345 3.995 0.425 ;
-        RECT 4.285 0.425 4.685 0.675 ;
-        RECT 6.815 0.765 7.215 0.935 ;
-        RECT 8.425 0.935 8.595 1.785 ;
-        RECT 8.425 0.765 8.825 0.935 ;
-        RECT 6.815 0.595 6.985 0.765 ;
-        RECT 4.975 0.425 6.985 0.595 ;
-        RECT 8.655 0.595 8.825 0.765 ;
-        RECT 8.655 0.425 9.595 0.595 ;
-        RECT 4.285 0.345 4.455 0.425 ;
-      LAYER met1 ;
-        RECT 1.235 4.815 1.525 5.045 ;
-        RECT 3.305 5.000 3.595 5.045 ;
-        RECT 2.460 4.860 3.595 5.000 ;
-        RECT 1.310 4.365 1.450 4.815 ;
-        RECT 1.925 4.660 2.215 4.705 ;
-        RECT 2.460 4.660 2.600 4.860 ;
-        RECT 3.305 4.815 3.595 4.860 ;
-        RECT 3.995 4.815 4.285 5.045 ;
-        RECT 1.925 4.520 2.600 4.660 ;
-        RECT 1.925 4.475 2.215 4.520 ;
-        RECT 1.005 4.180 1.450 4.365 ;
-        RECT 1.005 4.135 1.295 4.180 ;
-        RECT 2.845 4.135 3.135 4.365 ;
-        RECT 3.305 4.135 3.595 4.365 ;
-        RECT 2.920 3.685 3.060 4.135 ;
-        RECT 3.380 3.685 3.520 4.135 ;
-        RECT 2.845 3.455 3.135 3.685 ;
-        RECT 3.305 3.455 3.595 3.685 ;
-        RECT 4.070 3.300 4.210 4.815 ;
-        RECT 4.685 4.135 4.975 4.365 ;
-        RECT 5.605 4.135 5.895 4.365 ;
-        RECT 9.745 4.135 10.035 4.365 ;
-        RECT 4.760 3.685 4.900 4.135 ;
-        RECT 5.680 3.685 5.820 4.135 ;
-        RECT 9.820 3.685 9.960 4.135 ;
-        RECT 4.455 3.500 4.900 3.685 ;
-        RECT 4.455 3.455 4.745 3.500 ;
-        RECT 5.605 3.455 5.895 3.685 ;
-        RECT 9.745 3.455 10.035 3.685 ;
-        RECT 4.915 3.300 5.205 3.345 ;
-        RECT 4.070 3.160 5.205 3.300 ;
-        RECT 4.915 3.115 5.205 3.160 ;
-        RECT 3.535 2.280 3.825 2.325 ;
-        RECT 4.455 2.280 4.745 2.325 ;
-        RECT 3.535 2.140 4.745 2.280 ;
-        RECT 3.535 2.095 3.825 2.140 ;
-        RECT 4.455 2.095 4.745 2.140 ;
-        RECT 6.295 1.940 6.585 1.985 ;
-        RECT 8.135 1.940 8.425 1.985 ;
-        RECT 6.295 1.800 8.425 1.940 ;
-        RECT 6.295 1.755 6.585 1.800 ;
-        RECT 8.135 1.755 8.425 1.800 ;
-        RECT 1.925 1.600 2.215 1.645 ;
-        RECT 3.995 1.600 4.285 1.645 ;
-        RECT 1.925 1.460 4.285 1.600 ;
-        RECT 1.925 1.415 2.215 1.460 ;
-        RECT 3.995 1.415 4.285 1.460 ;
-        RECT 3.075 0.580 3.365 0.625 ;
-        RECT 4.915 0.580 5.205 0.625 ;
-        RECT 3.075 0.440 5.205 0.580 ;
-        RECT 3.075 0.395 3.365 0.440 ;
-        RECT 4.915 0.395 5.205 0.440 ;
-  END
-END knurl__sdff_2
 
 END LIBRARY

@@ -7,7 +7,7 @@
 # cells.  Each run has its own folder build/bench/<netlist-kind>/<cell>/<corner>/, so make -j
 # runs them side by side.  Cells without a .vec are skipped until their .vec exists.
 
-BENCH_SCRIPTS := bench/sim.sh bench/sim.tcl views/liberty/models.tcl
+BENCH_SCRIPTS := bench/sim.sh bench/sim.tcl
 BENCH_CORNERS := tt ss
 BENCH_CELLS   := $(foreach c,$(CELLS),$(if $(wildcard cells/$(c)/$(c).vec),$(c)))
 BENCH_RES     := $(BUILD)/results/bench

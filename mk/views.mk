@@ -53,7 +53,14 @@ $(BUILD)/views/lef/$(1).lef: $(BUILD)/layout/$(1)/$(1).mag views/lef/write_lef.t
 endef
 $(foreach c,$(CELLS),$(eval $(call lef_rule,$(c))))
 
-$(BUILD)/views/knurl.lef: $(foreach c,$(VIEW_CELLS),$(BUILD)/views/lef/$(c).lef) views/lef/assemble_lef.tcl tech/knurl_tech.tcl
+# The list of cells with views, rewritten only when it changes: a cell taken out of
+# VIEW_CELLS must rebuild the assembled views (no file of it is newer then).
+$(BUILD)/views/cells.list: FORCE
+	@mkdir -p $(@D); echo "$(VIEW_CELLS)" | cmp -s - $@ || echo "$(VIEW_CELLS)" >$@
+.PHONY: FORCE
+FORCE:
+
+$(BUILD)/views/knurl.lef: $(BUILD)/views/cells.list $(foreach c,$(VIEW_CELLS),$(BUILD)/views/lef/$(c).lef) views/lef/assemble_lef.tcl tech/knurl_tech.tcl
 	@tclsh views/lef/assemble_lef.tcl $@ $(filter %.lef,$^)
 
 # Liberty: one cell group per cell and corner, area from the LEF SIZE.
@@ -66,7 +73,7 @@ $(BUILD)/views/lib/$(1)/$(2).cell: cells/$(2)/$(2).char.tcl $(BUILD)/signoff/$(2
 endef
 $(foreach k,$(LIB_CORNERS),$(foreach c,$(CELLS),$(eval $(call lib_cell_rule,$(k),$(c)))))
 define lib_rules
-$(BUILD)/views/$(notdir $(lib_file_$(1))): $(foreach c,$(VIEW_CELLS),$(BUILD)/views/lib/$(1)/$(c).cell) $(CHAR_SRC)
+$(BUILD)/views/$(notdir $(lib_file_$(1))): $(BUILD)/views/cells.list $(foreach c,$(VIEW_CELLS),$(BUILD)/views/lib/$(1)/$(c).cell) $(CHAR_SRC)
 	@tclsh views/liberty/assemble.tcl $(1) $$@ $$(filter %.cell,$$^)
 endef
 $(foreach k,$(LIB_CORNERS),$(eval $(call lib_rules,$(k))))
@@ -75,9 +82,9 @@ $(foreach k,$(LIB_CORNERS),$(eval $(call lib_rules,$(k))))
 # committed files equal a fresh build (so a stale LEF or Liberty fails CI).
 VIEW_FILES := lef/knurl.lef $(foreach k,$(LIB_CORNERS),$(lib_file_$(k))) verilog/knurl.v
 # Verilog: the cells' behavioural models (the ones the benches use), in name order
-$(BUILD)/views/knurl.v: $(foreach c,$(VIEW_CELLS),cells/$(c)/$(c).v)
+$(BUILD)/views/knurl.v: $(BUILD)/views/cells.list $(foreach c,$(VIEW_CELLS),cells/$(c)/$(c).v)
 	@{ echo "// knurl library: behavioural models of the cells with views (make views), from cells/<c>/<c>.v"; \
-	   for f in $(sort $^); do echo; cat $$f; done; } >$@
+	   for f in $(sort $(filter %.v,$^)); do echo; cat $$f; done; } >$@
 .PHONY: views
 views: $(BUILD)/views/knurl.lef $(foreach k,$(LIB_CORNERS),$(BUILD)/views/$(notdir $(lib_file_$(k)))) $(BUILD)/views/knurl.v
 	@mkdir -p lef lib verilog

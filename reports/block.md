@@ -17,8 +17,8 @@ cells with every plain scan register on knurl__sdff_1, through the committed lef
 | pins without access point (DRT-0073) | 0 | 0 | 0 |
 | DRT violations after the first iteration | 21 | 31 | 24 |
 | DRT violations at the end | 0 | 0 | 0 |
-| floorplan to placement (s) | 0 | 0 | 0 |
-| global + detailed routing (s) | 48 | 32 | 53 |
+| floorplan to placement (s) | 0 | 0 | 1 |
+| global + detailed routing (s) | 48 | 32 | 47 |
 | gate-level sim of routed netlist (sums, scan) | pass | pass | pass |
 
 Block: flow/adder4_netlist.tcl (structural, from the cell map): 9 input, 12 skew, 3 carry,
