@@ -52,7 +52,8 @@ namespace eval char {
         variable data_slew
         set vdd [corner $corner vdd]
         set conn [supply_conn $i]
-        set s "Vdd$i vpwr$i 0 {vdd}\n"
+        # each instance is one table point: marked for spice.tcl's deck cut
+        set s "*@point\nVdd$i vpwr$i 0 {vdd}\n"
         foreach p [dict get $spec inputs] {
             lassign [dict get $waves $p] v0 edges
             set sl [expr {[dict exists $slews $p] ? [dict get $slews $p] : $data_slew}]
@@ -97,7 +98,7 @@ namespace eval char {
         foreach sl $slews {
             foreach cl $loads {
                 set w [ff_waves $spec $s0 [list [list 5.5 $s1] [list 11.5 $s0]] {{2 1} {5 0} {8 1} {11 0} {14 1}}]
-                append deck "*@point\n"; append deck [ff_instance $spec $netlist $subckt $corner $i $w [dict create $clk $sl] $cl]
+                append deck [ff_instance $spec $netlist $subckt $corner $i $w [dict create $clk $sl] $cl]
                 append deck ".meas tran dr$i trig v(${clk}_$i) val='vdd/2' rise=2 targ v(q$i) val='vdd/2' rise=1 td=7n\n"
                 append deck ".meas tran df$i trig v(${clk}_$i) val='vdd/2' rise=3 targ v(q$i) val='vdd/2' fall=1 td=13n\n"
                 append deck ".meas tran tr$i trig v(q$i) val='$lo*vdd' rise=1 td=7n targ v(q$i) val='$hi*vdd' rise=1 td=7n\n"
@@ -135,7 +136,7 @@ namespace eval char {
         foreach sl $slews {
             foreach cl $loads {
                 set w [ff_waves $spec $st {} {{2 1} {4 0}} [dict create $ap {1 {{6 0} {10 1}}}]]
-                append deck "*@point\n"; append deck [ff_instance $spec $netlist $subckt $corner $i $w [dict create $ap $sl] $cl]
+                append deck [ff_instance $spec $netlist $subckt $corner $i $w [dict create $ap $sl] $cl]
                 append deck ".meas tran d$i trig v(${ap}_$i) val='vdd/2' fall=1 targ v(q$i) val='vdd/2' $edge=1 td=5n\n"
                 append deck ".meas tran t$i trig v(q$i) val='$a*vdd' $edge=1 td=5n targ v(q$i) val='$b*vdd' $edge=1 td=5n\n"
                 lappend pts [list $i $sl $cl]
@@ -153,6 +154,30 @@ namespace eval char {
         return [list $edge $out]
     }
 
+    # The state of the other sync pins and the present Q for a setup/hold test of pin P
+    # changing vold -> vnew: {st qi expect stays}, or {} if none.  'expect' is the right
+    # capture (setup: the new value's, hold: the old value's).  First choice: Q starts at the
+    # other capture, so the right outcome makes Q move (setup: Q already holds the old-value
+    # capture; hold: Q holds the new-value capture).  A pin that only chooses between loading
+    # and keeping (an enable: with DE low the flop keeps IQ) has no such state for DE's hold
+    # on its rise or setup on its fall: then Q starts at the expected value ('stays'), and a
+    # point passes when Q ends there (a late or early DE edge flips it), as for removal.
+    proc ff_sensitising {spec P vold vnew kind} {
+        foreach mode {move stays} {
+            foreach qi {0 1} {
+                foreach st [states [lsearch -all -inline -not [sync_pins $spec] $P]] {
+                    set a [ff_next $spec [dict merge $st [dict create $P $vold]] $qi]
+                    set b [ff_next $spec [dict merge $st [dict create $P $vnew]] $qi]
+                    if {$a == $b} continue
+                    set want [expr {$kind eq "setup" ? $b : $a}]
+                    set start [expr {$mode eq "stays" ? $want : ($kind eq "setup" ? $a : $b)}]
+                    if {$qi == $start} { return [list $st $qi $want [expr {$mode eq "stays"}]] }
+                }
+            }
+        }
+        return {}
+    }
+
     # Constraint points of a cell: list of dicts
     #   pin kind(setup|hold|recovery|removal|mpw_high|mpw_low|mpw_async) edge cslew
     #   + the waves builder inputs.  'off' is the bisected margin (ns).
@@ -162,39 +187,9 @@ namespace eval char {
             foreach edge {rise fall} {
                 set vnew [expr {$edge eq "rise"}]; set vold [expr {!$vnew}]
                 foreach kind {setup hold} {
-                    set found {}
-                    foreach qi {0 1} {
-                        foreach st [states [lsearch -all -inline -not [sync_pins $spec] $P]] {
-                            set a [ff_next $spec [dict merge $st [dict create $P $vold]] $qi]
-                            set b [ff_next $spec [dict merge $st [dict create $P $vnew]] $qi]
-                            if {$a == $b} continue
-                            # setup: Q already holds the old-value capture, the new value must
-                            # arrive; hold: Q holds the new-value capture, the old must stay.
-                            if {($kind eq "setup" && $qi == $a) || ($kind eq "hold" && $qi == $b)} {
-                                set found [list $st $qi [expr {$kind eq "setup" ? $b : $a}]]; break
-                            }
-                        }
-                        if {$found ne ""} break
-                    }
-                    # A pin that only chooses between loading and keeping (an enable: with DE
-                    # low the flop keeps IQ) has no state where Q must move for DE's hold on
-                    # its rise or setup on its fall: the right outcome is that Q stays.  Then
-                    # Q starts at the expected value, and a point passes when Q ends there
-                    # (a late or early DE edge flips it), as for removal.
-                    set stays 0
-                    if {$found eq ""} {
-                        foreach qi {0 1} {
-                            foreach st [states [lsearch -all -inline -not [sync_pins $spec] $P]] {
-                                set a [ff_next $spec [dict merge $st [dict create $P $vold]] $qi]
-                                set b [ff_next $spec [dict merge $st [dict create $P $vnew]] $qi]
-                                set want [expr {$kind eq "setup" ? $b : $a}]
-                                if {$a != $b && $qi == $want} { set found [list $st $qi $want]; set stays 1; break }
-                            }
-                            if {$found ne ""} break
-                        }
-                    }
+                    set found [ff_sensitising $spec $P $vold $vnew $kind]
                     if {$found eq ""} { error "no state sensitises $kind of $P $edge" }
-                    lassign $found st qi expect
+                    lassign $found st qi expect stays
                     foreach cs [constraint_slews] {
                         lappend pts [dict create pin $P kind $kind edge $edge cslew $cs st $st qi $qi \
                             expect $expect vold $vold vnew $vnew stays $stays]
@@ -285,7 +280,7 @@ namespace eval char {
                 lappend offs $off
                 set w [ff_point_waves $spec $pt $off $tc]
                 set sl [dict create $clk [dict get $pt cslew]]
-                append deck "*@point\n"; append deck [ff_instance $spec $netlist $subckt $corner $i $w $sl 0.0034]
+                append deck [ff_instance $spec $netlist $subckt $corner $i $w $sl 0.0034]
                 set dirn [expr {[dict get $pt expect] ? "rise" : "fall"}]
                 append deck ".meas tran x$i when v(q$i)='vdd/2' $dirn=1 td=[expr {$tc - 0.5}]n\n"
                 append deck ".meas tran e$i find v(q$i) at=[expr {$tend - 0.1}]n\n"
@@ -332,7 +327,7 @@ namespace eval char {
             set w [ff_waves $spec $st {} {}]
             lassign [dict get $w $p] v0 -
             dict set w $p [list $v0 [list [list 2 [expr {1 - $v0}]] [list 4 $v0]]]
-            append deck "*@point\n"; append deck [ff_instance $spec $netlist $subckt $corner $i $w [dict create $p 0.05] 0.0005]
+            append deck [ff_instance $spec $netlist $subckt $corner $i $w [dict create $p 0.05] 0.0005]
             append deck ".meas tran ca$i integ i(v${p}_$i) from=1.5n to=3.5n\n"
             append deck ".meas tran cb$i integ i(v${p}_$i) from=3.5n to=5.5n\n"
             incr i
