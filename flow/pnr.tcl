@@ -90,10 +90,6 @@ detailed_route -output_drc $out/drc.rpt -verbose 1
 set t_route [clock milliseconds]
 
 # ---- results ----------------------------------------------------------------------------
-write_def $out/adder4.def
-write_db $out/adder4.odb
-write_verilog $out/adder4.v
-set core [[$block getCoreArea] dx]
 set core_area [expr {[[$block getCoreArea] dx] * [[$block getCoreArea] dy] / 1e6}]
 set cell_area 0.0; set ninst 0; set nknurl 0
 foreach inst [$block getInsts] {
@@ -102,6 +98,17 @@ foreach inst [$block getInsts] {
     incr ninst
     if {[$m getHeight] == 5440} { incr nknurl }
 }
+# Fill the gaps of the hd rows with the kit's fill cells (after the area count above, which
+# is of the logic and taps only): without them the n-wells of neighbouring cells stand apart
+# and the merged GDS fails nwell.2a / nwell.4 / LU.3 (measured: 123 Magic DRC errors on the
+# routed lib block).  Fill cells have no pins, so the routing is unchanged.
+filler_placement {sky130_fd_sc_hd__fill_8 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1}
+check_placement -verbose
+write_def $out/adder4.def
+write_db $out/adder4.odb
+write_verilog $out/adder4.v
+# the LVS reference netlist: the same, with every cell's power and well pins connected
+write_verilog -include_pwr_gnd $out/adder4_pwr.v
 set die [$block getDieArea]
 set fh [open $out/metrics.tcl w]
 puts $fh "die_area [format %.1f [expr {[$die dx] * [$die dy] / 1e6}]]"

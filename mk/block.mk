@@ -68,7 +68,8 @@ $(foreach m,kit inv lib knurl,$(eval $(call block_rules,$(m))))
 
 .PHONY: block
 block: reports/block.md
-reports/block.md: $(foreach m,$(BLOCK_MAPS),$(BLOCK)/$(m)/routed/metrics.tcl $(BLOCK)/$(m)/sim.log) flow/report.tcl
+reports/block.md: $(foreach m,$(BLOCK_MAPS),$(BLOCK)/$(m)/routed/metrics.tcl $(BLOCK)/$(m)/sim.log) flow/report.tcl \
+                  $(foreach m,$(filter kit lib,$(BLOCK_MAPS)),$(foreach f,block.magic block.klayout lvs.result,$(BLOCK)/$(m)/signoff/$(f)))
 	@tclsh flow/report.tcl $@ "make block (BLOCK_UTIL=$(BLOCK_UTIL))$(if $(wildcard $(BLOCK)/sweep),; make block-sweep)" \
 	  $(foreach m,$(BLOCK_MAPS),$(m)=$(BLOCK)/$(m)) $(if $(wildcard $(BLOCK)/sweep),-- $(BLOCK)/sweep $(BLOCK_MAPS) -- $(SWEEP_UTILS))
 
@@ -99,6 +100,85 @@ $(BUILD)/results/block/damage_no_row_fix.res: $(BLOCK)/inv/adder4.v $(BLOCK_SRC)
 	  tests/expect_error.sh "PSM-0039] Unconnected instance" env BLOCK_DAMAGE=no_row_fix BLOCK_NETLIST=$< \
 	  BLOCK_OUT=$(BLOCK)/damage_no_row_fix BLOCK_UTIL=$(BLOCK_UTIL) KNURL_LEF=$(word 1,$(KNURL_VIEWS_inv)) \
 	  KNURL_LIB=$(word 2,$(KNURL_VIEWS_inv)) $(OPENROAD) -exit -no_init flow/pnr.tcl
+
+# ---- sign-off of the merged GDS -------------------------------------------------------------
+# flow/block_signoff.sh: the routed DEF with kit cells from the kit's GDS and knurl cells from
+# their generated GDS (flow/merge_gds.py), Magic drc(full) flattened, the kit's KLayout deck,
+# netgen LVS of the Magic extraction against the routed netlist with power pins (hd cells
+# from the kit's SPICE, knurl cells from their xschem netlists).  About 20 s per mapping.
+# block_knurl(MAP): the knurl cells a map places
+block_knurl = $(sort $(shell awk '$$2 ~ /^knurl__/ {print $$2}' flow/map_$(1).tcl))
+BLOCK_SO_SRC := flow/block_signoff.sh flow/block_magic.tcl flow/merge_gds.py signoff/common.sh
+# block_signoff_rules(NAME, ROUTED_DIR, LEF or -, GDS files, SPICE files)
+define block_signoff_rules
+$(BLOCK)/$(1)/signoff/adder4.gds: $(2)/metrics.tcl $(4) $(filter-out -,$(3)) $(BLOCK_SO_SRC)
+	@flow/block_signoff.sh merge $(2) $$(@D) $(3) $(4)
+$(BLOCK)/$(1)/signoff/block.magic: $(BLOCK)/$(1)/signoff/adder4.gds
+	@flow/block_signoff.sh drc $(2) $$(@D)
+$(BLOCK)/$(1)/signoff/block.klayout: $(BLOCK)/$(1)/signoff/adder4.gds signoff/drc_klayout.sh
+	@signoff/drc_klayout.sh $$< adder4 $$(@D) block
+$(BLOCK)/$(1)/signoff/lvs.result: $(BLOCK)/$(1)/signoff/adder4.gds $(5)
+	@flow/block_signoff.sh lvs $(2) $$(@D) $(5)
+endef
+$(foreach m,kit lib,$(eval $(call block_signoff_rules,$(m),$(BLOCK)/$(m)/routed,$(or $(word 1,$(KNURL_VIEWS_$(m))),-),\
+    $(foreach c,$(call block_knurl,$(m)),$(BUILD)/layout/$(c)/$(c).gds),\
+    $(foreach c,$(call block_knurl,$(m)),$(BUILD)/netlist/$(c).spice))))
+# the generated GDS comes with the .mag, from the same synthesiser run
+$(foreach c,$(SYNTH_CELLS),$(eval $(BUILD)/layout/$(c)/$(c).gds: $(BUILD)/layout/$(c)/$(c).mag))
+
+# The planted layout fault: knurl__sdff_1 with its D and SCD labels exchanged
+# (signoff/damage.py swap, shapes unchanged; the cell's own sign-off LVS rejects it).
+#   lib_swap       the block routed with that cell's LEF (flow/swap_lef_pins.tcl: the LEF views/lef
+#                  would write from it), so the D net reaches the shape that drives the scan
+#                  input's transistors: LVS must fail at the top level.
+#   lib_swap_label the good routed block with the faulty GDS merged in: wiring right, the cell's
+#                  ports wrong; netgen would permute the cell's pins and pass ("altered to
+#                  match"), so this proves flow/block_signoff.sh rejects a pin mismatch.
+BLOCK_SWAP := $(BLOCK)/lib_swap
+$(BLOCK_SWAP)/knurl__sdff_1.gds: $(BUILD)/layout/knurl__sdff_1/knurl__sdff_1.mag signoff/damage.py
+	@mkdir -p $(@D)
+	@$(PYTHON_EXE) signoff/damage.py swap $(BUILD)/layout/knurl__sdff_1/knurl__sdff_1.gds knurl__sdff_1 \
+	  $@ knurl__sdff_1 D SCD >$@.txt
+$(BLOCK_SWAP)/knurl.lef: lef/knurl.lef flow/swap_lef_pins.tcl
+	@mkdir -p $(@D)
+	@tclsh flow/swap_lef_pins.tcl $< $@ knurl__sdff_1 D SCD
+$(BLOCK_SWAP)/routed/metrics.tcl: $(BLOCK)/lib/adder4.v $(BLOCK_SRC) $(BLOCK_SWAP)/knurl.lef $(word 2,$(KNURL_VIEWS_lib))
+	@mkdir -p $(@D); rm -f $@
+	@BLOCK_NETLIST=$< BLOCK_OUT=$(@D) BLOCK_UTIL=$(BLOCK_UTIL) KNURL_LEF=$(BLOCK_SWAP)/knurl.lef \
+	  KNURL_LIB=$(word 2,$(KNURL_VIEWS_lib)) $(OPENROAD) -exit -no_init flow/pnr.tcl >$(@D)/pnr.log 2>&1 \
+	  || { tail -20 $(@D)/pnr.log; echo "block lib_swap: OpenROAD failed, see $(@D)/pnr.log"; exit 1; }
+$(eval $(call block_signoff_rules,lib_swap,$(BLOCK_SWAP)/routed,$(BLOCK_SWAP)/knurl.lef,$(BLOCK_SWAP)/knurl__sdff_1.gds,$(BUILD)/netlist/knurl__sdff_1.spice))
+$(eval $(call block_signoff_rules,lib_swap_label,$(BLOCK)/lib/routed,$(word 1,$(KNURL_VIEWS_lib)),$(BLOCK_SWAP)/knurl__sdff_1.gds,$(BUILD)/netlist/knurl__sdff_1.spice))
+
+BLOCK_SO_RES := $(BUILD)/results/block/signoff
+TEST_RESULTS += $(foreach m,kit lib,$(foreach k,magic klayout lvs,$(BLOCK_SO_RES)/$(k)_$(m).res)) \
+                $(BLOCK_SO_RES)/damage_swap_lvs.res $(BLOCK_SO_RES)/damage_swap_label_lvs.res \
+                $(BLOCK_SO_RES)/damage_no_fill_magic.res $(BLOCK_SO_RES)/damage_no_fill_klayout.res
+$(BLOCK_SO_RES)/magic_%.res: $(BLOCK)/%/signoff/block.magic signoff/verdict.sh
+	@tests/record.sh $@ "block $*: Magic drc(full) of the merged GDS, flattened: 0 errors" signoff/verdict.sh $<
+$(BLOCK_SO_RES)/klayout_%.res: $(BLOCK)/%/signoff/block.klayout signoff/verdict.sh
+	@tests/record.sh $@ "block $*: KLayout sky130A_mr.drc of the merged GDS: 0 errors" signoff/verdict.sh $<
+$(BLOCK_SO_RES)/lvs_%.res: $(BLOCK)/%/signoff/lvs.result signoff/verdict.sh
+	@tests/record.sh $@ "block $*: netgen LVS of the extracted merged GDS vs the routed netlist" signoff/verdict.sh $<
+$(BLOCK_SO_RES)/damage_swap_lvs.res: $(BLOCK)/lib_swap/signoff/lvs.result signoff/verdict.sh tests/expect_error.sh
+	@tests/record.sh $@ "damage: block routed with knurl__sdff_1's D/SCD swapped in its layout fails LVS" \
+	  tests/expect_error.sh "Netlists do not match" signoff/verdict.sh $<
+$(BLOCK_SO_RES)/damage_swap_label_lvs.res: $(BLOCK)/lib_swap_label/signoff/lvs.result signoff/verdict.sh tests/expect_error.sh
+	@tests/record.sh $@ "damage: knurl__sdff_1 with D/SCD labels swapped in the lib block fails LVS (pin mismatch)" \
+	  tests/expect_error.sh "LVS pin mismatch" signoff/verdict.sh $<
+
+# Damage: the routed lib block without its fill cells (FILLER_* taken out of the DEF) leaves
+# n-well gaps between cells: both DRC decks must report them.
+$(BLOCK)/lib_no_fill/routed/metrics.tcl: $(BLOCK)/lib/routed/metrics.tcl flow/strip_fill.sh
+	@mkdir -p $(@D)
+	@flow/strip_fill.sh $(<D)/adder4.def $(@D)/adder4.def && cp $(<D)/adder4_pwr.v $< $(@D)/
+$(eval $(call block_signoff_rules,lib_no_fill,$(BLOCK)/lib_no_fill/routed,$(word 1,$(KNURL_VIEWS_lib)),$(BUILD)/layout/knurl__sdff_1/knurl__sdff_1.gds,))
+$(BLOCK_SO_RES)/damage_no_fill_magic.res: $(BLOCK)/lib_no_fill/signoff/block.magic signoff/verdict.sh tests/expect_error.sh
+	@tests/record.sh $@ "damage: lib block without fill cells fails Magic DRC (nwell.2a)" \
+	  tests/expect_error.sh "nwell.2a" signoff/verdict.sh $<
+$(BLOCK_SO_RES)/damage_no_fill_klayout.res: $(BLOCK)/lib_no_fill/signoff/block.klayout signoff/verdict.sh tests/expect_error.sh
+	@tests/record.sh $@ "damage: lib block without fill cells fails the KLayout deck" \
+	  tests/expect_error.sh "VERDICT errors" signoff/verdict.sh $<
 
 # The knurl mapping, before layout: the same netlist on the knurl cells' Verilog models must
 # pass the same testbench (map and models agree on pin names and functions).

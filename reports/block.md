@@ -17,11 +17,19 @@ cells with every plain scan register on knurl__sdff_1, through the committed lef
 | pins without access point (DRT-0073) | 0 | 0 | 0 |
 | DRT violations after the first iteration | 21 | 31 | 24 |
 | DRT violations at the end | 0 | 0 | 0 |
-| floorplan to placement (s) | 0 | 0 | 1 |
-| global + detailed routing (s) | 48 | 32 | 47 |
+| floorplan to placement (s) | 0 | 0 | 0 |
+| global + detailed routing (s) | 62 | 39 | 59 |
 | gate-level sim of routed netlist (sums, scan) | pass | pass | pass |
+| merged GDS: Magic drc(full), flattened | 0 errors (5 s) | - | 0 errors (6 s) |
+| merged GDS: KLayout sky130A_mr.drc | 0 errors (14.1 s) | - | 0 errors (13.6 s) |
+| merged GDS: netgen LVS vs routed netlist | circuits match uniquely (2 s) | - | circuits match uniquely (3 s) |
 
 Block: flow/adder4_netlist.tcl (structural, from the cell map): 9 input, 12 skew, 3 carry,
 6 deskew and 5 output scan flops in one chain, 4 full adders, 6 output-path inverters.
+Merged GDS (flow/merge_gds.py): routed DEF, kit cells from the kit GDS, knurl cells from their generated GDS;
+fill cells in every hd-row gap. LVS: Magic extraction (hierarchical) vs the routed netlist with power pins, hd
+cells from the kit SPICE, knurl cells from their xschem netlists. Planted fault (CI): knurl__sdff_1 with D/SCD
+swapped in its layout (and its LEF), block re-routed: LVS fails (top-level pin matching); the same GDS in the
+good route fails on the cell's pin mismatch; the block without fill cells fails both DRC decks.
 Not yet: clock tree (CLK is one net), the all-knurl mapping (adders and the other flops not in the views yet), knurl__edff
-(not a scan flop: no place in the one chain yet), LVS/DRC of the merged GDS, utilisation sweep.
+(not a scan flop: no place in the one chain yet), sign-off of the inv stand-in mapping.
