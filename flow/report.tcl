@@ -70,9 +70,9 @@ foreach {k label} $rows {
 if {[llength $sweep]} {
     set j [lsearch -exact $sweep --]
     set sdir [lindex $sweep 0]; set smaps [lrange $sweep 1 $j-1]; set utils [lrange $sweep $j+1 end]
-    append t "\n## Utilisation sweep\n\nTarget core utilisation -> final DRT violations / pins without access point\n"
-    append t "(DRT-0073) / measured utilisation incl. taps. Max routable: the highest target with 0 violations\n"
-    append t "and 0 unreachable pins.\n\n"
+    append t "\n## Utilisation sweep\n\nTarget core utilisation -> final DRT violations / pins given access points (DRT-0078) /\n"
+    append t "pins without access point (DRT-0073) / measured utilisation incl. taps. Max routable: the highest\n"
+    append t "target with 0 violations and 0 unreachable pins.\n\n"
     append t "| target % | [join $smaps { | }] |\n|---|[string repeat ---| [llength $smaps]]\n"
     set best [dict create]
     foreach u $utils {
@@ -90,7 +90,7 @@ if {[llength $sweep]} {
             }
             lassign [pa_counts $log] pins unreach
             set v [dict get $d drt_violations]
-            append t " $v / $unreach / [dict get $d util] |"
+            append t " $v / $pins / $unreach / [dict get $d util] |"
             if {$v == 0 && $unreach == 0} { dict set best $m $u }
         }
         append t "\n"

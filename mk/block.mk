@@ -71,7 +71,7 @@ block: reports/block.md
 reports/block.md: $(foreach m,$(BLOCK_MAPS),$(BLOCK)/$(m)/routed/metrics.tcl $(BLOCK)/$(m)/sim.log) flow/report.tcl \
                   $(foreach m,$(filter kit lib,$(BLOCK_MAPS)),$(foreach f,block.magic block.klayout lvs.result,$(BLOCK)/$(m)/signoff/$(f)))
 	@tclsh flow/report.tcl $@ "make block (BLOCK_UTIL=$(BLOCK_UTIL))$(if $(wildcard $(BLOCK)/sweep),; make block-sweep)" \
-	  $(foreach m,$(BLOCK_MAPS),$(m)=$(BLOCK)/$(m)) $(if $(wildcard $(BLOCK)/sweep),-- $(BLOCK)/sweep $(BLOCK_MAPS) -- $(SWEEP_UTILS))
+	  $(foreach m,$(BLOCK_MAPS),$(m)=$(BLOCK)/$(m)) $(if $(wildcard $(BLOCK)/sweep),-- $(BLOCK)/sweep $(SWEEP_MAPS) -- $(SWEEP_UTILS))
 
 # ---- tests ------------------------------------------------------------------------------
 # The kit anchor and the double-height stand-in are routed in CI (about 40 s each).
@@ -192,9 +192,11 @@ $(BUILD)/results/block/sim_knurl_prelayout.res: $(BLOCK)/knurl/sim_prelayout.log
 	  flow/check_sim.sh $<
 
 # ---- utilisation sweep (report only, not in CI) -------------------------------------------
-# make block-sweep: route every mapping at rising core utilisation; reports/block.md then
-# gains a table of final DRT violations and pins without access at each point.
-SWEEP_UTILS ?= 40 50 60 65 70 75 80 85
+# make block-sweep: route the knurl library mapping and the kit-only anchor at rising core
+# utilisation (5 % steps); reports/block.md then gains a table of final DRT violations and
+# pin access at each point.  Runs are independent: make JOBS=3 -j3 block-sweep.
+SWEEP_UTILS ?= 40 45 50 55 60 65 70 75 80 85 90
+SWEEP_MAPS  ?= kit lib
 define sweep_rules
 $(BLOCK)/sweep/$(1)_$(2)/routed/metrics.tcl: $(BLOCK)/$(1)/adder4.v $(BLOCK_SRC) $(KNURL_VIEWS_$(1))
 	@mkdir -p $$(@D); rm -f $$@
@@ -205,6 +207,6 @@ $(BLOCK)/sweep/$(1)_$(2)/routed/metrics.tcl: $(BLOCK)/$(1)/adder4.v $(BLOCK_SRC)
 endef
 $(foreach m,kit inv lib,$(foreach u,$(SWEEP_UTILS),$(eval $(call sweep_rules,$(m),$(u)))))
 .PHONY: block-sweep
-block-sweep: $(foreach m,$(BLOCK_MAPS),$(foreach u,$(SWEEP_UTILS),$(BLOCK)/sweep/$(m)_$(u)/routed/metrics.tcl))
+block-sweep: $(foreach m,$(SWEEP_MAPS),$(foreach u,$(SWEEP_UTILS),$(BLOCK)/sweep/$(m)_$(u)/routed/metrics.tcl))
 	@tclsh flow/report.tcl reports/block.md "make block (BLOCK_UTIL=$(BLOCK_UTIL)); make block-sweep" \
-	  $(foreach m,$(BLOCK_MAPS),$(m)=$(BLOCK)/$(m)) -- $(BLOCK)/sweep $(BLOCK_MAPS) -- $(SWEEP_UTILS)
+	  $(foreach m,$(BLOCK_MAPS),$(m)=$(BLOCK)/$(m)) -- $(BLOCK)/sweep $(SWEEP_MAPS) -- $(SWEEP_UTILS)

@@ -42,7 +42,8 @@ transistor-level xschem schematics into DRC- and LVS-clean double-height cell la
 | `make signoff-report` | every sign-off check, reports/signoff.md; see signoff/README.md |
 | `make reports/synth.md` | synthesiser report: width, area, wire, met1 shapes, time per cell |
 | `make views` | regenerate the committed LEF, Liberty and Verilog from the build; see views/README.md |
-| `make block` | route the proof block per cell map (kit, inv, lib), reports/block.md |
+| `make block` | route the proof block per cell map (kit, inv, lib), sign off its merged GDS (Magic, KLayout, LVS), reports/block.md |
+| `make JOBS=3 -j3 block-sweep` | route the kit and lib maps at 40-90 % utilisation (not in CI), table in reports/block.md |
 
 ## Using the library in an OpenROAD flow
 The double-height cells sit on their own SITE `knurl_dh` over pairs of hd rows. In plain OpenROAD
@@ -60,6 +61,8 @@ initialize_floorplan ... -site unithd -additional_sites knurl_dh
 In ORFS: `ADDITIONAL_LEFS = lef/knurl.lef`, `ADDITIONAL_LIBS = lib/knurl__tt_025C_1v80.lib`,
 `ADDITIONAL_GDS = build/layout/<cell>/<cell>.gds` (from `make`), `ADDITIONAL_SITES = knurl_dh`, and the
 same row fix around pdngen in a `PDN_TCL` of your own. Simulation models: `verilog/knurl.v`.
+After routing, fill the hd rows (`filler_placement sky130_fd_sc_hd__fill_*`): without fill the merged GDS
+fails n-well spacing and latch-up rules. Merged GDS and its sign-off: `flow/block_signoff.sh`.
 
 ## Tests
 Every check writes one result line (`PASS ...` / `FAIL ...`) under `build/results/`; `make test` runs them all
