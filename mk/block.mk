@@ -93,6 +93,18 @@ $(BUILD)/results/block/sim_%.res: $(BLOCK)/%/sim.log flow/check_sim.sh
 $(BUILD)/results/block/damage_scan_swap.res: $(BLOCK)/inv/sim_swap.log flow/check_sim.sh
 	@tests/record.sh $@ "damage: scan flop D/SCD swap caught by the block's scan test" \
 	  tests/expect_error.sh "FAIL scan shift" flow/check_sim.sh $<
+# damage, model side of the planted fault: the first knurl__sdff_1 of the lib block with D and
+# SCD swapped in the routed netlist must fail the scan test
+TEST_RESULTS += $(BUILD)/results/block/damage_scan_swap_knurl.res
+$(BLOCK)/lib/sim_swap_knurl.log: $(BLOCK)/lib/routed/metrics.tcl tests/cases/block/adder4_tb.v $(MODELS_lib)
+	@perl -0pe 's/( knurl__sdff_1 \S+ \(.*?)\.D\(([^)]*)\)(.*?)\.SCD\(([^)]*)\)/$$1.D($$4)$$3.SCD($$2)/s' \
+	  $(BLOCK)/lib/routed/adder4.v >$(BLOCK)/lib/swap_knurl.v
+	@if cmp -s $(BLOCK)/lib/routed/adder4.v $(BLOCK)/lib/swap_knurl.v; then echo "swap not applied" >$@; exit 0; fi
+	@$(IVERILOG) -o $(BLOCK)/lib/swap_knurl.vvp $(HD_MODELS) $(MODELS_lib) tests/cases/block/adder4_tb.v \
+	  $(BLOCK)/lib/swap_knurl.v >$@ 2>&1 && vvp -n $(BLOCK)/lib/swap_knurl.vvp >>$@ 2>&1 || true
+$(BUILD)/results/block/damage_scan_swap_knurl.res: $(BLOCK)/lib/sim_swap_knurl.log flow/check_sim.sh
+	@tests/record.sh $@ "damage: knurl__sdff_1 D/SCD swap (model) in the lib block caught by the scan test" \
+	  tests/expect_error.sh "FAIL scan shift" flow/check_sim.sh $<
 # damage: pdngen over the double-height rows (no row fix) must fail check_power_grid
 $(BUILD)/results/block/damage_no_row_fix.res: $(BLOCK)/inv/adder4.v $(BLOCK_SRC) $(KNURL_VIEWS_inv)
 	@mkdir -p $(BLOCK)/damage_no_row_fix
