@@ -72,7 +72,8 @@ if {[llength $sweep]} {
     set sdir [lindex $sweep 0]; set smaps [lrange $sweep 1 $j-1]; set utils [lrange $sweep $j+1 end]
     append t "\n## Utilisation sweep\n\nTarget core utilisation -> final DRT violations / pins given access points (DRT-0078) /\n"
     append t "pins without access point (DRT-0073) / measured utilisation incl. taps. Max routable: the highest\n"
-    append t "target with 0 violations and 0 unreachable pins.\n\n"
+    append t "target with 0 violations and 0 unreachable pins. A point stopped in placement (DPL-0036: detailed placement\n"
+    append t "could not legalise some instances; GPL-0301: global placement over capacity) never reached routing.\n\n"
     append t "| target % | [join $smaps { | }] |\n|---|[string repeat ---| [llength $smaps]]\n"
     set best [dict create]
     foreach u $utils {
