@@ -35,6 +35,7 @@ include mk/netlist.mk
 -include mk/signoff.mk
 -include mk/views.mk
 -include mk/block.mk
+-include mk/compare.mk
 
 .PHONY: build-all
 build-all: $(ALL_TARGETS)

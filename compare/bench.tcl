@@ -23,7 +23,7 @@ namespace eval cmp {
     # A flop pin not named here (or CLK, D) stops the bench: a new pin needs a decision.
     variable ff_idle {SCE 0 SCD 0 DE 1 RESET_B 1 SET_B 1}
     variable power {VPWR VGND VPB VNB}
-    # Setup/hold: bisection of the D edge's distance to the clock edge, 'steps' times over
+    # Setup/hold: bisection of the D edge's distance to the clock edge, 'steps' runs over
     # 'range' ns (6 steps over 1.5 ns: 23 ps).  A point passes when Q reaches 50 % of its new
     # value no later than 10 % beyond the CLK->Q delay with ample margin and keeps it to
     # the end (the views characteriser's rule, views/liberty/seq.tcl).
@@ -143,15 +143,13 @@ namespace eval cmp {
             }
         }
         set lo [lrepeat 4 [lindex $range 0]]; set hi [lrepeat 4 [lindex $range 1]]
-        for {set step 0} {$step <= $steps} {incr step} {
-            # step 0 tests both ends of the range (the upper must pass, the lower fail)
+        # The ends of the range are not simulated: a point that never passed (or never
+        # failed) in the bisection has its constraint outside the range, which is an error.
+        set passed [lrepeat 4 0]; set failed [lrepeat 4 0]
+        for {set step 1} {$step <= $steps} {incr step} {
             set tries {}
             for {set k 0} {$k < 4} {incr k} {
-                if {$step == 0} {
-                    lappend tries [list $k [lindex $hi $k]] [list $k [lindex $lo $k]]
-                } else {
-                    lappend tries [list $k [expr {([lindex $lo $k] + [lindex $hi $k]) / 2.0}]]
-                }
+                lappend tries [list $k [expr {([lindex $lo $k] + [lindex $hi $k]) / 2.0}]]
             }
             set deck [header $corner $netlist]
             set i 0
@@ -180,13 +178,13 @@ namespace eval cmp {
                 set dref [dict get $out [expr {$expect ? "clkq_rise" : "clkq_fall"}]]
                 set pass [expr {$ok_end && [dict exists $res x$i] &&
                                 [dict get $res x$i] * 1e9 - $tc <= 1.1 * $dref + 0.001}]
-                if {$step == 0} {
-                    set bound [expr {$off == [lindex $hi $k] ? "upper" : "lower"}]
-                    if {$bound eq "upper" && !$pass} { error "$kind $edge of D fails at the upper bound $off ns ($what)" }
-                    if {$bound eq "lower" && $pass} { error "$kind $edge of D passes at the lower bound $off ns ($what)" }
-                } elseif {$pass} { lset hi $k $off } else { lset lo $k $off }
+                if {$pass} { lset hi $k $off; lset passed $k 1 } else { lset lo $k $off; lset failed $k 1 }
                 incr i
             }
+        }
+        foreach p $pts ps $passed fs $failed {
+            if {!$ps} { error "[lindex $p 0] [lindex $p 1] of D: no pass in $range ns ($what)" }
+            if {!$fs} { error "[lindex $p 0] [lindex $p 1] of D: no failure in $range ns ($what)" }
         }
         foreach p $pts h $hi { dict set out [lindex $p 0]_[lindex $p 1] $h }
         return $out
@@ -256,7 +254,10 @@ proc main {argv} {
     set fh [open $outfile.tmp w]; puts -nonewline $fh $s; close $fh
     file rename -force $outfile.tmp $outfile
 }
-if {[catch {main $argv} err]} {
-    puts stderr "compare bench: $err"
-    exit 1
+# run as a script (the report sources this file for its settings only)
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} err]} {
+        puts stderr "compare bench: $err"
+        exit 1
+    }
 }

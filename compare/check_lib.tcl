@@ -1,0 +1,62 @@
+#!/usr/bin/env tclsh
+# Is the bench sane?  Its delays on a cell, compared with the same cell's Liberty at the
+# bench's slew and load (interpolated in the NLDM table as STA would).
+# usage: tclsh compare/check_lib.tcl LIB CELL RESULT KIND LO HI
+#   RESULT  the bench's output for CELL (compare/bench.tcl)
+#   KIND    ff (CLK->Q rise and fall) or fa (CIN->COUT, A->SUM, B->SUM, rise and fall)
+#   LO HI   accepted deviation of the bench from the Liberty, in %, e.g. -15 15
+# Prints one line per arc; exits 1 if any arc lies outside [LO, HI] (or is missing).
+set here [file dirname [file normalize [info script]]]
+source $here/liberty_delay.tcl
+
+namespace eval cmp {
+    # bench key, Liberty output pin, related pin, timing_type, per bench kind
+    variable lib_arcs {
+        ff {{clkq Q CLK rising_edge}}
+        fa {{cin_cout COUT CIN combinational} {a_sum SUM A combinational} {b_sum SUM B combinational}}
+    }
+    proc read_result {file} {
+        set fh [open $file]; set r [dict create]
+        foreach line [split [read $fh] \n] {
+            if {[regexp {^([a-z_0-9]+) ([-0-9.eE+]+)$} $line -> k v]} { dict set r $k $v }
+        }
+        close $fh
+        return $r
+    }
+    # {label bench lib deviation%} per arc and edge
+    proc lib_rows {lib cell result kind} {
+        variable lib_arcs
+        set r [read_result $result]
+        set rows {}
+        foreach a [dict get $lib_arcs $kind] {
+            lassign $a key out rel ttype
+            foreach edge {rise fall} {
+                if {![dict exists $r ${key}_$edge]} { error "$result: no ${key}_$edge" }
+                set b [dict get $r ${key}_$edge]
+                # the bench's own slew and load, as it states them in its first line
+                set fh [open $result]; gets $fh head; close $fh
+                if {![regexp {slew ([0-9.]+) ns, load ([0-9.]+) pF} $head -> slew load]} { error "$result: no slew/load line" }
+                set l [lib::delay $lib $cell $out $rel $ttype cell_$edge $slew $load]
+                lappend rows [list "$rel->$out $edge" $b $l [expr {100.0 * ($b - $l) / $l}]]
+            }
+        }
+        return $rows
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 6} {
+        puts stderr "usage: check_lib.tcl LIB CELL RESULT KIND LO HI"; exit 2
+    }
+    lassign $argv lib cell result kind lo hi
+    if {[catch {cmp::lib_rows $lib $cell $result $kind} rows]} { puts stderr "check_lib: $rows"; exit 1 }
+    set bad 0
+    puts "bench $result against [file tail $lib], accepted deviation $lo % .. $hi %"
+    foreach row $rows {
+        lassign $row label b l d
+        set ok [expr {$d >= $lo && $d <= $hi}]
+        if {!$ok} { incr bad }
+        puts [format "%-4s %-22s bench %.4f ns  Liberty %.4f ns  %+.1f %%" [expr {$ok ? "ok" : "OUT"}] "$cell $label" $b $l $d]
+    }
+    if {$bad} { puts "$bad arc(s) outside $lo % .. $hi %"; exit 1 }
+}
