@@ -129,11 +129,12 @@ namespace eval cmp {
         dict set out clk_cap_rise $cr
         dict set out clk_cap_fall $cf
 
-        # Setup and hold of D, rise and fall: the tested clock edge at tc = 8 ns.
-        #  setup: D at 'old' from the start (loaded at 2), 'new' at tc - off; Q must take 'new'
-        #  hold : D at 'new' from the start (loaded at 2), 'old' at 5, 'new' again at tc + off;
+        # Setup and hold of D, rise and fall: a first clock rise at 1 ns, the tested one at
+        # tc = 5.5 ns (D edges from tc - 1.0 to tc + 1.0 stay clear of the first pulse).
+        #  setup: D at 'old' from the start (loaded at 1), 'new' at tc - off; Q must take 'new'
+        #  hold : D at 'new' from the start (loaded at 1), 'old' at 3, 'new' again at tc + off;
         #         Q must take 'old'
-        set tc 8.0
+        set tc 5.5
         set pts {}
         foreach kind {setup hold} {
             foreach edge {rise fall} {
@@ -159,15 +160,15 @@ namespace eval cmp {
                 if {$kind eq "setup"} {
                     set dw [list $old [list [list [expr {$tc - $off}] $new]]]
                 } else {
-                    set dw [list $new [list [list 5 $old] [list [expr {$tc + $off}] $new]]]
+                    set dw [list $new [list [list 3 $old] [list [expr {$tc + $off}] $new]]]
                 }
-                append deck [inst $ports $subckt $corner $i [ff_waves $ports $dw {{2 1} {4 0} {8 1} {10 0}}] Q]
+                append deck [inst $ports $subckt $corner $i [ff_waves $ports $dw [list {1 1} {2.5 0} [list $tc 1] [list [expr {$tc + 2}] 0]]] Q]
                 set dirn [expr {$expect ? "rise" : "fall"}]
                 append deck ".meas tran x$i when v(Q_$i)='vdd/2' $dirn=1 td=[expr {$tc - 0.5}]n\n"
-                append deck ".meas tran e$i find v(Q_$i) at=11.9n\n"
+                append deck ".meas tran e$i find v(Q_$i) at=[expr {$tc + 2.7}]n\n"
                 incr i
             }
-            append deck "*@end\n.tran 20p 12n\n"
+            append deck "*@end\n.tran 20p [expr {$tc + 2.8}]n\n"
             set res [char::run $dir constraint_$step $deck]
             set i 0
             foreach t $tries {
