@@ -210,7 +210,8 @@ if {[llength $pending]} {
     puts ""
 }
 set n 0
-foreach side {knurl kit} {
-    foreach f [glob -nocomplain $cmpdir/$side/*/*.txt.d/*.sp] { incr n }
+foreach x [concat $cells $kits] {
+    set side [expr {[string match $K* $x] ? "kit" : "knurl"}]
+    foreach corner $corners { incr n [llength [glob -nocomplain $cmpdir/$side/$x/$corner.txt.d/*.sp]] }
 }
 puts "Bench cost: $n ngspice runs for [llength $cells] knurl cells and [llength $kits] kit cells at [llength $corners] corners."

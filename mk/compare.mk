@@ -94,14 +94,14 @@ cmp_kind = $(if $(filter sky130_fd_sc_hd__fa_%,$(1)),fa,ff)
 define cmp_kit_check
 TEST_RESULTS += $(CMP_RES)/kitlib_$(1)_$(2).res
 $(CMP_RES)/kitlib_$(1)_$(2).res: $(CMP)/kit/$(1)/$(2).txt compare/check_lib.tcl compare/liberty_delay.tcl
-	@tests/record.sh $$@ "compare bench on kit $(1) at $(2) reproduces the kit Liberty within $(CMP_TOL_KIT_$(2)) %" \
+	@tests/record.sh $$@ "compare bench on kit $(1) at $(2) reproduces the kit Liberty within $(word 1,$(CMP_TOL_KIT_$(2))) .. $(word 2,$(CMP_TOL_KIT_$(2))) %" \
 	  tclsh compare/check_lib.tcl $(cmp_kitlib_$(2)) $(1) $$< $(call cmp_kind,$(1)) $(CMP_TOL_KIT_$(2))
 endef
 $(foreach k,$(CMP_CORNERS),$(foreach c,$(sort $(CMP_KITS) $(CMP_PROOF_KITS)),$(eval $(call cmp_kit_check,$(c),$(k)))))
 define cmp_knurl_check
 TEST_RESULTS += $(CMP_RES)/knurllib_$(1)_$(2).res
 $(CMP_RES)/knurllib_$(1)_$(2).res: $(CMP)/knurl/$(1)/$(2).txt $(cmp_lib_$(2)) compare/check_lib.tcl compare/liberty_delay.tcl
-	@tests/record.sh $$@ "compare bench on $(1) at $(2) reproduces lib/ within $(CMP_TOL_KNURL) %" \
+	@tests/record.sh $$@ "compare bench on $(1) at $(2) reproduces lib/ within $(word 1,$(CMP_TOL_KNURL)) .. $(word 2,$(CMP_TOL_KNURL)) %" \
 	  tclsh compare/check_lib.tcl $(cmp_lib_$(2)) $(1) $$< $(word 2,$(call cmp_row,$(1))) $(CMP_TOL_KNURL)
 endef
 $(foreach k,$(CMP_CORNERS),$(foreach c,$(filter $(CMP_CELLS),$(VIEW_CELLS)),$(eval $(call cmp_knurl_check,$(c),$(k)))))

@@ -31,6 +31,7 @@ transistor-level xschem schematics into DRC- and LVS-clean double-height cell la
 | `views/` | LEF abstract and Liberty (in-house ngspice characteriser in Tcl), their checks |
 | `lef/`, `lib/`, `verilog/` | committed views of the clean cells: `lef/knurl.lef`, `lib/knurl__tt_025C_1v80.lib`, `lib/knurl__ss_100C_1v60.lib`, `verilog/knurl.v` (`make views`; CI fails when they differ from a fresh build) |
 | `flow/` | the proof block (plain OpenROAD Tcl) and how to use the library in a flow |
+| `compare/` | knurl cells against their kit equivalents on one ngspice bench, layout PNGs (KLayout); see compare/README.md |
 
 ## Stage commands
 | command | what |
@@ -43,6 +44,7 @@ transistor-level xschem schematics into DRC- and LVS-clean double-height cell la
 | `make reports/synth.md` | synthesiser report: width, area, wire, met1 shapes, time per cell |
 | `make views` | regenerate the committed LEF, Liberty and Verilog from the build; see views/README.md |
 | `make block` | route the proof block per cell map (kit, inv, lib), reports/block.md |
+| `make reports/compare_kit.md` | knurl / kit ratios (area, delay, energy) at tt and ss, reports/compare_kit.md and reports/png/ |
 
 ## Using the library in an OpenROAD flow
 The double-height cells sit on their own SITE `knurl_dh` over pairs of hd rows. In plain OpenROAD
