@@ -12,5 +12,8 @@ kind=$(awk -v c="$cell" '!/^#/ && NF >= 3 {
 [ -n "$kind" ] || { echo "compare: $cell is in no row of $here/pairs.txt" >&2; exit 1; }
 mkdir -p "$(dirname "$out")"
 # the parallelism is make's (one bench per cell and corner); each bench runs its ngspice
-# processes one at a time unless KNURL_CHAR_JOBS says otherwise
+# processes one at a time unless KNURL_CHAR_JOBS says otherwise.  One OpenMP thread per
+# ngspice: make already fills the cores, and a fixed thread count keeps the summation order
+# (so the committed report) the same from run to run.
+export OMP_NUM_THREADS=1
 KNURL_CHAR_JOBS=${KNURL_CHAR_JOBS:-1} exec tclsh "$here/bench.tcl" "$kind" "$net" "$cell" "$corner" "$out"
