@@ -26,6 +26,8 @@ One input slew (0.15 ns, 20-80 %) and one load (8.8 fF, about a fanout of four o
 - each knurl cell with committed views against lib/ within +-5 % (measured 0.0-0.5 %);
 - damage: the ss run of a kit flop held against the tt Liberty must fail the sanity check.
 
-## Cost (measured on this machine, loaded: load average 12-15 on 8 cores)
-4 knurl flops + 3 kit flops + kit fa_1, tt and ss: 364 + 8 ngspice runs (26 per flop and corner, 4 per adder),
-about 370 CPU-seconds; `make -j3` 113 s wall for the report and 15 s for the checks (kit extractions 4 s each).
+## Cost (measured on this machine while shared: load average 10-15 on 8 cores)
+4 knurl flops + 3 kit flops + kit fa_1, tt and ss: 364 + 8 ngspice runs (26 per flop and corner, 4 per adder;
+one run 0.5 s alone, 1-5 s under that load). Three runs of the whole chain at `make -j3`: 113 s wall / 366
+CPU-s, 274 s / 700 CPU-s, 442 s / 990 CPU-s, plus 4 s per kit extraction and under 1 s per check. On an idle
+machine at `make -j8` the chain is bounded by one bench (about 15 s) and about 4 CPU-minutes in all.
