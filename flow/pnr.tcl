@@ -49,7 +49,42 @@ foreach row [expr {$damage eq "no_row_fix" ? {} : [$block getRows]}] {
         odb::dbRow_destroy $row
     }
 }
-tapcell -distance 14 -tapcell_master sky130_fd_sc_hd__tapvpwrvgnd_1
+# Well taps, placed here rather than by `tapcell`.  tapcell staggers them row by row (27.6 um
+# pitch, every other row offset by 13.8 um): the two rows that share an n-well (an N row and
+# the FS row above it, which are also the two rows a knurl_dh row covers) then hold taps every
+# 13.8 um between them, and the spans free in both rows, where a double-height cell must sit,
+# are only 13.3 um wide (measured: the lib block stopped in detailed placement at 65 % target).
+# Here every row has its taps at the same x: n taps per row, evenly spread over the row
+# (centres L(2j+1)/2n, on the site grid), n the fewest that keep every point within MAXD of a
+# tap in its own row.  An n-well pair gets no help from the next pair (a VGND rail separates
+# their n-wells: measured, pair-aligned taps at tapcell's 27.6 um pitch leave 82 LU.3 errors in
+# the merged GDS), so MAXD stays under the kit's LU.3 limit of 15 um with a margin for the
+# tap's own width and the site grid; the merged-GDS Magic DRC checks it.
+proc place_taps {block master_name maxd} {
+    set master [[ord::get_db] findMaster $master_name]
+    set tw [$master getWidth]
+    set n 0
+    foreach row [$block getRows] {
+        set bb [$row getBBox]
+        set site [[$row getSite] getWidth]
+        set len [$bb dx]
+        set k [expr {int(ceil($len / (2.0 * $maxd)))}]
+        for {set j 0} {$j < $k} {incr j} {
+            set x [expr {[$bb xMin] + $site * round(($len * (2 * $j + 1) / (2.0 * $k) - $tw / 2.0) / $site)}]
+            set inst [odb::dbInst_create $block $master [format TAP_%s_%d [$row getName] $j]]
+            $inst setOrient [$row getOrient]
+            $inst setLocation $x [$bb yMin]
+            $inst setPlacementStatus FIRM
+            incr n
+        }
+    }
+    puts "knurl: $n well taps, aligned across rows"
+}
+if {[info exists ::env(BLOCK_TAPS)] && $::env(BLOCK_TAPS) eq "stagger"} {
+    tapcell -distance 14 -tapcell_master sky130_fd_sc_hd__tapvpwrvgnd_1
+} else {
+    place_taps $block sky130_fd_sc_hd__tapvpwrvgnd_1 14000
+}
 
 add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
 add_global_connection -net VPWR -pin_pattern {^VPB$}
