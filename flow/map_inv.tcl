@@ -8,4 +8,5 @@ sdff  sky130_fd_sc_hd__sdfxtp_1
 sdffr sky130_fd_sc_hd__sdfrtp_1
 sdffs sky130_fd_sc_hd__sdfstp_1
 sedff sky130_fd_sc_hd__sedfxtp_1
+edff  sky130_fd_sc_hd__edfxtp_1
 inv   inv

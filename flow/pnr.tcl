@@ -80,10 +80,13 @@ proc place_taps {block master_name maxd} {
     }
     puts "knurl: $n well taps, aligned across rows"
 }
-if {[info exists ::env(BLOCK_TAPS)] && $::env(BLOCK_TAPS) eq "stagger"} {
-    tapcell -distance 14 -tapcell_master sky130_fd_sc_hd__tapvpwrvgnd_1
-} else {
+# Only where double-height cells go: the aligned pattern needs more taps (each n-well pair
+# carries its own), and on the kit-only block that cost outweighs the gain (measured with
+# make block-sweep: kit max routable 65 % with aligned taps, 70 % with tapcell's).
+if {$knurl} {
     place_taps $block sky130_fd_sc_hd__tapvpwrvgnd_1 14000
+} else {
+    tapcell -distance 14 -tapcell_master sky130_fd_sc_hd__tapvpwrvgnd_1
 }
 
 add_global_connection -net VPWR -pin_pattern {^VPWR$} -power

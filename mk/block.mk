@@ -8,9 +8,11 @@
 #         check_power_grid on both nets and pin access to knurl li1 pins
 #   lib   kit cells + the knurl library's signed-off cells (flow/map_lib.tcl) through the
 #         committed views lef/knurl.lef and lib/knurl__tt_025C_1v80.lib: the library in a block
-#   knurl the library cells (not built yet: they are not clean; SYNTH_CELLS is empty)
+#   knurl every knurl cell with committed views, by role (flow/map_knurl.tcl: the generator
+#         picks the cells that have a MACRO in lef/knurl.lef and a cell in the Liberty, so
+#         the block grows as views are committed); kit cells only for roles without one
 BLOCK       := $(BUILD)/block
-BLOCK_MAPS  ?= kit inv lib
+BLOCK_MAPS  ?= kit inv lib knurl
 BLOCK_UTIL  ?= 40
 BLOCK_SRC   := flow/pnr.tcl flow/adder4_netlist.tcl
 OPENROAD    ?= openroad
@@ -40,11 +42,20 @@ MODELS_kit      :=
 MODELS_inv      := tests/cases/block/inv.v
 KNURL_VIEWS_lib := lef/knurl.lef lib/knurl__tt_025C_1v80.lib
 MODELS_lib      := $(foreach c,$(SYNTH_CELLS),cells/$(c)/$(c).v)
+KNURL_VIEWS_knurl := $(KNURL_VIEWS_lib)
+# the maps whose generator reads the views to choose cells (flow/adder4_netlist.tcl)
+NETLIST_VIEWS_knurl := $(KNURL_VIEWS_knurl)
+# block_cells(MAP): `cell count` of the block's netlist under MAP, at parse time
+block_cells = $(shell tclsh flow/adder4_netlist.tcl flow/map_$(1).tcl -cells $(NETLIST_VIEWS_$(1)))
+# block_knurl(MAP): the knurl cells the block places under MAP
+block_knurl = $(sort $(filter knurl__%,$(call block_cells,$(1))))
+BLOCK_KNURL_knurl := $(call block_knurl,knurl)
+MODELS_knurl    := $(foreach c,$(BLOCK_KNURL_knurl),cells/$(c)/$(c).v)
 HD_MODELS       := $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
 IVERILOG        := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.1
 define block_rules
-$(BLOCK)/$(1)/adder4.v: flow/map_$(1).tcl flow/adder4_netlist.tcl
-	@tclsh flow/adder4_netlist.tcl $$< $$@
+$(BLOCK)/$(1)/adder4.v: flow/map_$(1).tcl flow/adder4_netlist.tcl $(NETLIST_VIEWS_$(1))
+	@tclsh flow/adder4_netlist.tcl $$< $$@ $(NETLIST_VIEWS_$(1))
 $(BLOCK)/$(1)/routed/metrics.tcl: $(BLOCK)/$(1)/adder4.v $(BLOCK_SRC) $(KNURL_VIEWS_$(1))
 	@mkdir -p $$(@D); rm -f $$@
 	@BLOCK_NETLIST=$$< BLOCK_OUT=$$(@D) BLOCK_UTIL=$(BLOCK_UTIL) \
@@ -69,20 +80,24 @@ $(foreach m,kit inv lib knurl,$(eval $(call block_rules,$(m))))
 .PHONY: block
 block: reports/block.md
 reports/block.md: $(foreach m,$(BLOCK_MAPS),$(BLOCK)/$(m)/routed/metrics.tcl $(BLOCK)/$(m)/sim.log) flow/report.tcl \
-                  $(foreach m,$(filter kit lib,$(BLOCK_MAPS)),$(foreach f,block.magic block.klayout lvs.result,$(BLOCK)/$(m)/signoff/$(f)))
+                  $(foreach m,$(filter kit lib knurl,$(BLOCK_MAPS)),$(foreach f,block.magic block.klayout lvs.result,$(BLOCK)/$(m)/signoff/$(f)))
 	@tclsh flow/report.tcl $@ "make block (BLOCK_UTIL=$(BLOCK_UTIL))$(if $(wildcard $(BLOCK)/sweep),; make block-sweep)" \
 	  $(foreach m,$(BLOCK_MAPS),$(m)=$(BLOCK)/$(m)) $(if $(wildcard $(BLOCK)/sweep),-- $(BLOCK)/sweep $(SWEEP_MAPS) -- $(SWEEP_UTILS))
 
 # ---- tests ------------------------------------------------------------------------------
-# The kit anchor and the double-height stand-in are routed in CI (about 40 s each).
+# Every mapping is routed in CI (about 40-60 s each).
 TEST_RESULTS += $(BUILD)/results/block/route_kit.res $(BUILD)/results/block/route_inv.res \
                 $(BUILD)/results/block/sim_kit.res $(BUILD)/results/block/sim_inv.res \
                 $(BUILD)/results/block/route_lib.res $(BUILD)/results/block/sim_lib.res \
+                $(BUILD)/results/block/route_knurl.res $(BUILD)/results/block/sim_knurl.res \
                 $(BUILD)/results/block/damage_scan_swap.res $(BUILD)/results/block/damage_no_row_fix.res
 BLOCK_MIN_DH_kit := 0
 BLOCK_MIN_DH_inv := 6
 # every sdff-role register of flow/map_lib.tcl is knurl__sdff_1
 BLOCK_MIN_DH_lib := 21
+# every knurl cell the knurl map's netlist places (all are double-height)
+BLOCK_MIN_DH_knurl := $(shell tclsh flow/adder4_netlist.tcl flow/map_knurl.tcl -cells $(NETLIST_VIEWS_knurl) \
+                        | awk '$$1 ~ /^knurl__/ {n += $$2} END {print n + 0}')
 $(BUILD)/results/block/route_%.res: $(BLOCK)/%/routed/metrics.tcl flow/check_route.tcl
 	@tests/record.sh $@ "block $*: DRT 0 violations, all pins accessed, power grid connected" \
 	  tclsh flow/check_route.tcl $(<D) $(BLOCK_MIN_DH_$*)
@@ -118,8 +133,6 @@ $(BUILD)/results/block/damage_no_row_fix.res: $(BLOCK)/inv/adder4.v $(BLOCK_SRC)
 # their generated GDS (flow/merge_gds.py), Magic drc(full) flattened, the kit's KLayout deck,
 # netgen LVS of the Magic extraction against the routed netlist with power pins (hd cells
 # from the kit's SPICE, knurl cells from their xschem netlists).  About 20 s per mapping.
-# block_knurl(MAP): the knurl cells a map places
-block_knurl = $(sort $(shell awk '$$2 ~ /^knurl__/ {print $$2}' flow/map_$(1).tcl))
 BLOCK_SO_SRC := flow/block_signoff.sh flow/block_magic.tcl flow/merge_gds.py signoff/common.sh
 # block_signoff_rules(NAME, ROUTED_DIR, LEF or -, GDS files, SPICE files)
 define block_signoff_rules
@@ -132,11 +145,11 @@ $(BLOCK)/$(1)/signoff/block.klayout: $(BLOCK)/$(1)/signoff/adder4.gds signoff/dr
 $(BLOCK)/$(1)/signoff/lvs.result: $(BLOCK)/$(1)/signoff/adder4.gds $(5)
 	@flow/block_signoff.sh lvs $(2) $$(@D) $(5)
 endef
-$(foreach m,kit lib,$(eval $(call block_signoff_rules,$(m),$(BLOCK)/$(m)/routed,$(or $(word 1,$(KNURL_VIEWS_$(m))),-),\
+$(foreach m,kit lib knurl,$(eval $(call block_signoff_rules,$(m),$(BLOCK)/$(m)/routed,$(or $(word 1,$(KNURL_VIEWS_$(m))),-),\
     $(foreach c,$(call block_knurl,$(m)),$(BUILD)/layout/$(c)/$(c).gds),\
     $(foreach c,$(call block_knurl,$(m)),$(BUILD)/netlist/$(c).spice))))
 # the generated GDS comes with the .mag, from the same synthesiser run
-$(foreach c,$(SYNTH_CELLS),$(eval $(BUILD)/layout/$(c)/$(c).gds: $(BUILD)/layout/$(c)/$(c).mag))
+$(foreach c,$(sort $(SYNTH_CELLS) $(BLOCK_KNURL_knurl)),$(eval $(BUILD)/layout/$(c)/$(c).gds: $(BUILD)/layout/$(c)/$(c).mag))
 
 # The planted layout fault: knurl__sdff_1 with its D and SCD labels exchanged
 # (signoff/damage.py swap, shapes unchanged; the cell's own sign-off LVS rejects it).
@@ -163,7 +176,7 @@ $(eval $(call block_signoff_rules,lib_swap,$(BLOCK_SWAP)/routed,$(BLOCK_SWAP)/kn
 $(eval $(call block_signoff_rules,lib_swap_label,$(BLOCK)/lib/routed,$(word 1,$(KNURL_VIEWS_lib)),$(BLOCK_SWAP)/knurl__sdff_1.gds,$(BUILD)/netlist/knurl__sdff_1.spice))
 
 BLOCK_SO_RES := $(BUILD)/results/block/signoff
-TEST_RESULTS += $(foreach m,kit lib,$(foreach k,magic klayout lvs,$(BLOCK_SO_RES)/$(k)_$(m).res)) \
+TEST_RESULTS += $(foreach m,kit lib knurl,$(foreach k,magic klayout lvs,$(BLOCK_SO_RES)/$(k)_$(m).res)) \
                 $(BLOCK_SO_RES)/damage_swap_lvs.res $(BLOCK_SO_RES)/damage_swap_label_lvs.res \
                 $(BLOCK_SO_RES)/damage_no_fill_magic.res $(BLOCK_SO_RES)/damage_no_fill_klayout.res
 $(BLOCK_SO_RES)/magic_%.res: $(BLOCK)/%/signoff/block.magic signoff/verdict.sh
@@ -192,15 +205,18 @@ $(BLOCK_SO_RES)/damage_no_fill_klayout.res: $(BLOCK)/lib_no_fill/signoff/block.k
 	@tests/record.sh $@ "damage: lib block without fill cells fails the KLayout deck" \
 	  tests/expect_error.sh "VERDICT errors" signoff/verdict.sh $<
 
-# The knurl mapping, before layout: the same netlist on the knurl cells' Verilog models must
-# pass the same testbench (map and models agree on pin names and functions).
+# Every knurl cell, before layout: the knurl map with all its knurl cells (views or not, the
+# generator without LEF and Liberty) on the cells' Verilog models must pass the same testbench
+# (map and models agree on pin names and functions, for the cells still without views too).
 KNURL_MODELS := $(wildcard cells/*/*.v)
 TEST_RESULTS += $(BUILD)/results/block/sim_knurl_prelayout.res
-$(BLOCK)/knurl/sim_prelayout.log: $(BLOCK)/knurl/adder4.v tests/cases/block/adder4_tb.v tests/cases/block/inv.v $(KNURL_MODELS)
-	@$(IVERILOG) -o $(BLOCK)/knurl/pre.vvp $(KNURL_MODELS) tests/cases/block/inv.v tests/cases/block/adder4_tb.v \
-	  $< >$@ 2>&1 && vvp -n $(BLOCK)/knurl/pre.vvp >>$@ 2>&1 || true
-$(BUILD)/results/block/sim_knurl_prelayout.res: $(BLOCK)/knurl/sim_prelayout.log flow/check_sim.sh
-	@tests/record.sh $@ "block knurl mapping: sim on the knurl cells' models (sums, scan shift, capture)" \
+$(BLOCK)/knurl_all/adder4.v: flow/map_knurl.tcl flow/adder4_netlist.tcl
+	@tclsh flow/adder4_netlist.tcl $< $@
+$(BLOCK)/knurl_all/sim_prelayout.log: $(BLOCK)/knurl_all/adder4.v tests/cases/block/adder4_tb.v $(KNURL_MODELS)
+	@$(IVERILOG) -o $(BLOCK)/knurl_all/pre.vvp $(HD_MODELS) $(KNURL_MODELS) tests/cases/block/adder4_tb.v \
+	  $< >$@ 2>&1 && vvp -n $(BLOCK)/knurl_all/pre.vvp >>$@ 2>&1 || true
+$(BUILD)/results/block/sim_knurl_prelayout.res: $(BLOCK)/knurl_all/sim_prelayout.log flow/check_sim.sh
+	@tests/record.sh $@ "block, every knurl cell: sim on the knurl cells' models (reset, sums, hold, scan)" \
 	  flow/check_sim.sh $<
 
 # ---- utilisation sweep (report only, not in CI) -------------------------------------------

@@ -1,17 +1,24 @@
-// Gate-level test of the proof block (flow/adder4_netlist.tcl): sums for a set of vectors
-// streamed one per clock, then a scan test (shift a pattern through the chain, shift in,
-// capture, shift out).  Prints "PASS ..." or "FAIL ..." lines and ends with a verdict.
+// Gate-level test of the proof block (flow/adder4_netlist.tcl): the reset state read out
+// through the chain, sums for a set of vectors streamed one per clock, the outputs held by
+// the registered enable, then a scan test (shift a pattern through the chain, shift in,
+// capture, shift out) that also checks the chain's hold registers hold during capture.
+// Prints "PASS ..." or "FAIL ..." lines and ends with a verdict.
 `timescale 1ns/1ps
 module adder4_tb;
-  localparam N = 35;          // flops in the scan chain
+  localparam N = 38;          // flops in the scan chain
   localparam LAT = 5;         // inputs before edge k -> outputs after edge k+4
-  reg CLK = 0, RESET_B = 0, EN = 1, SCAN_IN = 0, SCAN_EN = 0, CIN = 0;
-  reg [3:0] A = 0, B = 0;
+  // chain positions (0 next to SCAN_IN): 0 scan-in hold register, 1..8 A[0] B[0] .. A[3] B[3]
+  // (reset flops), 9 CIN and 10 EN (set flops), N-1 scan-out hold register
+  localparam P_CIN = 9, P_EN = 10;
+  reg CLK = 0, RESET_B = 0, EN = 0, SCAN_IN = 0, SCAN_EN = 0, CIN = 0;
+  reg [3:0] A = 4'hf, B = 4'hf;  // during reset the inputs are the opposite of the reset state:
+                                 // a flop that clocks instead of resetting shows it
   wire [3:0] SUM; wire COUT, SCAN_OUT;
-  integer errors = 0, i, k;
+  integer errors = 0, e0, i, k;
   reg [4:0] expect_q [0:63];
-  reg [N-1:0] pat, got;
-  reg [8:0] in_cap;
+  reg [4:0] held, fresh;
+  reg [N-1:0] pat, got, st;
+  reg [9:0] in_cap;
 
   adder4 dut (.CLK(CLK), .RESET_B(RESET_B), .EN(EN), .SCAN_IN(SCAN_IN), .SCAN_EN(SCAN_EN),
               .A(A), .B(B), .CIN(CIN), .SUM(SUM), .COUT(COUT), .SCAN_OUT(SCAN_OUT));
@@ -20,8 +27,17 @@ module adder4_tb;
   task step; begin @(posedge CLK); #2; end endtask
 
   initial begin
+    // ---- reset state, shifted out: reset flops 0, set flops 1 (EN = 0 throughout: the
+    //      set flop en_q must still come up as 1; A = B = 15, CIN = 0) --------------------
     #12 RESET_B = 1;
-    // ---- sums: 40 vectors, the 36 corners of interest first, then pseudo-random --------
+    SCAN_EN = 1;
+    for (i = 0; i < N; i = i + 1) begin got[N-1-i] = SCAN_OUT; step; end
+    if (got[8:1] !== 8'b0 || got[P_EN:P_CIN] !== 2'b11) begin
+      errors = errors + 1;
+      $display("FAIL reset state: input registers %b (want 0), CIN EN %b (want 11)", got[8:1], got[P_EN:P_CIN]);
+    end
+    SCAN_EN = 0; EN = 1;
+    // ---- sums: 40 vectors, the corners of interest first, then pseudo-random ------------
     for (i = 0; i < 40 + LAT; i = i + 1) begin
       if (i < 40) begin
         case (i)
@@ -43,22 +59,57 @@ module adder4_tb;
         end
       end
     end
-    if (errors == 0) $display("PASS sums: 40 vectors");
+    if (errors == 0) $display("PASS reset state and sums: 40 vectors");
+    // ---- hold: EN = 0 (registered) freezes the outputs while a different sum flows in,
+    //      EN = 1 lets it out --------------------------------------------------------------
+    e0 = errors;
+    held = expect_q[39];
+    {A, B, CIN} = ~{A, B, CIN};           // sum 31 - s, never s
+    fresh = A + B + CIN;
+    EN = 0;
+    for (i = 0; i < LAT + 3; i = i + 1) begin
+      step;
+      if ({COUT, SUM} !== held) begin
+        errors = errors + 1; $display("FAIL hold: step %0d got %b expected %b", i, {COUT, SUM}, held);
+      end
+    end
+    EN = 1; step;                         // en_q rises at this edge: the outputs still hold
+    if ({COUT, SUM} !== held) begin
+      errors = errors + 1; $display("FAIL hold release: got %b one clock after EN = 1, expected %b still", {COUT, SUM}, held);
+    end
+    step;                                 // and load at the next
+    if ({COUT, SUM} !== fresh) begin
+      errors = errors + 1; $display("FAIL hold release: got %b expected %b", {COUT, SUM}, fresh);
+    end
+    if (errors == e0) $display("PASS hold: outputs held for %0d clocks by EN = 0", LAT + 3);
     // ---- scan: a pattern through the whole chain ----------------------------------------
+    e0 = errors;
     pat = {$random, $random};
     SCAN_EN = 1;
     for (i = 0; i < N; i = i + 1) begin SCAN_IN = pat[i]; step; end
     for (i = 0; i < N; i = i + 1) begin got[i] = SCAN_OUT; SCAN_IN = 0; step; end
     if (got !== pat) begin errors = errors + 1; $display("FAIL scan shift: %b expected %b", got, pat); end
     else $display("PASS scan shift: %0d bits", N);
-    // ---- scan: capture the inputs into the input registers, shift them out --------------
-    {A, B, CIN} = 9'b1011_0110_1;
-    in_cap = {CIN, B[3], A[3], B[2], A[2], B[1], A[1], B[0], A[0]};  // chain positions 8..0
+    // ---- scan: capture the inputs and EN into their registers, shift them out.  Before
+    //      the capture the chain holds an alternating pattern with SCAN_IN != its hold
+    //      register and the scan-out hold register != the flop before it: both must keep
+    //      their bits through the capture clock ----------------------------------------------
+    e0 = errors;
+    for (i = 0; i < N; i = i + 1) st[i] = (N - 1 - i) % 2;
+    st[0] = 1;
+    for (i = 0; i < N; i = i + 1) begin SCAN_IN = st[N-1-i]; step; end
+    SCAN_IN = 0;
+    {A, B, CIN} = 9'b1011_0110_1; EN = 0;
+    in_cap = {EN, CIN, B[3], A[3], B[2], A[2], B[1], A[1], B[0], A[0]};  // chain positions 10..1
     SCAN_EN = 0; step;        // capture
     SCAN_EN = 1;
     for (i = 0; i < N; i = i + 1) begin got[N-1-i] = SCAN_OUT; step; end
-    if (got[8:0] !== in_cap) begin errors = errors + 1; $display("FAIL scan capture: %b expected %b", got[8:0], in_cap); end
-    else $display("PASS scan capture: input registers");
+    if (got[P_EN:1] !== in_cap) begin errors = errors + 1; $display("FAIL scan capture: %b expected %b", got[P_EN:1], in_cap); end
+    if (got[0] !== st[0] || got[N-1] !== st[N-1]) begin
+      errors = errors + 1;
+      $display("FAIL scan capture: hold registers %b %b, expected %b %b", got[0], got[N-1], st[0], st[N-1]);
+    end
+    if (errors == e0) $display("PASS scan capture: input registers, EN, hold registers");
     if (errors == 0) $display("VERDICT pass"); else $display("VERDICT fail: %0d errors", errors);
     $finish;
   end
