@@ -65,6 +65,8 @@ proc place_taps {block master_name maxd} {
     set tw [$master getWidth]
     set n 0
     foreach row [$block getRows] {
+        # hd rows only (the knurl_dh rows are out at this point, except in the damage run)
+        if {[[$row getSite] getHeight] != 2720} continue
         set bb [$row getBBox]
         set site [[$row getSite] getWidth]
         set len [$bb dx]

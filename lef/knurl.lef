@@ -357,6 +357,90 @@ MACRO knurl__edff_1
         RECT 3.075 0.440 5.205 0.580 ;
         RECT 3.075 0.395 3.365 0.440 ;
         RECT 4.915 0.395 5.205 0.440 ;
+      LAYER mcon ;
+        RECT 0.145 5.355 0.315 5.525 ;
+        RECT 0.605 5.355 0.775 5.525 ;
+        RECT 1.065 5.355 1.235 5.525 ;
+        RECT 1.525 5.355 1.695 5.525 ;
+        RECT 1.985 5.355 2.155 5.525 ;
+        RECT 2.445 5.355 2.615 5.525 ;
+        RECT 2.905 5.355 3.075 5.525 ;
+        RECT 3.365 5.355 3.535 5.525 ;
+        RECT 3.825 5.355 3.995 5.525 ;
+        RECT 4.285 5.355 4.455 5.525 ;
+        RECT 4.745 5.355 4.915 5.525 ;
+        RECT 5.205 5.355 5.375 5.525 ;
+        RECT 5.665 5.355 5.835 5.525 ;
+        RECT 6.125 5.355 6.295 5.525 ;
+        RECT 6.585 5.355 6.755 5.525 ;
+        RECT 7.045 5.355 7.215 5.525 ;
+        RECT 7.505 5.355 7.675 5.525 ;
+        RECT 7.965 5.355 8.135 5.525 ;
+        RECT 8.425 5.355 8.595 5.525 ;
+        RECT 8.885 5.355 9.055 5.525 ;
+        RECT 9.345 5.355 9.515 5.525 ;
+        RECT 9.805 5.355 9.975 5.525 ;
+        RECT 1.295 4.845 1.465 5.015 ;
+        RECT 1.065 4.165 1.235 4.335 ;
+        RECT 1.525 3.485 1.695 3.655 ;
+        RECT 0.835 3.145 1.005 3.315 ;
+        RECT 0.375 2.125 0.545 2.295 ;
+        RECT 1.525 2.125 1.695 2.295 ;
+        RECT 3.595 4.845 3.765 5.015 ;
+        RECT 5.205 4.845 5.375 5.015 ;
+        RECT 6.585 4.845 6.755 5.015 ;
+        RECT 7.505 4.845 7.675 5.015 ;
+        RECT 4.515 4.190 4.685 4.335 ;
+        RECT 4.515 4.165 4.685 4.190 ;
+        RECT 7.045 4.165 7.215 4.335 ;
+        RECT 2.675 3.145 2.845 3.315 ;
+        RECT 2.675 2.125 2.845 2.295 ;
+        RECT 5.205 3.485 5.375 3.655 ;
+        RECT 6.355 3.485 6.525 3.655 ;
+        RECT 3.595 3.145 3.765 3.315 ;
+        RECT 4.745 3.145 4.915 3.315 ;
+        RECT 5.895 3.145 6.065 3.315 ;
+        RECT 6.815 3.485 6.985 3.655 ;
+        RECT 7.275 3.485 7.445 3.655 ;
+        RECT 8.655 3.825 8.825 3.995 ;
+        RECT 8.195 3.145 8.365 3.315 ;
+        RECT 8.885 3.145 9.055 3.315 ;
+        RECT 3.595 2.125 3.765 2.295 ;
+        RECT 5.205 2.125 5.375 2.295 ;
+        RECT 2.215 1.785 2.385 1.955 ;
+        RECT 3.595 1.445 3.765 1.615 ;
+        RECT 3.135 1.105 3.305 1.275 ;
+        RECT 2.215 0.765 2.385 0.935 ;
+        RECT 6.815 2.125 6.985 2.295 ;
+        RECT 9.345 2.125 9.515 2.295 ;
+        RECT 8.195 1.785 8.365 1.955 ;
+        RECT 5.665 1.445 5.835 1.615 ;
+        RECT 5.435 0.765 5.605 0.935 ;
+        RECT 8.885 1.105 9.055 1.275 ;
+        RECT 3.135 0.425 3.305 0.595 ;
+        RECT 4.975 0.425 5.145 0.595 ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+        RECT 0.605 -0.085 0.775 0.085 ;
+        RECT 1.065 -0.085 1.235 0.085 ;
+        RECT 1.525 -0.085 1.695 0.085 ;
+        RECT 1.985 -0.085 2.155 0.085 ;
+        RECT 2.445 -0.085 2.615 0.085 ;
+        RECT 2.905 -0.085 3.075 0.085 ;
+        RECT 3.365 -0.085 3.535 0.085 ;
+        RECT 3.825 -0.085 3.995 0.085 ;
+        RECT 4.285 -0.085 4.455 0.085 ;
+        RECT 4.745 -0.085 4.915 0.085 ;
+        RECT 5.205 -0.085 5.375 0.085 ;
+        RECT 5.665 -0.085 5.835 0.085 ;
+        RECT 6.125 -0.085 6.295 0.085 ;
+        RECT 6.585 -0.085 6.755 0.085 ;
+        RECT 7.045 -0.085 7.215 0.085 ;
+        RECT 7.505 -0.085 7.675 0.085 ;
+        RECT 7.965 -0.085 8.135 0.085 ;
+        RECT 8.425 -0.085 8.595 0.085 ;
+        RECT 8.885 -0.085 9.055 0.085 ;
+        RECT 9.345 -0.085 9.515 0.085 ;
+        RECT 9.805 -0.085 9.975 0.085 ;
   END
 END knurl__edff_1
 
@@ -719,6 +803,89 @@ MACRO knurl__sdff_1
         RECT 3.535 0.395 3.825 0.440 ;
         RECT 5.145 0.395 5.435 0.625 ;
         RECT 7.215 0.395 7.505 0.625 ;
+      LAYER mcon ;
+        RECT 0.145 5.355 0.315 5.525 ;
+        RECT 0.605 5.355 0.775 5.525 ;
+        RECT 1.065 5.355 1.235 5.525 ;
+        RECT 1.525 5.355 1.695 5.525 ;
+        RECT 1.985 5.355 2.155 5.525 ;
+        RECT 2.445 5.355 2.615 5.525 ;
+        RECT 2.905 5.355 3.075 5.525 ;
+        RECT 3.365 5.355 3.535 5.525 ;
+        RECT 3.825 5.355 3.995 5.525 ;
+        RECT 4.285 5.355 4.455 5.525 ;
+        RECT 4.745 5.355 4.915 5.525 ;
+        RECT 5.205 5.355 5.375 5.525 ;
+        RECT 5.665 5.355 5.835 5.525 ;
+        RECT 6.125 5.355 6.295 5.525 ;
+        RECT 6.585 5.355 6.755 5.525 ;
+        RECT 7.045 5.355 7.215 5.525 ;
+        RECT 7.505 5.355 7.675 5.525 ;
+        RECT 7.965 5.355 8.135 5.525 ;
+        RECT 8.425 5.355 8.595 5.525 ;
+        RECT 1.985 4.845 2.155 5.015 ;
+        RECT 2.675 4.845 2.845 5.015 ;
+        RECT 5.205 4.845 5.375 5.015 ;
+        RECT 1.525 4.505 1.695 4.675 ;
+        RECT 5.895 4.505 6.065 4.675 ;
+        RECT 0.605 4.190 0.775 4.335 ;
+        RECT 2.675 4.190 2.845 4.335 ;
+        RECT 4.055 4.190 4.225 4.335 ;
+        RECT 0.605 4.165 0.775 4.190 ;
+        RECT 2.675 4.165 2.845 4.190 ;
+        RECT 4.055 4.165 4.225 4.190 ;
+        RECT 0.835 3.145 1.005 3.315 ;
+        RECT 4.975 3.825 5.145 3.995 ;
+        RECT 2.215 3.485 2.385 3.655 ;
+        RECT 3.825 3.485 3.995 3.655 ;
+        RECT 3.365 3.145 3.535 3.315 ;
+        RECT 4.285 3.485 4.455 3.655 ;
+        RECT 6.125 3.485 6.295 3.655 ;
+        RECT 0.375 2.125 0.545 2.295 ;
+        RECT 1.525 2.125 1.695 2.295 ;
+        RECT 5.205 3.145 5.375 3.315 ;
+        RECT 5.665 3.145 5.835 3.315 ;
+        RECT 7.045 3.145 7.215 3.315 ;
+        RECT 7.965 3.485 8.135 3.655 ;
+        RECT 2.675 2.125 2.845 2.295 ;
+        RECT 3.595 2.125 3.765 2.295 ;
+        RECT 4.745 2.125 4.915 2.295 ;
+        RECT 5.205 2.125 5.375 2.295 ;
+        RECT 5.665 2.125 5.835 2.295 ;
+        RECT 7.505 2.125 7.675 2.295 ;
+        RECT 6.125 1.785 6.295 1.955 ;
+        RECT 1.755 1.445 1.925 1.615 ;
+        RECT 3.365 1.445 3.535 1.615 ;
+        RECT 4.285 1.445 4.455 1.615 ;
+        RECT 7.275 1.445 7.445 1.615 ;
+        RECT 2.905 1.250 3.075 1.275 ;
+        RECT 2.905 1.105 3.075 1.250 ;
+        RECT 4.745 1.105 4.915 1.275 ;
+        RECT 5.895 1.105 6.065 1.275 ;
+        RECT 8.195 1.445 8.365 1.615 ;
+        RECT 2.675 0.425 2.845 0.595 ;
+        RECT 3.595 0.425 3.765 0.595 ;
+        RECT 5.205 0.425 5.375 0.595 ;
+        RECT 7.275 0.425 7.445 0.595 ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+        RECT 0.605 -0.085 0.775 0.085 ;
+        RECT 1.065 -0.085 1.235 0.085 ;
+        RECT 1.525 -0.085 1.695 0.085 ;
+        RECT 1.985 -0.085 2.155 0.085 ;
+        RECT 2.445 -0.085 2.615 0.085 ;
+        RECT 2.905 -0.085 3.075 0.085 ;
+        RECT 3.365 -0.085 3.535 0.085 ;
+        RECT 3.825 -0.085 3.995 0.085 ;
+        RECT 4.285 -0.085 4.455 0.085 ;
+        RECT 4.745 -0.085 4.915 0.085 ;
+        RECT 5.205 -0.085 5.375 0.085 ;
+        RECT 5.665 -0.085 5.835 0.085 ;
+        RECT 6.125 -0.085 6.295 0.085 ;
+        RECT 6.585 -0.085 6.755 0.085 ;
+        RECT 7.045 -0.085 7.215 0.085 ;
+        RECT 7.505 -0.085 7.675 0.085 ;
+        RECT 7.965 -0.085 8.135 0.085 ;
+        RECT 8.425 -0.085 8.595 0.085 ;
   END
 END knurl__sdff_1
 

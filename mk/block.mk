@@ -220,11 +220,11 @@ $(BUILD)/results/block/sim_knurl_prelayout.res: $(BLOCK)/knurl_all/sim_prelayout
 	  flow/check_sim.sh $<
 
 # ---- utilisation sweep (report only, not in CI) -------------------------------------------
-# make block-sweep: route the knurl library mapping and the kit-only anchor at rising core
+# make block-sweep: route the lib and knurl mappings and the kit-only anchor at rising core
 # utilisation (5 % steps); reports/block.md then gains a table of final DRT violations and
 # pin access at each point.  Runs are independent: make JOBS=3 -j3 block-sweep.
 SWEEP_UTILS ?= 40 45 50 55 60 65 70 75 80 85 90
-SWEEP_MAPS  ?= kit lib
+SWEEP_MAPS  ?= kit lib knurl
 define sweep_rules
 $(BLOCK)/sweep/$(1)_$(2)/routed/metrics.tcl: $(BLOCK)/$(1)/adder4.v $(BLOCK_SRC) $(KNURL_VIEWS_$(1))
 	@mkdir -p $$(@D); rm -f $$@
@@ -233,7 +233,7 @@ $(BLOCK)/sweep/$(1)_$(2)/routed/metrics.tcl: $(BLOCK)/$(1)/adder4.v $(BLOCK_SRC)
 	  timeout 900 $(OPENROAD) -exit -no_init flow/pnr.tcl >$$(@D)/pnr.log 2>&1 \
 	  || echo "failed" >$$@
 endef
-$(foreach m,kit inv lib,$(foreach u,$(SWEEP_UTILS),$(eval $(call sweep_rules,$(m),$(u)))))
+$(foreach m,kit inv lib knurl,$(foreach u,$(SWEEP_UTILS),$(eval $(call sweep_rules,$(m),$(u)))))
 .PHONY: block-sweep
 block-sweep: $(foreach m,$(SWEEP_MAPS),$(foreach u,$(SWEEP_UTILS),$(BLOCK)/sweep/$(m)_$(u)/routed/metrics.tcl))
 	@tclsh flow/report.tcl reports/block.md "make block (BLOCK_UTIL=$(BLOCK_UTIL)); make block-sweep" \
