@@ -12,8 +12,25 @@
 # All times below are 50 %-crossing times of the edges, in ns.
 namespace eval char {
     variable data_slew 0.15
-    variable bisect_steps 8      ;# 3.5 ns range / 2^8 -> 14 ps resolution
-    variable bisect_range {-1.0 2.5}
+    # Constraint search, per point: one reference run at an ample margin (ref_margin), then
+    # bisection inside the kind's range; 1.25 ns / 2^6 -> 19.5 ps resolution (mpw 15.6 ps).
+    # The ranges hold every constraint measured so far (tt and ss) with room to spare; a result
+    # that reaches either end of its range is an error, never a table value (see ff_constraints).
+    variable bisect_steps 6
+    variable bisect_ranges {setup {-0.25 1.0} recovery {-0.25 1.0} hold {-1.0 0.25} removal {-1.0 0.25}
+                            mpw_high {0.0 1.0} mpw_low {0.0 1.0} mpw_async {0.0 1.0}}
+    variable ref_margin 1.75
+    # Constraint deck timeline (ns): the init clock pulse, the tested clock edge, and how long
+    # the run goes on after it (Q settles; a late wrong capture shows).
+    variable init_pulse {0.5 1.5}
+    variable cons_tc 4.5
+    variable cons_tail 3.0
+    # .tran of the constraint decks: step and largest time step (ps), see views/README.md
+    variable cons_tran {10 50}
+    # CLK->Q decks: measured rising clock edge, the fast falling edge after it, second measured
+    # edge; each energy window (1.5 ns before to 2.5 ns after a measured edge) opens 1 ns after
+    # the last data change, as before (the supply current still settles for about 1 ns).
+    variable clkq_times {4.5 7.25 10.0}
 
     proc ff_next {spec vals iq} {
         return [eval_function [dict get $spec next_state] [dict merge $vals [dict create IQ $iq]]]
@@ -41,10 +58,16 @@ namespace eval char {
     }
 
     # PWL with edges at 50 %-crossing times: edges {{t v} ...}, slew sl (20-80 %, ns).
+    # An edge {t v esl} has its own slew esl.
     proc pwl_mid {name node v0 edges sl vdd} {
         variable lo; variable hi
-        set full [expr {$sl / ($hi - $lo)}]
-        return [pwl $name $node $v0 [lmap e $edges {list [expr {[lindex $e 0] - $full/2.0}] [lindex $e 1]}] $sl $vdd]
+        set out {}
+        foreach e $edges {
+            lassign $e t v esl
+            set full [expr {($esl eq "" ? $sl : $esl) / ($hi - $lo)}]
+            lappend out [lreplace $e 0 0 [expr {$t - $full/2.0}]]
+        }
+        return [pwl $name $node $v0 $out $sl $vdd]
     }
 
     # One flop instance.  waves: pin -> {v0 edges}; slews: pin -> slew; Q on node q$i.
@@ -87,29 +110,37 @@ namespace eval char {
         return $w
     }
 
-    # CLK -> Q: load 0 (at 2), load 1 (at 8, Q rise measured), load 0 (at 14, Q fall).
+    # CLK -> Q: the init pulse loads 0, the edge at tc1 loads 1 (Q rise measured), a fast
+    # falling edge and data back to the 0-state, the edge at tc2 loads 0 (Q fall measured).
+    # Only the two measured edges have the table's clock slew.  Energy windows: from 1.5 ns
+    # before to 2.5 ns after each measured edge, clear of every other edge's ramp.
     proc ff_clkq {spec netlist subckt corner dir} {
-        variable slews; variable loads; variable lo; variable hi
+        variable slews; variable loads; variable lo; variable hi; variable init_pulse; variable data_slew
         set vdd [corner $corner vdd]
         set clk [dict get $spec clock]
         set s0 [init_state $spec 0]; set s1 [init_state $spec 1]
+        lassign $init_pulse ta tb
+        variable clkq_times
+        lassign $clkq_times tc1 tfall tc2
+        set clk_e [list [list $ta 1 $data_slew] [list $tb 0 $data_slew] [list $tc1 1] [list $tfall 0 $data_slew] [list $tc2 1]]
         set deck [deck_header $corner $netlist]
         set i 0; set pts {}
         foreach sl $slews {
             foreach cl $loads {
-                set w [ff_waves $spec $s0 [list [list 5.5 $s1] [list 11.5 $s0]] {{2 1} {5 0} {8 1} {11 0} {14 1}}]
+                set w [ff_waves $spec $s0 [list [list [expr {$tb + 0.5}] $s1] [list [expr {$tfall + 0.25}] $s0]] $clk_e]
                 append deck [ff_instance $spec $netlist $subckt $corner $i $w [dict create $clk $sl] $cl]
-                append deck ".meas tran dr$i trig v(${clk}_$i) val='vdd/2' rise=2 targ v(q$i) val='vdd/2' rise=1 td=7n\n"
-                append deck ".meas tran df$i trig v(${clk}_$i) val='vdd/2' rise=3 targ v(q$i) val='vdd/2' fall=1 td=13n\n"
-                append deck ".meas tran tr$i trig v(q$i) val='$lo*vdd' rise=1 td=7n targ v(q$i) val='$hi*vdd' rise=1 td=7n\n"
-                append deck ".meas tran tf$i trig v(q$i) val='$hi*vdd' fall=1 td=13n targ v(q$i) val='$lo*vdd' fall=1 td=13n\n"
-                append deck ".meas tran qr$i integ i(vdd$i) from=6.5n to=10.5n\n"
-                append deck ".meas tran qf$i integ i(vdd$i) from=12.5n to=16.5n\n"
+                set t1 [expr {$tc1 - 1}]; set t2 [expr {$tc2 - 1}]
+                append deck ".meas tran dr$i trig v(${clk}_$i) val='vdd/2' rise=2 targ v(q$i) val='vdd/2' rise=1 td=${t1}n\n"
+                append deck ".meas tran df$i trig v(${clk}_$i) val='vdd/2' rise=3 targ v(q$i) val='vdd/2' fall=1 td=${t2}n\n"
+                append deck ".meas tran tr$i trig v(q$i) val='$lo*vdd' rise=1 td=${t1}n targ v(q$i) val='$hi*vdd' rise=1 td=${t1}n\n"
+                append deck ".meas tran tf$i trig v(q$i) val='$hi*vdd' fall=1 td=${t2}n targ v(q$i) val='$lo*vdd' fall=1 td=${t2}n\n"
+                append deck ".meas tran qr$i integ i(vdd$i) from=[expr {$tc1 - 1.5}]n to=[expr {$tc1 + 2.5}]n\n"
+                append deck ".meas tran qf$i integ i(vdd$i) from=[expr {$tc2 - 1.5}]n to=[expr {$tc2 + 2.5}]n\n"
                 lappend pts [list $i $sl $cl]
                 incr i
             }
         }
-        append deck "*@end\n.tran 10p 17n\n"
+        append deck "*@end\n.tran 10p [expr {$tc2 + 2.6}]n\n"
         set res [run $dir clkq $deck]
         set out [dict create]
         foreach pt $pts {
@@ -214,24 +245,25 @@ namespace eval char {
         return $pts
     }
 
-    # Waves of one constraint point with margin 'off'.  The tested clock edge is at tc.
+    # Waves of one constraint point with margin 'off'.  The tested clock edge is at tc and
+    # has the point's clock slew; the clock pulse that loads the initial state (init_pulse)
+    # has fast edges (data_slew), so a slow tested edge never overlaps it.
     proc ff_point_waves {spec pt off tc} {
-        set clk [dict get $spec clock]
+        variable init_pulse; variable data_slew
+        lassign $init_pulse ta tb
+        set init_clk [list [list $ta 1 $data_slew] [list $tb 0 $data_slew]]
+        set told [expr {$tb + 0.5}]   ;# the old value of the sync pins, after the init pulse
         set kind [dict get $pt kind]
         switch $kind {
             setup - hold {
                 set P [dict get $pt pin]; set st [dict get $pt st]; set qi [dict get $pt qi]
                 set vold [dict get $pt vold]; set vnew [dict get $pt vnew]
                 set init [init_state $spec $qi]
-                set clk_e [list {2 1} {4 0} [list $tc 1]]
-                if {$kind eq "setup"} {
-                    # old value from 5, new value 'off' before the clock
-                    return [ff_waves $spec $init [list [list 5 [dict merge $st [dict create $P $vold]]] \
-                        [list [expr {$tc - $off}] [dict create $P $vnew]]] $clk_e]
-                }
-                # hold: old value from 5, new value 'off' after the clock
-                return [ff_waves $spec $init [list [list 5 [dict merge $st [dict create $P $vold]]] \
-                    [list [expr {$tc + $off}] [dict create $P $vnew]]] $clk_e]
+                set clk_e [concat $init_clk [list [list $tc 1]]]
+                # setup: new value 'off' before the clock; hold: 'off' after it
+                set t [expr {$kind eq "setup" ? $tc - $off : $tc + $off}]
+                return [ff_waves $spec $init [list [list $told [dict merge $st [dict create $P $vold]]] \
+                    [list $t [dict create $P $vnew]]] $clk_e]
             }
             recovery - removal {
                 # Q held by the async pin (low from the start); it releases 'off' before
@@ -243,13 +275,13 @@ namespace eval char {
             mpw_async {
                 # clock loads the opposite value; async pulse of width 'off' must set Q
                 set ap [dict get $pt pin]
-                return [ff_waves $spec [dict get $pt st] {} {{2 1} {4 0}} \
+                return [ff_waves $spec [dict get $pt st] {} $init_clk \
                     [dict create $ap [list 1 [list [list $tc 0] [list [expr {$tc + $off}] 1]]]]]
             }
             mpw_high {
-                # load 0 at 2, then a high pulse of width 'off' at tc must load 1
+                # init pulse loads 0, then a high pulse of width 'off' at tc must load 1
                 set s0 [init_state $spec 0]; set s1 [init_state $spec 1]
-                return [ff_waves $spec $s0 [list [list 5 $s1]] [list {2 1} {4 0} [list $tc 1] [list [expr {$tc + $off}] 0]]]
+                return [ff_waves $spec $s0 [list [list $told $s1]] [concat $init_clk [list [list $tc 1] [list [expr {$tc + $off}] 0]]]]
             }
             mpw_low {
                 # clock high loading 0, low pulse of width 'off', rising again must load 1
@@ -258,25 +290,31 @@ namespace eval char {
             }
         }
     }
-
-    # Bisect all points together.  Returns per point index the smallest passing margin.
+    # Search all points together: each step is one deck per point (spice.tcl: run).  Step 0
+    # runs every point at ref_margin (it must pass; its Q crossing is the reference), steps
+    # 1..bisect_steps bisect the kind's range, whose ends are never simulated: a point that
+    # never passed (result at the range's top) or never failed (result one resolution above
+    # its bottom) was not bracketed and stops the characterisation.  Returns per point the
+    # smallest passing margin.
     proc ff_constraints {spec netlist subckt corner dir pts} {
-        variable bisect_steps; variable bisect_range
+        variable bisect_steps; variable bisect_ranges; variable ref_margin
+        variable cons_tc; variable cons_tail; variable cons_tran
         set clk [dict get $spec clock]
-        set tc 8.0; set tend 14.0
+        set tc $cons_tc; set tend [expr {$tc + $cons_tail}]
         set n [llength $pts]
-        set lo [lrepeat $n [lindex $bisect_range 0]]; set hi [lrepeat $n [lindex $bisect_range 1]]
-        # mpw widths cannot be negative
-        for {set i 0} {$i < $n} {incr i} {
-            if {[string match mpw* [dict get [lindex $pts $i] kind]]} { lset lo $i 0.0 }
+        set lo {}; set hi {}
+        foreach pt $pts {
+            lassign [dict get $bisect_ranges [dict get $pt kind]] a b
+            lappend lo $a; lappend hi $b
         }
+        set lo0 $lo; set hi0 $hi
         set dref {}
         for {set step 0} {$step <= $bisect_steps} {incr step} {
             set deck [deck_header $corner $netlist]
             set offs {}
             for {set i 0} {$i < $n} {incr i} {
                 set pt [lindex $pts $i]
-                set off [expr {$step == 0 ? [lindex $hi $i] : ([lindex $lo $i] + [lindex $hi $i]) / 2.0}]
+                set off [expr {$step == 0 ? $ref_margin : ([lindex $lo $i] + [lindex $hi $i]) / 2.0}]
                 lappend offs $off
                 set w [ff_point_waves $spec $pt $off $tc]
                 set sl [dict create $clk [dict get $pt cslew]]
@@ -285,7 +323,8 @@ namespace eval char {
                 append deck ".meas tran x$i when v(q$i)='vdd/2' $dirn=1 td=[expr {$tc - 0.5}]n\n"
                 append deck ".meas tran e$i find v(q$i) at=[expr {$tend - 0.1}]n\n"
             }
-            append deck "*@end\n.meas tran vref param='vdd'\n.tran 10p ${tend}n\n"
+            lassign $cons_tran tstep tmax
+            append deck "*@end\n.meas tran vref param='vdd'\n.tran ${tstep}p ${tend}n 0 ${tmax}p\n"
             set res [run $dir constraints_$step $deck]
             set vh [expr {[need $res vref "vdd"] / 2.0}]
             for {set i 0} {$i < $n} {incr i} {
@@ -296,7 +335,7 @@ namespace eval char {
                 set stays [expr {[dict get $pt kind] eq "removal" || ([dict exists $pt stays] && [dict get $pt stays])}]
                 if {$step == 0} {
                     if {!$ok_end || ($x eq "" && !$stays)} {
-                        error "constraint [dict get $pt kind] of [dict get $pt pin] ([dict get $pt edge]): fails even with margin [lindex $hi $i] ns ($dir/constraints_0.log)"
+                        error "constraint [dict get $pt kind] of [dict get $pt pin] ([dict get $pt edge]): fails even with margin $ref_margin ns ($dir/constraints_0.log)"
                     }
                     lappend dref $x
                     continue
@@ -310,6 +349,17 @@ namespace eval char {
                     default { set pass [expr {$ok_end && $x ne "" && $x <= 1.1 * [lindex $dref $i] + 0.001}] }
                 }
                 if {$pass} { lset hi $i [lindex $offs $i] } else { lset lo $i [lindex $offs $i] }
+            }
+        }
+        for {set i 0} {$i < $n} {incr i} {
+            set pt [lindex $pts $i]
+            set what "constraint [dict get $pt kind] of [dict get $pt pin] ([dict get $pt edge], clock slew [dict get $pt cslew])"
+            set res [expr {([lindex $hi0 $i] - [lindex $lo0 $i]) / 2.0**$bisect_steps}]
+            if {[lindex $hi $i] == [lindex $hi0 $i]} {
+                error "$what: fails at every margin tried up to [lindex $hi0 $i] ns, the top of its search range ($dir)"
+            }
+            if {[lindex $hi $i] - [lindex $lo0 $i] < 1.5 * $res} {
+                error "$what: passes at every margin tried down to [lindex $lo0 $i] ns, the bottom of its search range ($dir)"
             }
         }
         # setup/recovery: how long before the clock edge the pin must have changed;

@@ -58,14 +58,15 @@ namespace eval char {
     }
 
     # PWL source that starts at level v0 and makes the listed edges: each edge {t v} ramps
-    # to v over the 0-100 % time of a 20-80 % slew 'sl' (ns), starting at time t (ns).
+    # to v over the 0-100 % time of a 20-80 % slew 'sl' (ns), starting at time t (ns); an
+    # edge {t v esl} has its own slew esl.
     proc pwl {name node v0 edges sl vdd} {
         variable lo; variable hi
-        set full [expr {$sl / ($hi - $lo)}]
         set s "V$name $node 0 PWL(0 [expr {$v0*$vdd}]"
         set v $v0
         foreach e $edges {
-            lassign $e t vn
+            lassign $e t vn esl
+            set full [expr {($esl eq "" ? $sl : $esl) / ($hi - $lo)}]
             append s [format " %.6gn %g %.6gn %g" $t [expr {$v*$vdd}] [expr {$t+$full}] [expr {$vn*$vdd}]]
             set v $vn
         }
