@@ -90,8 +90,8 @@ library ("knurl__ss_100C_1v60") {
             max_transition : 1.500000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            min_pulse_width_high : 0.400391;
-            min_pulse_width_low : 0.537109;
+            min_pulse_width_high : 0.406250;
+            min_pulse_width_low : 0.546875;
         }
         pin ("D") {
             direction : "input";
@@ -106,11 +106,11 @@ library ("knurl__ss_100C_1v60") {
                 timing_type : "setup_rising";
                 rise_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.490234, 0.339844, 0.244141");
+                    values("0.480469, 0.343750, 0.246094");
                 }
                 fall_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.832031, 0.626953, 0.421875");
+                    values("0.812500, 0.617188, 0.421875");
                 }
             }
             timing () {
@@ -118,11 +118,11 @@ library ("knurl__ss_100C_1v60") {
                 timing_type : "hold_rising";
                 rise_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("-0.302734, -0.207031, -0.152344");
+                    values("-0.289062, -0.210938, -0.132812");
                 }
                 fall_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("-0.384766, -0.275391, -0.152344");
+                    values("-0.386719, -0.269531, -0.152344");
                 }
             }
         }
@@ -139,11 +139,11 @@ library ("knurl__ss_100C_1v60") {
                 timing_type : "setup_rising";
                 rise_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.476562, 0.312500, 0.230469");
+                    values("0.460938, 0.324219, 0.226562");
                 }
                 fall_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.531250, 0.367188, 0.189453");
+                    values("0.539062, 0.363281, 0.187500");
                 }
             }
             timing () {
@@ -151,11 +151,11 @@ library ("knurl__ss_100C_1v60") {
                 timing_type : "hold_rising";
                 rise_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("-0.398438, -0.275391, -0.193359");
+                    values("-0.386719, -0.269531, -0.191406");
                 }
                 fall_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("-0.343750, -0.234375, -0.097656");
+                    values("-0.347656, -0.230469, -0.093750");
                 }
             }
         }
@@ -172,38 +172,38 @@ library ("knurl__ss_100C_1v60") {
                 cell_rise ("knurl_5x5") {
                     index_1("0.010000, 0.050000, 0.150000, 0.500000, 1.500000");
                     index_2("0.000500, 0.003400, 0.008800, 0.023100, 0.060100");
-                    values("0.709517, 0.748980, 0.815047, 0.984888, 1.421036", \
-                           "0.727290, 0.766719, 0.832815, 1.002652, 1.438795", \
+                    values("0.709511, 0.748973, 0.815040, 0.984880, 1.421028", \
+                           "0.727285, 0.766714, 0.832810, 1.002647, 1.438790", \
                            "0.770653, 0.810083, 0.876178, 1.046015, 1.482159", \
-                           "0.902435, 0.941866, 1.007960, 1.177796, 1.613940", \
-                           "1.129145, 1.168602, 1.234656, 1.404502, 1.840654");
+                           "0.902446, 0.941878, 1.007973, 1.177810, 1.613954", \
+                           "1.129197, 1.168661, 1.234719, 1.404566, 1.840719");
                 }
                 cell_fall ("knurl_5x5") {
                     index_1("0.010000, 0.050000, 0.150000, 0.500000, 1.500000");
                     index_2("0.000500, 0.003400, 0.008800, 0.023100, 0.060100");
-                    values("0.586037, 0.611085, 0.646909, 0.724632, 0.908528", \
-                           "0.603845, 0.628922, 0.664736, 0.742462, 0.926349", \
-                           "0.648038, 0.673090, 0.708917, 0.786638, 0.970526", \
-                           "0.779696, 0.804747, 0.840572, 0.918292, 1.102180", \
-                           "1.001740, 1.026818, 1.062619, 1.140342, 1.324230");
+                    values("0.586045, 0.611091, 0.646912, 0.724634, 0.908512", \
+                           "0.603838, 0.628912, 0.664724, 0.742448, 0.926318", \
+                           "0.648040, 0.673089, 0.708914, 0.786633, 0.970504", \
+                           "0.779693, 0.804742, 0.840567, 0.918286, 1.102157", \
+                           "1.001676, 1.026760, 1.062564, 1.140289, 1.324160");
                 }
                 rise_transition ("knurl_5x5") {
                     index_1("0.010000, 0.050000, 0.150000, 0.500000, 1.500000");
                     index_2("0.000500, 0.003400, 0.008800, 0.023100, 0.060100");
-                    values("0.069399, 0.112836, 0.198286, 0.434846, 1.053711", \
-                           "0.069542, 0.112695, 0.198283, 0.434838, 1.053705", \
+                    values("0.069398, 0.112835, 0.198285, 0.434846, 1.053711", \
+                           "0.069542, 0.112694, 0.198282, 0.434838, 1.053705", \
                            "0.069540, 0.112697, 0.198282, 0.434839, 1.053704", \
-                           "0.069533, 0.112702, 0.198279, 0.434840, 1.053704", \
-                           "0.069163, 0.112814, 0.198200, 0.434857, 1.053698");
+                           "0.069533, 0.112705, 0.198281, 0.434840, 1.053704", \
+                           "0.069162, 0.112826, 0.198212, 0.434858, 1.053703");
                 }
                 fall_transition ("knurl_5x5") {
                     index_1("0.010000, 0.050000, 0.150000, 0.500000, 1.500000");
                     index_2("0.000500, 0.003400, 0.008800, 0.023100, 0.060100");
-                    values("0.046120, 0.065169, 0.097867, 0.184378, 0.421418", \
-                           "0.045921, 0.065278, 0.097876, 0.184367, 0.421406", \
-                           "0.045850, 0.065255, 0.097814, 0.184374, 0.421394", \
-                           "0.045851, 0.065252, 0.097814, 0.184373, 0.421395", \
-                           "0.045934, 0.065259, 0.097883, 0.184354, 0.421411");
+                    values("0.046116, 0.065164, 0.097861, 0.184376, 0.421418", \
+                           "0.045917, 0.065272, 0.097870, 0.184365, 0.421407", \
+                           "0.045847, 0.065250, 0.097810, 0.184372, 0.421395", \
+                           "0.045849, 0.065250, 0.097812, 0.184372, 0.421396", \
+                           "0.045943, 0.065268, 0.097894, 0.184357, 0.421413");
                 }
             }
             internal_power () {
@@ -211,20 +211,20 @@ library ("knurl__ss_100C_1v60") {
                 rise_power ("knurl_power_5x5") {
                     index_1("0.010000, 0.050000, 0.150000, 0.500000, 1.500000");
                     index_2("0.000500, 0.003400, 0.008800, 0.023100, 0.060100");
-                    values("0.035916, 0.036002, 0.036109, 0.036235, 0.023848", \
-                           "0.035879, 0.035967, 0.036073, 0.036197, 0.023352", \
-                           "0.035782, 0.035868, 0.035974, 0.036093, 0.022066", \
-                           "0.035508, 0.035595, 0.035701, 0.035792, 0.017549", \
-                           "0.036893, 0.036982, 0.037082, 0.037048, 0.008971");
+                    values("0.035919, 0.036005, 0.036112, 0.036238, 0.023851", \
+                           "0.035881, 0.035969, 0.036075, 0.036200, 0.023355", \
+                           "0.035781, 0.035868, 0.035974, 0.036092, 0.022066", \
+                           "0.035492, 0.035579, 0.035685, 0.035776, 0.017533", \
+                           "0.035340, 0.035429, 0.035528, 0.035494, 0.007414");
                 }
                 fall_power ("knurl_power_5x5") {
                     index_1("0.010000, 0.050000, 0.150000, 0.500000, 1.500000");
                     index_2("0.000500, 0.003400, 0.008800, 0.023100, 0.060100");
-                    values("0.037779, 0.037872, 0.037948, 0.038004, 0.038199", \
-                           "0.037753, 0.037849, 0.037924, 0.037980, 0.038184", \
-                           "0.037732, 0.037825, 0.037902, 0.037956, 0.038177", \
-                           "0.037636, 0.037731, 0.037807, 0.037864, 0.038149", \
-                           "0.041213, 0.041311, 0.041389, 0.041444, 0.041898");
+                    values("0.038210, 0.038304, 0.038381, 0.038437, 0.038971", \
+                           "0.038171, 0.038268, 0.038344, 0.038400, 0.038956", \
+                           "0.038103, 0.038197, 0.038274, 0.038329, 0.038936", \
+                           "0.037943, 0.038039, 0.038116, 0.038173, 0.038974", \
+                           "0.037962, 0.038057, 0.038135, 0.038191, 0.039487");
                 }
             }
         }
@@ -265,8 +265,8 @@ library ("knurl__ss_100C_1v60") {
             max_transition : 1.500000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            min_pulse_width_high : 0.302734;
-            min_pulse_width_low : 0.576172;
+            min_pulse_width_high : 0.296875;
+            min_pulse_width_low : 0.578125;
         }
         pin ("D") {
             direction : "input";
@@ -281,11 +281,11 @@ library ("knurl__ss_100C_1v60") {
                 timing_type : "setup_rising";
                 rise_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.490234, 0.298828, 0.189453");
+                    values("0.480469, 0.304688, 0.187500");
                 }
                 fall_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.708984, 0.503906, 0.285156");
+                    values("0.695312, 0.500000, 0.285156");
                 }
             }
             timing () {
@@ -293,11 +293,11 @@ library ("knurl__ss_100C_1v60") {
                 timing_type : "hold_rising";
                 rise_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("-0.289062, -0.179688, -0.097656");
+                    values("-0.269531, -0.171875, -0.093750");
                 }
                 fall_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("-0.261719, -0.152344, -0.015625");
+                    values("-0.250000, -0.152344, -0.035156");
                 }
             }
         }
@@ -314,11 +314,11 @@ library ("knurl__ss_100C_1v60") {
                 timing_type : "setup_rising";
                 rise_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.503906, 0.326172, 0.216797");
+                    values("0.500000, 0.324219, 0.207031");
                 }
                 fall_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.777344, 0.558594, 0.353516");
+                    values("0.773438, 0.558594, 0.343750");
                 }
             }
             timing () {
@@ -326,11 +326,11 @@ library ("knurl__ss_100C_1v60") {
                 timing_type : "hold_rising";
                 rise_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("-0.302734, -0.193359, -0.111328");
+                    values("-0.289062, -0.191406, -0.113281");
                 }
                 fall_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("-0.289062, -0.193359, -0.070312");
+                    values("-0.289062, -0.191406, -0.074219");
                 }
             }
         }
@@ -347,11 +347,11 @@ library ("knurl__ss_100C_1v60") {
                 timing_type : "setup_rising";
                 rise_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.490234, 0.312500, 0.189453");
+                    values("0.480469, 0.304688, 0.187500");
                 }
                 fall_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.695312, 0.517578, 0.394531");
+                    values("0.675781, 0.519531, 0.402344");
                 }
             }
             timing () {
@@ -359,11 +359,11 @@ library ("knurl__ss_100C_1v60") {
                 timing_type : "hold_rising";
                 rise_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("-0.384766, -0.289062, -0.152344");
+                    values("-0.367188, -0.289062, -0.152344");
                 }
                 fall_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("-0.275391, -0.166016, -0.015625");
+                    values("-0.269531, -0.171875, -0.015625");
                 }
             }
         }
@@ -380,38 +380,38 @@ library ("knurl__ss_100C_1v60") {
                 cell_rise ("knurl_5x5") {
                     index_1("0.010000, 0.050000, 0.150000, 0.500000, 1.500000");
                     index_2("0.000500, 0.003400, 0.008800, 0.023100, 0.060100");
-                    values("0.553605, 0.594094, 0.660254, 0.830349, 1.266992", \
-                           "0.571385, 0.611902, 0.678035, 0.848135, 1.284780", \
+                    values("0.553598, 0.594086, 0.660246, 0.830341, 1.266984", \
+                           "0.571380, 0.611896, 0.678029, 0.848129, 1.284774", \
                            "0.614757, 0.655274, 0.721408, 0.891507, 1.328153", \
-                           "0.751401, 0.791891, 0.858060, 1.028152, 1.464795", \
-                           "0.993428, 1.033937, 1.100102, 1.270191, 1.706833");
+                           "0.751415, 0.791907, 0.858076, 1.028169, 1.464811", \
+                           "0.993497, 1.034012, 1.100181, 1.270270, 1.706912");
                 }
                 cell_fall ("knurl_5x5") {
                     index_1("0.010000, 0.050000, 0.150000, 0.500000, 1.500000");
                     index_2("0.000500, 0.003400, 0.008800, 0.023100, 0.060100");
-                    values("0.522180, 0.548898, 0.584902, 0.661895, 0.845524", \
-                           "0.540015, 0.566817, 0.602758, 0.679764, 0.863389", \
-                           "0.584162, 0.610968, 0.646920, 0.723927, 0.907550", \
-                           "0.721244, 0.747929, 0.783929, 0.860920, 1.044551", \
-                           "0.958630, 0.985428, 1.021364, 1.098365, 1.281988");
+                    values("0.522190, 0.548906, 0.584906, 0.661897, 0.845514", \
+                           "0.540009, 0.566808, 0.602745, 0.679750, 0.863364", \
+                           "0.584164, 0.610969, 0.646919, 0.723923, 0.907535", \
+                           "0.721242, 0.747926, 0.783924, 0.860916, 1.044535", \
+                           "0.958524, 0.985324, 1.021264, 1.098267, 1.281881");
                 }
                 rise_transition ("knurl_5x5") {
                     index_1("0.010000, 0.050000, 0.150000, 0.500000, 1.500000");
                     index_2("0.000500, 0.003400, 0.008800, 0.023100, 0.060100");
-                    values("0.050122, 0.093508, 0.179703, 0.416958, 1.035375", \
-                           "0.049540, 0.093613, 0.179695, 0.416966, 1.035378", \
+                    values("0.050122, 0.093507, 0.179703, 0.416958, 1.035375", \
+                           "0.049539, 0.093612, 0.179694, 0.416966, 1.035378", \
                            "0.049552, 0.093614, 0.179696, 0.416966, 1.035378", \
-                           "0.050148, 0.093485, 0.179718, 0.416953, 1.035377", \
-                           "0.050146, 0.093480, 0.179742, 0.416937, 1.035379");
+                           "0.050148, 0.093488, 0.179719, 0.416953, 1.035377", \
+                           "0.050150, 0.093483, 0.179747, 0.416939, 1.035383");
                 }
                 fall_transition ("knurl_5x5") {
                     index_1("0.010000, 0.050000, 0.150000, 0.500000, 1.500000");
                     index_2("0.000500, 0.003400, 0.008800, 0.023100, 0.060100");
-                    values("0.034831, 0.054888, 0.088058, 0.175595, 0.415178", \
-                           "0.034503, 0.054902, 0.087828, 0.175613, 0.415186", \
-                           "0.034517, 0.054885, 0.087900, 0.175617, 0.415191", \
-                           "0.034847, 0.054909, 0.088025, 0.175612, 0.415170", \
-                           "0.034444, 0.054885, 0.087820, 0.175609, 0.415188");
+                    values("0.034829, 0.054881, 0.088052, 0.175592, 0.415178", \
+                           "0.034500, 0.054897, 0.087823, 0.175610, 0.415186", \
+                           "0.034517, 0.054881, 0.087895, 0.175615, 0.415191", \
+                           "0.034847, 0.054908, 0.088023, 0.175612, 0.415171", \
+                           "0.034465, 0.054894, 0.087816, 0.175611, 0.415188");
                 }
             }
             internal_power () {
@@ -419,20 +419,20 @@ library ("knurl__ss_100C_1v60") {
                 rise_power ("knurl_power_5x5") {
                     index_1("0.010000, 0.050000, 0.150000, 0.500000, 1.500000");
                     index_2("0.000500, 0.003400, 0.008800, 0.023100, 0.060100");
-                    values("0.029409, 0.029531, 0.029662, 0.029814, 0.021395", \
-                           "0.029378, 0.029498, 0.029629, 0.029781, 0.021034", \
+                    values("0.029411, 0.029533, 0.029664, 0.029817, 0.021398", \
+                           "0.029380, 0.029500, 0.029631, 0.029782, 0.021035", \
                            "0.029288, 0.029409, 0.029540, 0.029690, 0.020091", \
-                           "0.029035, 0.029158, 0.029289, 0.029429, 0.016618", \
-                           "0.031150, 0.031271, 0.031403, 0.031494, 0.010531");
+                           "0.029019, 0.029141, 0.029272, 0.029413, 0.016602", \
+                           "0.028857, 0.028980, 0.029112, 0.029203, 0.008237");
                 }
                 fall_power ("knurl_power_5x5") {
                     index_1("0.010000, 0.050000, 0.150000, 0.500000, 1.500000");
                     index_2("0.000500, 0.003400, 0.008800, 0.023100, 0.060100");
-                    values("0.031298, 0.031514, 0.031681, 0.031804, 0.031967", \
-                           "0.031278, 0.031487, 0.031654, 0.031778, 0.031947", \
-                           "0.031220, 0.031431, 0.031596, 0.031720, 0.031899", \
-                           "0.031158, 0.031373, 0.031540, 0.031663, 0.031884", \
-                           "0.037395, 0.037607, 0.037772, 0.037895, 0.038229");
+                    values("0.031670, 0.031886, 0.032053, 0.032176, 0.032548", \
+                           "0.031644, 0.031853, 0.032020, 0.032144, 0.032530", \
+                           "0.031576, 0.031788, 0.031953, 0.032076, 0.032496", \
+                           "0.031425, 0.031640, 0.031807, 0.031930, 0.032478", \
+                           "0.031438, 0.031647, 0.031814, 0.031938, 0.032835");
                 }
             }
         }

@@ -91,7 +91,7 @@ library ("knurl__tt_025C_1v80") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             min_pulse_width_high : 0.234375;
-            min_pulse_width_low : 0.351562;
+            min_pulse_width_low : 0.359375;
         }
         pin ("D") {
             direction : "input";
@@ -106,11 +106,11 @@ library ("knurl__tt_025C_1v80") {
                 timing_type : "setup_rising";
                 rise_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.285156, 0.203125, 0.216797");
+                    values("0.285156, 0.207031, 0.207031");
                 }
                 fall_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.503906, 0.380859, 0.339844");
+                    values("0.480469, 0.382812, 0.324219");
                 }
             }
             timing () {
@@ -118,11 +118,11 @@ library ("knurl__tt_025C_1v80") {
                 timing_type : "hold_rising";
                 rise_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("-0.179688, -0.138672, -0.166016");
+                    values("-0.171875, -0.132812, -0.171875");
                 }
                 fall_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("-0.261719, -0.207031, -0.179688");
+                    values("-0.269531, -0.210938, -0.171875");
                 }
             }
         }
@@ -139,11 +139,11 @@ library ("knurl__tt_025C_1v80") {
                 timing_type : "setup_rising";
                 rise_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.285156, 0.203125, 0.203125");
+                    values("0.285156, 0.207031, 0.207031");
                 }
                 fall_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.339844, 0.244141, 0.189453");
+                    values("0.343750, 0.246094, 0.207031");
                 }
             }
             timing () {
@@ -151,11 +151,11 @@ library ("knurl__tt_025C_1v80") {
                 timing_type : "hold_rising";
                 rise_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("-0.234375, -0.166016, -0.179688");
+                    values("-0.210938, -0.171875, -0.171875");
                 }
                 fall_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("-0.248047, -0.179688, -0.138672");
+                    values("-0.250000, -0.171875, -0.132812");
                 }
             }
         }
@@ -172,38 +172,38 @@ library ("knurl__tt_025C_1v80") {
                 cell_rise ("knurl_5x5") {
                     index_1("0.010000, 0.050000, 0.150000, 0.500000, 1.500000");
                     index_2("0.000500, 0.003400, 0.008800, 0.023100, 0.060100");
-                    values("0.419175, 0.447513, 0.495889, 0.621665, 0.945018", \
-                           "0.434155, 0.462502, 0.510890, 0.636648, 0.960013", \
+                    values("0.419172, 0.447510, 0.495886, 0.621662, 0.945015", \
+                           "0.434153, 0.462501, 0.510888, 0.636646, 0.960011", \
                            "0.469924, 0.498251, 0.546657, 0.672431, 0.995784", \
-                           "0.545436, 0.573746, 0.622108, 0.747912, 1.071256", \
-                           "0.627675, 0.655966, 0.704347, 0.830149, 1.153494");
+                           "0.545442, 0.573752, 0.622115, 0.747920, 1.071263", \
+                           "0.627677, 0.655970, 0.704352, 0.830154, 1.153499");
                 }
                 cell_fall ("knurl_5x5") {
                     index_1("0.010000, 0.050000, 0.150000, 0.500000, 1.500000");
                     index_2("0.000500, 0.003400, 0.008800, 0.023100, 0.060100");
-                    values("0.364651, 0.382015, 0.406549, 0.458948, 0.580812", \
-                           "0.379899, 0.397362, 0.421854, 0.474259, 0.596120", \
-                           "0.416228, 0.433662, 0.458222, 0.510616, 0.632483", \
-                           "0.490490, 0.507831, 0.532428, 0.584809, 0.706677", \
-                           "0.569097, 0.586551, 0.611061, 0.663463, 0.785325");
+                    values("0.364656, 0.382018, 0.406551, 0.458949, 0.580813", \
+                           "0.379890, 0.397351, 0.421843, 0.474248, 0.596108", \
+                           "0.416227, 0.433660, 0.458219, 0.510613, 0.632480", \
+                           "0.490489, 0.507828, 0.532425, 0.584806, 0.706674", \
+                           "0.569088, 0.586545, 0.611055, 0.663459, 0.785320");
                 }
                 rise_transition ("knurl_5x5") {
                     index_1("0.010000, 0.050000, 0.150000, 0.500000, 1.500000");
                     index_2("0.000500, 0.003400, 0.008800, 0.023100, 0.060100");
-                    values("0.049484, 0.082124, 0.147585, 0.327612, 0.796681", \
+                    values("0.049483, 0.082124, 0.147585, 0.327612, 0.796681", \
                            "0.049692, 0.082102, 0.147536, 0.327601, 0.796668", \
                            "0.049716, 0.082235, 0.147509, 0.327558, 0.796679", \
-                           "0.049160, 0.082276, 0.147615, 0.327609, 0.796689", \
-                           "0.049334, 0.082303, 0.147604, 0.327602, 0.796691");
+                           "0.049160, 0.082277, 0.147616, 0.327609, 0.796689", \
+                           "0.049335, 0.082307, 0.147607, 0.327602, 0.796691");
                 }
                 fall_transition ("knurl_5x5") {
                     index_1("0.010000, 0.050000, 0.150000, 0.500000, 1.500000");
                     index_2("0.000500, 0.003400, 0.008800, 0.023100, 0.060100");
-                    values("0.032819, 0.045110, 0.066659, 0.122548, 0.275928", \
-                           "0.032567, 0.045333, 0.066580, 0.122479, 0.275917", \
-                           "0.032280, 0.045247, 0.066546, 0.122576, 0.275878", \
-                           "0.032715, 0.045304, 0.066740, 0.122619, 0.275926", \
-                           "0.032367, 0.045365, 0.066552, 0.122505, 0.275905");
+                    values("0.032818, 0.045109, 0.066657, 0.122547, 0.275928", \
+                           "0.032564, 0.045331, 0.066578, 0.122478, 0.275916", \
+                           "0.032278, 0.045245, 0.066543, 0.122575, 0.275878", \
+                           "0.032716, 0.045303, 0.066739, 0.122619, 0.275926", \
+                           "0.032372, 0.045369, 0.066556, 0.122506, 0.275905");
                 }
             }
             internal_power () {
@@ -211,20 +211,20 @@ library ("knurl__tt_025C_1v80") {
                 rise_power ("knurl_power_5x5") {
                     index_1("0.010000, 0.050000, 0.150000, 0.500000, 1.500000");
                     index_2("0.000500, 0.003400, 0.008800, 0.023100, 0.060100");
-                    values("0.044867, 0.044971, 0.045107, 0.045304, 0.043168", \
-                           "0.044795, 0.044901, 0.045038, 0.045234, 0.043002", \
-                           "0.044484, 0.044588, 0.044725, 0.044921, 0.042444", \
-                           "0.044284, 0.044390, 0.044526, 0.044722, 0.041643", \
-                           "0.045000, 0.045104, 0.045240, 0.045436, 0.041546");
+                    values("0.044869, 0.044972, 0.045109, 0.045305, 0.043169", \
+                           "0.044796, 0.044902, 0.045039, 0.045235, 0.043004", \
+                           "0.044484, 0.044589, 0.044725, 0.044921, 0.042444", \
+                           "0.044279, 0.044384, 0.044521, 0.044716, 0.041638", \
+                           "0.044648, 0.044753, 0.044890, 0.045086, 0.041195");
                 }
                 fall_power ("knurl_power_5x5") {
                     index_1("0.010000, 0.050000, 0.150000, 0.500000, 1.500000");
                     index_2("0.000500, 0.003400, 0.008800, 0.023100, 0.060100");
-                    values("0.043589, 0.043690, 0.043754, 0.043794, 0.043816", \
-                           "0.043545, 0.043629, 0.043695, 0.043736, 0.043759", \
-                           "0.043332, 0.043420, 0.043482, 0.043523, 0.043547", \
-                           "0.043327, 0.043402, 0.043468, 0.043507, 0.043535", \
-                           "0.044288, 0.044372, 0.044435, 0.044475, 0.044505");
+                    values("0.043609, 0.043710, 0.043775, 0.043815, 0.043866", \
+                           "0.043566, 0.043649, 0.043716, 0.043757, 0.043810", \
+                           "0.043354, 0.043442, 0.043504, 0.043546, 0.043602", \
+                           "0.043344, 0.043419, 0.043485, 0.043525, 0.043592", \
+                           "0.043969, 0.044053, 0.044116, 0.044156, 0.044236");
                 }
             }
         }
@@ -265,8 +265,8 @@ library ("knurl__tt_025C_1v80") {
             max_transition : 1.500000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            min_pulse_width_high : 0.185547;
-            min_pulse_width_low : 0.380859;
+            min_pulse_width_high : 0.203125;
+            min_pulse_width_low : 0.375000;
         }
         pin ("D") {
             direction : "input";
@@ -281,11 +281,11 @@ library ("knurl__tt_025C_1v80") {
                 timing_type : "setup_rising";
                 rise_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.298828, 0.189453, 0.189453");
+                    values("0.285156, 0.187500, 0.187500");
                 }
                 fall_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.421875, 0.298828, 0.244141");
+                    values("0.402344, 0.304688, 0.246094");
                 }
             }
             timing () {
@@ -293,11 +293,11 @@ library ("knurl__tt_025C_1v80") {
                 timing_type : "hold_rising";
                 rise_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("-0.179688, -0.125000, -0.138672");
+                    values("-0.171875, -0.113281, -0.132812");
                 }
                 fall_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("-0.193359, -0.138672, -0.097656");
+                    values("-0.210938, -0.132812, -0.093750");
                 }
             }
         }
@@ -314,11 +314,11 @@ library ("knurl__tt_025C_1v80") {
                 timing_type : "setup_rising";
                 rise_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.298828, 0.189453, 0.189453");
+                    values("0.285156, 0.187500, 0.187500");
                 }
                 fall_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.462891, 0.339844, 0.285156");
+                    values("0.441406, 0.343750, 0.285156");
                 }
             }
             timing () {
@@ -326,11 +326,11 @@ library ("knurl__tt_025C_1v80") {
                 timing_type : "hold_rising";
                 rise_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("-0.179688, -0.125000, -0.138672");
+                    values("-0.171875, -0.132812, -0.132812");
                 }
                 fall_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("-0.220703, -0.166016, -0.125000");
+                    values("-0.230469, -0.171875, -0.132812");
                 }
             }
         }
@@ -347,11 +347,11 @@ library ("knurl__tt_025C_1v80") {
                 timing_type : "setup_rising";
                 rise_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.298828, 0.189453, 0.189453");
+                    values("0.285156, 0.187500, 0.187500");
                 }
                 fall_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.421875, 0.326172, 0.312500");
+                    values("0.421875, 0.324219, 0.324219");
                 }
             }
             timing () {
@@ -359,11 +359,11 @@ library ("knurl__tt_025C_1v80") {
                 timing_type : "hold_rising";
                 rise_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("-0.261719, -0.207031, -0.166016");
+                    values("-0.269531, -0.210938, -0.171875");
                 }
                 fall_constraint ("knurl_constraint_3") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("-0.207031, -0.138672, -0.083984");
+                    values("-0.210938, -0.152344, -0.093750");
                 }
             }
         }
@@ -380,38 +380,38 @@ library ("knurl__tt_025C_1v80") {
                 cell_rise ("knurl_5x5") {
                     index_1("0.010000, 0.050000, 0.150000, 0.500000, 1.500000");
                     index_2("0.000500, 0.003400, 0.008800, 0.023100, 0.060100");
-                    values("0.327668, 0.356774, 0.405258, 0.531217, 0.854771", \
-                           "0.342693, 0.371835, 0.420331, 0.546267, 0.869833", \
+                    values("0.327665, 0.356771, 0.405255, 0.531214, 0.854768", \
+                           "0.342691, 0.371833, 0.420329, 0.546265, 0.869831", \
                            "0.379135, 0.408261, 0.456786, 0.582737, 0.906292", \
-                           "0.461222, 0.490276, 0.538795, 0.664741, 0.988284", \
-                           "0.554876, 0.583979, 0.632505, 0.758457, 1.082013");
+                           "0.461228, 0.490283, 0.538802, 0.664748, 0.988291", \
+                           "0.554888, 0.583993, 0.632520, 0.758472, 1.082028");
                 }
                 cell_fall ("knurl_5x5") {
                     index_1("0.010000, 0.050000, 0.150000, 0.500000, 1.500000");
                     index_2("0.000500, 0.003400, 0.008800, 0.023100, 0.060100");
-                    values("0.326293, 0.345103, 0.369791, 0.421673, 0.543310", \
-                           "0.341544, 0.360374, 0.385107, 0.436977, 0.558623", \
-                           "0.378767, 0.397521, 0.422258, 0.474131, 0.595773", \
-                           "0.459722, 0.478474, 0.503205, 0.555059, 0.676703", \
-                           "0.549626, 0.568453, 0.593174, 0.645041, 0.766687");
+                    values("0.326299, 0.345107, 0.369793, 0.421675, 0.543311", \
+                           "0.341537, 0.360365, 0.385096, 0.436965, 0.558611", \
+                           "0.378767, 0.397520, 0.422256, 0.474128, 0.595769", \
+                           "0.459721, 0.478471, 0.503202, 0.555055, 0.676699", \
+                           "0.549618, 0.568446, 0.593169, 0.645037, 0.766683");
                 }
                 rise_transition ("knurl_5x5") {
                     index_1("0.010000, 0.050000, 0.150000, 0.500000, 1.500000");
                     index_2("0.000500, 0.003400, 0.008800, 0.023100, 0.060100");
                     values("0.035687, 0.068038, 0.133736, 0.313826, 0.781877", \
-                           "0.035583, 0.068199, 0.133663, 0.313799, 0.781865", \
+                           "0.035584, 0.068198, 0.133663, 0.313799, 0.781865", \
                            "0.035549, 0.068209, 0.133754, 0.313825, 0.781886", \
-                           "0.035264, 0.068075, 0.133734, 0.313829, 0.781887", \
-                           "0.035499, 0.068159, 0.133759, 0.313837, 0.781891");
+                           "0.035264, 0.068076, 0.133735, 0.313829, 0.781887", \
+                           "0.035498, 0.068161, 0.133761, 0.313837, 0.781891");
                 }
                 fall_transition ("knurl_5x5") {
                     index_1("0.010000, 0.050000, 0.150000, 0.500000, 1.500000");
                     index_2("0.000500, 0.003400, 0.008800, 0.023100, 0.060100");
-                    values("0.025006, 0.037885, 0.060011, 0.116547, 0.272056", \
-                           "0.025031, 0.038261, 0.059849, 0.116559, 0.272027", \
-                           "0.024401, 0.038383, 0.059831, 0.116652, 0.272034", \
-                           "0.024314, 0.038269, 0.059606, 0.116612, 0.272012", \
-                           "0.025042, 0.038212, 0.059867, 0.116539, 0.272031");
+                    values("0.025004, 0.037883, 0.060008, 0.116546, 0.272056", \
+                           "0.025029, 0.038259, 0.059846, 0.116558, 0.272026", \
+                           "0.024400, 0.038381, 0.059828, 0.116651, 0.272034", \
+                           "0.024311, 0.038268, 0.059607, 0.116611, 0.272012", \
+                           "0.025043, 0.038214, 0.059871, 0.116540, 0.272031");
                 }
             }
             internal_power () {
@@ -419,20 +419,20 @@ library ("knurl__tt_025C_1v80") {
                 rise_power ("knurl_power_5x5") {
                     index_1("0.010000, 0.050000, 0.150000, 0.500000, 1.500000");
                     index_2("0.000500, 0.003400, 0.008800, 0.023100, 0.060100");
-                    values("0.036667, 0.036815, 0.036986, 0.037197, 0.035766", \
-                           "0.036591, 0.036742, 0.036914, 0.037126, 0.035626", \
-                           "0.036348, 0.036498, 0.036669, 0.036880, 0.035203", \
-                           "0.036213, 0.036379, 0.036554, 0.036765, 0.034612", \
-                           "0.036821, 0.036974, 0.037146, 0.037355, 0.034513");
+                    values("0.036669, 0.036816, 0.036987, 0.037198, 0.035766", \
+                           "0.036592, 0.036743, 0.036915, 0.037127, 0.035627", \
+                           "0.036348, 0.036499, 0.036669, 0.036880, 0.035203", \
+                           "0.036210, 0.036375, 0.036550, 0.036761, 0.034609", \
+                           "0.036481, 0.036630, 0.036800, 0.037009, 0.034168");
                 }
                 fall_power ("knurl_power_5x5") {
                     index_1("0.010000, 0.050000, 0.150000, 0.500000, 1.500000");
                     index_2("0.000500, 0.003400, 0.008800, 0.023100, 0.060100");
-                    values("0.037263, 0.037519, 0.037724, 0.037876, 0.037958", \
-                           "0.037198, 0.037466, 0.037668, 0.037820, 0.037902", \
-                           "0.037023, 0.037281, 0.037486, 0.037639, 0.037723", \
-                           "0.037035, 0.037282, 0.037483, 0.037633, 0.037717", \
-                           "0.038288, 0.038556, 0.038758, 0.038909, 0.038995");
+                    values("0.037276, 0.037532, 0.037737, 0.037889, 0.037989", \
+                           "0.037212, 0.037479, 0.037682, 0.037833, 0.037934", \
+                           "0.037037, 0.037295, 0.037500, 0.037653, 0.037757", \
+                           "0.037040, 0.037288, 0.037488, 0.037638, 0.037747", \
+                           "0.037614, 0.037883, 0.038084, 0.038235, 0.038355");
                 }
             }
         }

@@ -6,7 +6,7 @@
 #   min pulse width   CLK high and low, async pins low (scalars, at 0.15 ns slews)
 # Constraints are found by bisection on the edge time; every constraint point of a cell is
 # bisected at once, one deck per step (all points as separate instances), so a whole flop
-# costs about ten simulator runs for its constraints.
+# costs seven steps (a reference run and six bisection steps) for its constraints.
 # Pass criterion of a constraint point: Q crosses 50 % towards the expected value no later
 # than 10 % beyond the crossing seen with ample margin (step 0), and ends at that value.
 # All times below are 50 %-crossing times of the edges, in ns.
@@ -17,7 +17,7 @@ namespace eval char {
     # The ranges hold every constraint measured so far (tt and ss) with room to spare; a result
     # that reaches either end of its range is an error, never a table value (see ff_constraints).
     variable bisect_steps 6
-    variable bisect_ranges {setup {-0.25 1.0} recovery {-0.25 1.0} hold {-1.0 0.25} removal {-1.0 0.25}
+    variable bisect_ranges {setup {-0.125 1.125} recovery {-0.125 1.125} hold {-0.875 0.375} removal {-0.875 0.375}
                             mpw_high {0.0 1.0} mpw_low {0.0 1.0} mpw_async {0.0 1.0}}
     variable ref_margin 1.75
     # Constraint deck timeline (ns): the init clock pulse, the tested clock edge, and how long

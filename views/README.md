@@ -25,13 +25,51 @@
   `nproc`). The deck cut never depends on the machine, so the output does not either. The models are the kit's
   text for the two knurl devices only (`models.tcl`): 0.03 s of CPU to load instead of 15 s for the whole corner
   section, with the same `.meas` values to the last printed digit (measured on a knurl__sdff_1 CLK->Q deck).
-- Cost, measured: one RC-extracted flop point (17 ns transient) is about 4.4 s of CPU; a flop at one corner is
-  25 CLK->Q points plus 9 bisection steps over its 38 constraint points, about 25 CPU-minutes.
+- Cost: a flop at one corner is 25 CLK->Q decks (12.6 ns) plus 7 search steps over its constraint points
+  (7.5 ns decks), about 3 CPU-minutes; see "Flop cost" below.
 - Delays 50 %-50 %, transitions 20-80 % (slew_derate 1.0), as the kit's Liberty.
 - Internal energy: charge from the instance's own VPWR source over the edge's window, minus C*V^2 for a rising
   output (the part that charges the load).
-- Constraints: bisection (8 steps, 14 ps) on the data edge time; pass = Q crosses 50 % towards the expected value
-  no later than 10 % beyond the crossing seen with ample margin, and ends there. Constraint tables are over the
-  clock slew (0.01, 0.5, 1.5 ns), data slew 0.15 ns.
+- Constraints: one reference run at 1.75 ns margin, then bisection (6 steps) on the data edge time inside a range
+  per kind: setup/recovery -0.125..1.125 ns, hold/removal -0.875..0.375 ns, pulse widths 0..1.0 ns (19.5 ps
+  resolution, 15.6 ps for widths). A point that never passed or never failed inside its range stops the
+  characterisation (the range is wrong, not the cell); every setup and hold of sdff_1/edff_1 (tt, ss) lies at
+  least 0.3 ns inside, every width 0.2 ns. Pass = Q
+  crosses 50 % towards the expected value no later than 10 % beyond the reference run's crossing, and ends there.
+  Constraint tables are over the clock slew (0.01, 0.5, 1.5 ns), data slew 0.15 ns.
 - An enable pin (DE: low keeps Q) has no state in which its hold on the rising edge, or its setup on the falling
   edge, makes Q move: there Q starts at the expected value and a point passes when Q ends there (as for removal).
+
+## Flop cost (one flop, one corner)
+Work counted as ngspice Newton iterations (`.option acct`; machine-independent) and CPU time (user+sys of the
+whole characterisation, ngspice included) of the old and the new driver started side by side, one job each, tt.
+CPU seconds on the shared build machine move with its load (the same new sdff_1 decks took 128 s and 994 s of
+ngspice analysis time at two moments), so compare the columns of one row, not the rows of different days.
+
+| cell | driver | ngspice runs | time points | iterations | CPU s (run 1 / run 2) |
+|---|---|---:|---:|---:|---:|
+| knurl__sdff_1 | before (17 ns / 14 ns decks, 10 ps step, 9 steps) | 371 | 537 k | 1.30 M | 655 / 790 |
+| knurl__sdff_1 | now | 295 | 86 k | 0.26 M | 176 / 258 |
+| knurl__edff_1 | before | 262 | 382 k | 0.91 M | 472 / 569 |
+| knurl__edff_1 | now | 210 | 69 k | 0.20 M | 133 / 214 |
+
+Where it comes from (each measured):
+- Time steps: ngspice's largest step defaults to the `.tran` step (10 ps), so a quiet ns cost as much as an edge.
+  Constraint decks now run with a 50 ps largest step: on edff_1 tt, same search, every constraint equals the 10 ps
+  result or is one search step (19.5 ps) away (7 of 26 points), iterations per deck 3.4 x fewer; 100 ps saves only 30 % more
+  iterations and moved points by two steps, so 50 ps. CLK->Q decks keep 10 ps: at 20 ps a 60 ps fall transition
+  moves 5 %, at 50 ps a rise transition 11 % (`.meas` interpolates linearly between time points).
+- Shorter decks: the init clock pulse has 0.15 ns edges at 0.5/1.5 ns and only the tested edge has the table's
+  clock slew (a slow init pulse overlapped a slow tested edge before: non-increasing PWL times at 1.5 ns slew).
+  Constraint decks 14 -> 7.5 ns, CLK->Q decks 17 -> 12.6 ns. CLK->Q delays and transitions are unchanged to
+  0.01 %; energies change where the old windows overlapped the slow falling clock edge (1.5 ns slew row, see below).
+- Search: 7 runs per constraint point instead of 9 (range per kind, a separate reference run).
+- Rejected, measured: eight constraint points as eight instances in one deck took 766 iterations of an eight-fold
+  circuit over 218 time points (6.1 k instance-iterations against 4.9 k for eight decks) and the same netlist
+  expansion time (it is per device instance, about 0.15 s per flop), so a multi-point deck or a sweep in one run
+  saves nothing. Per run the fixed cost is that expansion; an empty deck starts in 0.00 s, the models load in 0.03 s.
+
+Liberty against the previous method (lib/ before this change, both corners): CLK->Q delays and transitions within
+0.0001 ns; setup, hold and pulse widths within 0.0234 ns (one step of each grid, 13.7 ps old and 19.5 ps new);
+internal energy within 1.8 % except the 1.5 ns clock slew row at ss (up to 22 % lower: the old rise window took
+in the start of the next, slow, falling clock edge; the row now follows the 0.5 ns row).
