@@ -36,7 +36,7 @@ $(BUILD)/results/views/lefdamage_%.res: $(BUILD)/views/kit/pinmoved/%.lef views/
 # ---- views of knurl cells ------------------------------------------------------------------
 # Cells with views: clean cells of the synthesiser (SYNTH_CELLS, mk/synth.mk).  Their layouts
 # come from build/layout/<c>/, RC netlists from the sign-off stage (build/signoff/<c>/rc/).
-# Cells with committed views.  Each flop costs about 25 CPU-minutes per corner to characterise
+# Cells with committed views.  Each flop costs about 3 CPU-minutes per corner to characterise
 # (views/README.md) and CI re-characterises every one of them to prove the committed files
 # fresh, so cells join here one by one as the CI budget is measured, not all of SYNTH_CELLS.
 VIEW_CELLS   ?= knurl__sdff_1 knurl__edff_1
