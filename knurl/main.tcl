@@ -175,7 +175,27 @@ proc knurl::place_route {pls ni ports} {
         if {$pl eq ""} continue
         foreach sd [dict get $pl sd] {
             lassign $sd t pos net con
-            if {$con} { dict lappend cpos $h,$t $pos }
+            if {$con} { dict lappend cpos $h,$t [list $pos $net] }
+        }
+    }
+    # li.5 pads: left/right ("horizontal", 0.33 wide, in the contact's own track) keeps the
+    # tracks above and below free; up/down ("vertical") takes them for three columns (for
+    # P contacts: track 7, the only way across the middle rail).  Two horizontal pads of
+    # different nets two columns apart would be 0.13 apart (< li.3); a horizontal pad
+    # beside a vertical one is 0.21 apart.  So, left to right in each row, a contact gets a
+    # horizontal pad unless a different net's contact two columns to its left has one:
+    # every second contact of a dense row then leaves track 7 (and 2, 5) free.
+    set hpadset [dict create]
+    dict for {ht cs} $cpos {
+        set prev {}
+        foreach c [lsort -integer -index 0 $cs] {
+            lassign $c pos net
+            set horiz 1
+            foreach p $prev {
+                lassign $p ppos pnet
+                if {$pos - $ppos <= 2 && $pnet ne $net} { set horiz 0 }
+            }
+            if {$horiz} { dict set hpadset $ht,$pos 1; lappend prev $c }
         }
     }
     foreach h {0 1} {
@@ -188,14 +208,12 @@ proc knurl::place_route {pls ni ports} {
             set bad [expr {($net eq "VGND" && $t eq "p") || ($net eq "VPWR" && $t eq "n")}]
             if {$bad} { error "net $net on [expr {$t eq "n" ? "an N" : "a P"}]-diffusion: the template ties only N to VGND and P to VPWR" }
             claim fixed $k $net
-            # li.5: the contact's li1 pad extends 0.08 past the licon on one pair of sides.
-            # Left/right when no other contact of the row is two columns away (the pad
-            # then stays within the node's own row); otherwise up/down, and the tracks on
-            # either side (within li.3) become the pad net's only, for three columns.
+            # li.5: the contact's li1 pad extends 0.08 past the licon on one pair of sides:
+            # left/right where chosen above (the pad stays within the node's own track);
+            # otherwise up/down, and the tracks on either side (within li.3) become the
+            # pad net's only, for three columns.
             set jc [knurl::tmpl::jcont $t]
-            set near 0
-            foreach o [dict get $cpos $h,$t] { if {$o != $pos && abs($o - $pos) <= 2} { set near 1 } }
-            if {$near} {
+            if {![dict exists $hpadset $h,$t,$pos]} {
                 foreach jb [list [expr {$jc - 1}] [expr {$jc + 1}]] {
                     if {$jb < 1} continue
                     foreach di {-1 0 1} { dict lappend blocks [knurl::route::key $h [expr {$pos + $di}] $jb] $net }
