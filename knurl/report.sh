@@ -8,12 +8,30 @@ echo "Area ratio against sky130_fd_sc_hd__fa_1 (20.02 um2). li1 wire length coun
 echo "met1 shapes are in-cell met1 pieces other than the power rails and their VPWR stubs. Time: inside Magic"
 echo "(knurl/main.tcl start to written files), Magic start-up (about 0.3 s) not included."
 echo "Library cells of cells/ appear here once they come out clean (SYNTH_CELLS in mk/synth.mk); status in knurl/README.md."
+echo "Kit equivalent: the sky130_fd_sc_hd cell of the same function and drive, its area read from the kit's LEF (SIZE)"
+echo "at run time; the target is a ratio <= 1 (edfxtp has no _2 in the kit: knurl__edff_2 is compared with edfxtp_1)."
 echo
-echo "| cell | devices | width (sites) | area (um2) | area / fa_1 | li1 route (um) | met1 route (um) | in-cell met1 shapes | time (ms) |"
-echo "|---|---|---|---|---|---|---|---|---|"
+echo "| cell | devices | width (sites) | area (um2) | area / fa_1 | kit equivalent | area / kit | li1 route (um) | met1 route (um) | in-cell met1 shapes | time (ms) |"
+echo "|---|---|---|---|---|---|---|---|---|---|---|"
+lef=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+# knurl flop -> kit cell of the same function and drive.
+kit_of() {
+    case $1 in
+        knurl__sdff_[12])  echo sky130_fd_sc_hd__sdfxtp_${1##*_} ;;
+        knurl__sdffr_[12]) echo sky130_fd_sc_hd__sdfrtp_${1##*_} ;;
+        knurl__sdffs_[12]) echo sky130_fd_sc_hd__sdfstp_${1##*_} ;;
+        knurl__edff_[12])  echo sky130_fd_sc_hd__edfxtp_1 ;;
+        knurl__sedff_[12]) echo sky130_fd_sc_hd__sedfxtp_${1##*_} ;;
+        knurl__fa_*)       echo sky130_fd_sc_hd__fa_1 ;;
+    esac
+}
+kit_area() { awk -v m="$1" '$1=="MACRO"{on=($2==m)} on&&$1=="SIZE"{printf "%.2f", $2*$4; exit}' "$lef"; }
 for m in "$@"; do
     f=${m%.mag}.metrics
     [ -f "$f" ] || continue
-    awk '{for(i=1;i<NF;i+=2) v[$i]=$(i+1);
-          printf "| %s | %s | %s | %s | %.2f | %s | %s | %s | %s |\n", v["cell"], v["devices"], v["sites"], v["area_um2"], v["area_um2"]/20.02, v["li_um"], v["m1_um"], v["met1_shapes"], v["ms"]}' "$f"
+    c=$(basename "${m%.mag}"); k=$(kit_of "$c"); ka=""
+    [ -n "$k" ] && { ka=$(kit_area "$k"); [ -n "$ka" ] || { echo "report: $k not in $lef" >&2; exit 1; }; }
+    awk -v k="${k#sky130_fd_sc_hd__}" -v ka="$ka" '{for(i=1;i<NF;i+=2) v[$i]=$(i+1);
+          r = (ka != "") ? sprintf("%.2f", v["area_um2"]/ka) : "-";
+          printf "| %s | %s | %s | %s | %.2f | %s | %s | %s | %s | %s | %s |\n", v["cell"], v["devices"], v["sites"], v["area_um2"], v["area_um2"]/20.02, (k != "") ? k " (" ka ")" : "-", r, v["li_um"], v["m1_um"], v["met1_shapes"], v["ms"]}' "$f"
 done
