@@ -60,7 +60,46 @@ netgen LVS unique match; tests in mk/synth.mk; sizes in reports/synth.md):
 tests/cases/synth inv (3 sites), nand2 (4), nor2 (4), aoi21 (6), tgmux2 (transmission-gate mux, 7),
 clkinv (clocked inverter, 5), nand3n (narrow devices, gates at 0.46 um, 5).
 
-Not yet: the full adders and the flops. Measured 2026-12-16 (KNURL_DEBUG=1 prints every attempt):
+Flops (issue 5), each also signed off (mk/signoff.mk: DRC tap/array Magic and KLayout 0, LVS, RC-extracted
+simulation tt and ss, originality); area against the kit cell of the same function in reports/synth.md:
+
+| cell | sites | area um2 | / kit | routed at | time (loaded machine) |
+|---|---|---|---|---|---|
+| knurl__sdff_1 | 18 | 45.04 | 1.71 sdfxtp_1 | pitch 2 | 34 s |
+| knurl__sdff_2 | 18 | 45.04 | 1.64 sdfxtp_2 | pitch 2 | 28 s |
+| knurl__edff_1 | 19 | 47.55 | 1.58 edfxtp_1 | pitch 2 | 84 s |
+| knurl__edff_2 | 19 | 47.55 | 1.58 edfxtp_1 | pitch 2 | 74 s |
+| knurl__sdffr_1 | 25 | 62.56 | 2.00 sdfrtp_1 | pitch 4 | 242 s |
+| knurl__sedff_1 | 27 | 67.56 | 1.86 sedfxtp_1 | pitch 4 | 224 s |
+
+What made them: left/right contact pads wherever no different net's left/right pad is two columns away
+(main.tcl; before, any contact within two columns forced up/down pads, which take tracks 5 and 7 over
+three columns: the P-contact row walled off the middle-rail crossing), the same-net gap fill repeated on
+its own fills (a notch of 0.06 x 0.08 between a fill, a pad and a bar: li.3 on the _2 flops), no pin on a
+one-node li1 island under a via (li.6), and placement 5x faster (a template constant computed once per
+run instead of per column, column orders kept across pitches, hopeless partition options not placed).
+Against issue 5's targets: every flop is still 1.6-2.0x its kit cell's area (target <= 1) and the six take
+34-242 s each (target: all ten in 60 s); `make JOBS=3 test` now takes 25 min on the loaded machine.
+
+Still failing (measured 2026-12-16, each attempt's plain router then 80 negotiation passes, 45-75 s per
+attempt, 3-4 min per cell): sdffs_1, sdffs_2, sdffr_2, sedff_2 at pitch 2, 3 and 4; negotiation ends with
+9-40 conflicts, on tracks 6-7 (the middle-rail crossing) or around the pad rows.  A net that crosses
+reaches track 7 only through a track-6 column with no other net's P contact within one column, or
+through its own P contact.  Columns free on tracks 6 and 7 in both halves, for the first placement
+(3-4 crossing nets each):
+
+| cell | pitch 2 | pitch 4 |
+|---|---|---|
+| sdffs_1 | 0 of 33 (lower half: no free track-6 column at all, a crossing net is walled in) | 3 of 45 |
+| sdffs_2 | 0 of 39 | 3 of 49 |
+| sdffr_2 | 0 of 43 | 6 of 53 |
+| sedff_2 | 0 of 41 | 4 of 55 |
+
+Tried and dropped (no cell routed): the next column-order pair after a walled failure (sdffs_1), and one
+or two spare sites at pitch 4 (sedff_2).  Next: plan crossing columns in placement (a gap in the
+P-contact row where a crossing net needs it), the same limit as for the adders below.
+
+Not yet: the full adders and the four flops above. Measured 2026-12-16 (KNURL_DEBUG=1 prints every attempt):
 fa_dpl_1 places at 16 sites with staggered pads and break filling (17 without filling, 20 at pitch 3),
 fa_srcpl_1 at 16 (18, 20); neither
 routes, also with 3 or 6 spare sites (20-24 sites, 130-190 s per attempt on the loaded machine):

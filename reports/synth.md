@@ -5,15 +5,21 @@ Area ratio against sky130_fd_sc_hd__fa_1 (20.02 um2). li1 wire length counts rou
 met1 shapes are in-cell met1 pieces other than the power rails and their VPWR stubs. Time: inside Magic
 (knurl/main.tcl start to written files), Magic start-up (about 0.3 s) not included.
 Library cells of cells/ appear here once they come out clean (SYNTH_CELLS in mk/synth.mk); status in knurl/README.md.
+Kit equivalent: the sky130_fd_sc_hd cell of the same function and drive, its area read from the kit's LEF (SIZE)
+at run time; the target is a ratio <= 1 (edfxtp has no _2 in the kit: knurl__edff_2 is compared with edfxtp_1).
 
-| cell | devices | width (sites) | area (um2) | area / fa_1 | li1 route (um) | met1 route (um) | in-cell met1 shapes | time (ms) |
-|---|---|---|---|---|---|---|---|---|
-| knurl__sdff_1 | 32 | 19 | 47.55 | 2.38 | 53.92 | 30.90 | 14 | 133703 |
-| knurl__edff_1 | 32 | 22 | 55.05 | 2.75 | 61.83 | 36.58 | 14 | 106927 |
-| inv | 2 | 3 | 7.51 | 0.38 | 2.16 | 0.00 | 0 | 50 |
-| nand2 | 4 | 4 | 10.01 | 0.50 | 8.53 | 0.91 | 1 | 728 |
-| nor2 | 4 | 4 | 10.01 | 0.50 | 6.82 | 0.00 | 0 | 1787 |
-| aoi21 | 6 | 6 | 15.01 | 0.75 | 13.54 | 0.00 | 0 | 2860 |
-| tgmux2 | 6 | 7 | 17.52 | 0.88 | 9.47 | 9.04 | 3 | 9258 |
-| clkinv | 4 | 5 | 12.51 | 0.62 | 10.82 | 0.00 | 0 | 1657 |
-| nand3n | 6 | 5 | 12.51 | 0.62 | 4.44 | 0.00 | 0 | 2692 |
+| cell | devices | width (sites) | area (um2) | area / fa_1 | kit equivalent | area / kit | li1 route (um) | met1 route (um) | in-cell met1 shapes | time (ms) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| knurl__sdff_1 | 32 | 18 | 45.04 | 2.25 | sdfxtp_1 (26.28) | 1.71 | 53.74 | 29.06 | 12 | 34355 |
+| knurl__edff_1 | 32 | 19 | 47.55 | 2.38 | edfxtp_1 (30.03) | 1.58 | 54.67 | 33.65 | 13 | 83737 |
+| knurl__sdff_2 | 34 | 18 | 45.04 | 2.25 | sdfxtp_2 (27.53) | 1.64 | 50.50 | 33.10 | 11 | 28488 |
+| knurl__edff_2 | 34 | 19 | 47.55 | 2.38 | edfxtp_1 (30.03) | 1.58 | 56.57 | 37.94 | 14 | 74243 |
+| knurl__sdffr_1 | 36 | 25 | 62.56 | 3.12 | sdfrtp_1 (31.28) | 2.00 | 77.73 | 54.80 | 17 | 242113 |
+| knurl__sedff_1 | 40 | 27 | 67.56 | 3.37 | sedfxtp_1 (36.28) | 1.86 | 77.63 | 65.02 | 20 | 223740 |
+| inv | 2 | 3 | 7.51 | 0.38 | - | - | 2.16 | 0.00 | 0 | 27 |
+| nand2 | 4 | 4 | 10.01 | 0.50 | - | - | 8.53 | 0.91 | 1 | 326 |
+| nor2 | 4 | 4 | 10.01 | 0.50 | - | - | 7.28 | 0.00 | 0 | 412 |
+| aoi21 | 6 | 6 | 15.01 | 0.75 | - | - | 13.54 | 0.00 | 0 | 1059 |
+| tgmux2 | 6 | 7 | 17.52 | 0.88 | - | - | 9.81 | 9.04 | 3 | 4818 |
+| clkinv | 4 | 5 | 12.51 | 0.62 | - | - | 10.82 | 0.00 | 0 | 992 |
+| nand3n | 6 | 5 | 12.51 | 0.62 | - | - | 4.44 | 0.00 | 0 | 1619 |
