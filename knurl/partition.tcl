@@ -98,7 +98,7 @@ namespace eval knurl::partition {
         set s2 {}
         for {set i 0} {$i < $n} {incr i} { lappend s2 [expr {$i >= $n / 2}] }
         set side ""; set bsc 1e9
-        foreach start [list $s0 [lrepeat $n 0] $s2] {
+        foreach start [list $s0 [lrepeat $n 0] $s2 [bygate $legs]] {
             set r [refine $legs $single $start]
             set sc [score $legs $single $r]
             if {$sc < $bsc} { set bsc $sc; set side $r }
@@ -109,6 +109,57 @@ namespace eval knurl::partition {
         }
         if {![llength $h0]} { return [list $h1 {}] }
         return [list $h0 $h1]
+    }
+    # A fourth start: legs grouped by gate net (an inverter's N and P, the pass gates
+    # driven by one signal), every split of the groups tried.  Single-leg moves cannot
+    # leave the half-half start when pass-transistor logic joins everything by diffusion
+    # (moving one leg first adds a crossing net); whole groups can, and keep the nets
+    # driven from one place in one half.  Scored with bit masks (one bit per net), so
+    # 2^(groups-1) assignments stay cheap; more than 14 groups: skipped (all zeros).
+    proc bygate {legs} {
+        set gnets [lsort -unique [lmap dv $legs {dict get $dv g}]]
+        set k [llength $gnets]
+        set n [llength $legs]
+        if {$k < 2 || $k > 14} { return [lrepeat $n 0] }
+        set bit [dict create]
+        foreach dv $legs {
+            foreach t {s d g} {
+                set net [dict get $dv $t]
+                if {$net in {VPWR VGND} || [dict exists $bit $net]} continue
+                dict set bit $net [expr {1 << [dict size $bit]}]
+            }
+        }
+        # Per group: N and P leg counts, mask of the nets it touches.
+        foreach g $gnets { set cn($g) 0; set cp($g) 0; set mk($g) 0 }
+        foreach dv $legs {
+            set g [dict get $dv g]
+            if {[dict get $dv type] eq "n"} { incr cn($g) } else { incr cp($g) }
+            foreach t {s d g} {
+                set net [dict get $dv $t]
+                if {[dict exists $bit $net]} { set mk($g) [expr {$mk($g) | [dict get $bit $net]}] }
+            }
+        }
+        set best 0; set bs 1e9
+        for {set m 0} {$m < (1 << ($k - 1))} {incr m} {
+            set n0 0; set p0 0; set n1 0; set p1 0; set m0 0; set m1 0
+            for {set b 0} {$b < $k} {incr b} {
+                set g [lindex $gnets $b]
+                if {($m >> $b) & 1} {
+                    incr n1 $cn($g); incr p1 $cp($g); set m1 [expr {$m1 | $mk($g)}]
+                } else {
+                    incr n0 $cn($g); incr p0 $cp($g); set m0 [expr {$m0 | $mk($g)}]
+                }
+            }
+            # The same estimate as score: wider half, then crossing nets.
+            set w [expr {max(2 * max($n0, $p0) + $n0 + $p0, 2 * max($n1, $p1) + $n1 + $p1)}]
+            set cut 0
+            for {set x [expr {$m0 & $m1}]} {$x} {set x [expr {$x & ($x - 1)}]} { incr cut }
+            set s [expr {$w * 2 + 4 * $cut}]
+            if {$s < $bs} { set bs $s; set best $m }
+        }
+        set side {}
+        foreach dv $legs { lappend side [expr {($best >> [lsearch -exact $gnets [dict get $dv g]]) & 1}] }
+        return $side
     }
     proc refine {legs single side} {
         set cur [score $legs $single $side]
