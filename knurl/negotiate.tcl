@@ -8,6 +8,8 @@
 # contact-pad blocks and other nets' pins stay hard.
 namespace eval knurl::negotiate {
     variable maxiter 80
+    # Cap of the present-congestion factor (see route below).
+    variable pfmax 20.0
 
     proc m1 {k} { string match m,* $k }
     # Nets other than NET present at key K.
@@ -226,6 +228,7 @@ namespace eval knurl::negotiate {
 
     proc route {terms fixed blocks imax termnames pinnets} {
         variable maxiter
+        variable pfmax
         variable FIXED $fixed
         set knurl::route::IMAX $imax
         set knurl::route::BLOCK $blocks
@@ -262,13 +265,48 @@ namespace eval knurl::negotiate {
                     dict incr hist $l 5; dict incr hist "m,$l" 5
                 } else { dict incr hist $k 5 }
             }
-            set pf [expr {$pf * 1.3}]
+            # The present-congestion factor grows, but is capped: unbounded (it reached 1e8
+            # after 80 passes) it makes every net minimise conflicts strictly first, so a
+            # few nets settle in a deadlock that history cannot price away (fa_dpl_1 stayed
+            # at 2-6 conflicts for 60 passes); capped, history keeps weighing in.
+            set pf [expr {min($pfmax, $pf * 1.3)}]
         }
+        if {[info exists ::env(KNURL_DEBUG)]} { dump $pres $bad }
         set nets {}
         foreach k [lrange $bad 0 3] { if {[dict exists $pres $k]} { lappend nets {*}[dict get $pres $k] } }
         error "nets [join [lsort -unique $nets] {, }]: no conflict-free route after $maxiter negotiation passes (around [lrange $bad 0 3])"
     }
 
+    # Debug map (KNURL_DEBUG=1) of the last pass: net letters as in route.tcl's map,
+    # '*' where a node holds two nets or is listed as conflicted.
+    proc dump {pres bad} {
+        upvar #0 knurl::route::IMAX IMAX
+        set nets {}
+        dict for {k ns} $pres { lappend nets {*}$ns }
+        set nets [lsort -unique $nets]
+        set sym "abcdefghijklmnopqrstuvwxyzABCDEFGHIJKLMNOPQRSTUVWXYZ0123456789"
+        set legend {}
+        foreach n $nets { lappend legend "[string index $sym [lsearch $nets $n]]=$n" }
+        set conf {}
+        foreach k $bad { if {[dict exists $pres $k]} { lappend conf "$k:[join [lsort -unique [dict get $pres $k]] /]" } }
+        puts stderr "negotiate legend: $legend\nconflicts: $conf"
+        foreach h {1 0} {
+            foreach j [expr {$h ? {1 2 3 4 5 6 7} : {7 6 5 4 3 2 1}}] {
+                set a ""; set b ""
+                for {set i 1} {$i <= $IMAX} {incr i} {
+                    foreach lay {"" m,} {
+                        set k "$lay$h,$i,$j"
+                        if {[dict exists $pres $k]} {
+                            set ns [lsort -unique [dict get $pres $k]]
+                            set c [expr {[llength $ns] > 1 || $k in $bad ? "*" : [string index $sym [lsearch $nets $ns]]}]
+                        } else { set c "." }
+                        if {$lay eq ""} { append a $c } else { append b $c }
+                    }
+                }
+                puts stderr "h$h j$j  $a   $b"
+            }
+        }
+    }
     # Pins on the legal result, with route.tcl's hard rules.
     proc finish {routes fixed pinnets} {
         set owner $fixed
