@@ -177,11 +177,15 @@ namespace eval knurl::partition {
         }
         return $side
     }
-    # Partitions worth placing: the scored best, everything in one half, and the refined
+    # Partitions worth placing: the scored best, everything in one half (small cells), and the refined
     # half-half split (the score only estimates width; main.tcl places each and keeps the
     # narrowest that routes).
     proc options {legs ni} {
-        set opts [list [split $legs $ni] [list $legs {}]]
+        set opts [list [split $legs $ni]]
+        # Everything in one half: only for small cells.  A large cell in one half is about
+        # twice as wide as split (fa_dpl_1: 34 sites against 17), so it is never the
+        # narrowest option, and ordering its 32 legs cost 23 s per pitch.
+        if {[llength $legs] <= 12} { lappend opts [list $legs {}] }
         # Small cells: every split by gate nets (all legs of a gate net on one side, so
         # N/P pairs stay together), for up to 5 gate nets.
         set gates [lsort -unique [lmap dv $legs {dict get $dv g}]]
