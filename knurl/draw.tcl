@@ -201,6 +201,7 @@ namespace eval knurl::draw {
                 set r [expr {$ism ? "m," : ""}][knurl::route::key $h [expr {$i+1}] $j]
                 if {[dict exists $owner $r] && [dict get $owner $r] eq $net} { lappend edges [list $k $r] }
             }
+            lonely_li $net $nodes $edges $owner
             foreach e $edges {
                 lassign $e a b
                 lassign [nodexy $a] xa ya
@@ -222,6 +223,54 @@ namespace eval knurl::draw {
         }
     }
     # Count of in-cell met1 shapes (connected met1 pieces, one per net segment), for the report.
+    # li.6: an li1 node that no li1 edge joins and that is no terminal (a pin reached over
+    # met1, typically) would be a 0.17 x 0.17 square, below li1 minimum area.  Stretch it
+    # along its track to li.6 / li.1 when no other net's li1 lies two columns either side
+    # (the router keeps the columns beside it clear), else across to the next track on the
+    # side whose three nodes are free; else leave it (DRC reports it).
+    variable fixed {}
+    proc lonely_li {net nodes edges owner} {
+        variable fixed
+        variable hpad
+        set deg [dict create]
+        foreach e $edges {
+            lassign $e a b
+            if {[string match m,* $a] || [string match m,* $b]} continue
+            dict incr deg $a; dict incr deg $b
+        }
+        set g [R grid]
+        set len [expr {ceil([R li.area] / [R li.w] / (2 * $g) - 1e-9) * 2 * $g}]
+        set li2 [expr {[R li.w] / 2.0}]
+        foreach k $nodes {
+            if {[string match m,* $k] || [dict exists $deg $k] || [dict exists $fixed $k]} continue
+            lassign [split $k ,] h i j
+            lassign [nodexy $k] x y
+            set other 0
+            foreach di {-2 -1 1 2} {
+                set n [knurl::route::key $h [expr {$i + $di}] $j]
+                if {[dict exists $owner $n] && [dict get $owner $n] ne $net} { set other 1 }
+                foreach t {n p} { if {[dict exists $hpad $h,$t,[expr {$i + $di}]] && [knurl::tmpl::jcont $t] == $j} { set other 1 } }
+            }
+            if {!$other} {
+                li 0 $net [expr {$x - $len / 2.0}] [expr {$y - $li2}] [expr {$x + $len / 2.0}] [expr {$y + $li2}]
+                continue
+            }
+            foreach dj {1 -1} {
+                set jn [expr {$j + $dj}]
+                if {$jn < 1 || $jn > 6} continue
+                set free 1
+                foreach di {-1 0 1} {
+                    set n [knurl::route::key $h [expr {$i + $di}] $jn]
+                    if {[dict exists $owner $n] && [dict get $owner $n] ne $net} { set free 0 }
+                }
+                if {!$free} continue
+                lassign [nodexy [knurl::route::key $h $i $jn]] xn yn
+                set y1 [expr {$yn > $y ? $y - $li2 + $len : $y + $li2 - $len}]
+                li 0 $net [expr {$x - $li2}] [expr {min($y - $li2, $y1)}] [expr {$x + $li2}] [expr {max($y + $li2, $y1)}]
+                break
+            }
+        }
+    }
     proc m1_count {routed} {
         set n 0
         dict for {net r} $routed {

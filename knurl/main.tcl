@@ -152,6 +152,7 @@ proc knurl::place_route {pls ni ports} {
     # blocks: nodes that a contact's li1 pad comes too close to (li.3) for any other net.
     set blocks [dict create]
     set knurl::draw::hpad [dict create]
+    set knurl::draw::fixed [dict create]
     set cpos [dict create 0,n {} 0,p {} 1,n {} 1,p {}]
     foreach h {0 1} {
         set pl [lindex $pls $h]
@@ -231,6 +232,7 @@ proc knurl::place_route {pls ni ports} {
             error "$err1; negotiated routing: $routed"
         }
     }
+    set knurl::draw::fixed $fixed
     set owner $fixed
     dict for {net r} $routed {
         foreach k [lindex $r 0] { dict set owner $k $net }
