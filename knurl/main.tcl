@@ -29,6 +29,7 @@ proc knurl::run {spice out} {
         set opts {}
         foreach halves [knurl::partition::options $legs $ni] {
             set cands {}
+            set devs {}
             set w 0
             foreach h {0 1} {
                 set hl [lindex $halves $h]
@@ -37,14 +38,15 @@ proc knurl::run {spice out} {
                 set c [expr {[llength $hl] ? [knurl::order::best $nd $pd $ni] : [list {}]}]
                 if {[lindex $c 0] ne ""} { set w [expr {max($w, [dict get [lindex $c 0] width])}] }
                 lappend cands $c
+                lappend devs [list $nd $pd]
             }
-            lappend opts [list $w [llength $opts] $cands]
+            lappend opts [list $w [llength $opts] $cands $devs]
         }
         # Attempts: each option at its own width and with one or two spare sites (room for
         # detours), narrowest first.
         set tries {}
         foreach opt $opts {
-            foreach extra {0 1 2} { lappend tries [list [expr {[lindex $opt 0] + $extra}] [lindex $opt 1] $extra [lindex $opt 2]] }
+            foreach extra {0 1 2} { lappend tries [list [expr {[lindex $opt 0] + $extra}] [lindex $opt 1] $extra [lindex $opt 2] [lindex $opt 3]] }
         }
         set opts [lsort -integer -index 0 [lsort -integer -index 2 [lsort -integer -index 1 $tries]]]
         foreach opt $opts {
@@ -70,6 +72,22 @@ proc knurl::run {spice out} {
                 }
                 if {$ok} { set done 1; break }
                 if {$firsterr eq ""} { set firsterr $res }
+                # Large cells: spread where the negotiation left its conflicts (free columns
+                # before the gates there) and try again, twice at most.
+                if {[llength $legs] > 12} {
+                    set pl2 [list [lindex $cands 0 $a] [lindex $cands 1 $b]]
+                    for {set sp 1} {$sp <= 2 && !$done} {incr sp} {
+                        set pl2 [knurl::spread $pl2 [lindex $opt 4] $ni $knurl::negotiate::lastbad]
+                        if {$pl2 eq ""} break
+                        set t1 [::tcl::clock::milliseconds]
+                        set ok [expr {![catch {knurl::place_route $pl2 $ni $ports} res]}]
+                        if {[info exists ::env(KNURL_DEBUG)]} {
+                            puts stderr "knurl: try pitch $pitch spread $sp width [expr {max([dict get [lindex $pl2 0] width], [dict get [lindex $pl2 1] width])}]: [expr {$ok ? "routed" : "failed"}] in [expr {[::tcl::clock::milliseconds] - $t1}] ms"
+                        }
+                        if {$ok} { set done 1 }
+                    }
+                    if {$done} break
+                }
             }
             if {$done} break
             # Large cells: only the narrowest partition.
@@ -141,6 +159,36 @@ proc knurl::run {spice out} {
     foreach ext {mag gds metrics} { file rename -force $tmp/$cell.$ext $out/$cell.$ext }
     file delete -force $tmp
     puts "knurl: $cell: $W sites ([format %.2f $Wum] x [knurl::tmpl cell.h] um), [llength $legs] devices, $ms ms -> $out/$cell.mag"
+}
+# Re-place both halves with two free columns before every gate next to a conflicted node
+# of the last failed negotiation (conflicted keys h,i,j or m,h,i,j).  Returns "" when there
+# is nothing to spread.
+proc knurl::spread {pls devs ni bad} {
+    if {![llength $bad]} { return "" }
+    set out {}
+    foreach h {0 1} {
+        set pl [lindex $pls $h]
+        if {$pl eq ""} { lappend out $pl; continue }
+        set gaps [dict create]
+        if {[dict exists $pl gaps]} { set gaps [dict get $pl gaps] }
+        set gs [lmap gt [dict get $pl gates] { lindex $gt 0 }]
+        foreach k $bad {
+            set f [split [string map {m, ""} $k] ,]
+            if {[lindex $f 0] != $h} continue
+            set i [lindex $f 1]
+            # The first gate at or right of the conflict (or the last gate).
+            set ci [expr {[llength $gs] - 1}]
+            for {set c 0} {$c < [llength $gs]} {incr c} { if {[lindex $gs $c] >= $i} { set ci $c; break } }
+            dict set gaps $ci 2
+        }
+        set knurl::place::gaps $gaps
+        lassign [lindex $devs $h] nd pd
+        set np [knurl::place::columns [dict get $pl cols] $nd $pd $ni]
+        set knurl::place::gaps {}
+        dict set np gaps $gaps
+        lappend out $np
+    }
+    return $out
 }
 proc knurl::place_route {pls ni ports} {
     set W 0

@@ -8,6 +8,8 @@
 # contact-pad blocks and other nets' pins stay hard.
 namespace eval knurl::negotiate {
     variable maxiter 80
+    # Conflicted keys of the last pass of a failed negotiation (main.tcl spreads there).
+    variable lastbad {}
     # Cap of the present-congestion factor (see route below).
     variable pfmax 20.0
 
@@ -229,6 +231,7 @@ namespace eval knurl::negotiate {
     proc route {terms fixed blocks imax termnames pinnets} {
         variable maxiter
         variable pfmax
+        variable lastbad {}
         variable FIXED $fixed
         set knurl::route::IMAX $imax
         set knurl::route::BLOCK $blocks
@@ -271,6 +274,7 @@ namespace eval knurl::negotiate {
             # at 2-6 conflicts for 60 passes); capped, history keeps weighing in.
             set pf [expr {min($pfmax, $pf * 1.3)}]
         }
+        variable lastbad $bad
         if {[info exists ::env(KNURL_DEBUG)]} { dump $pres $bad }
         set nets {}
         foreach k [lrange $bad 0 3] { if {[dict exists $pres $k]} { lappend nets {*}[dict get $pres $k] } }

@@ -20,6 +20,9 @@ namespace eval knurl::place {
     # Staggered pads (template.tcl ypc_high): when set, two neighbouring gates may be 2
     # columns (0.46 um) apart if one of them has its pad in the high tier.
     variable stagger 0
+    # Free columns added before a gate (dict: column index in the aligned order -> extra
+    # columns), set by main.tcl where a failed routing attempt left its conflicts.
+    variable gaps {}
     # Can the gate of column c take a high pad?  Its P diffusion, and the P diffusion
     # around it (sd regions are as wide as the wider of their two legs), must stay
     # licon.9 + psdm.5a clear of the raised contact.
@@ -70,6 +73,8 @@ namespace eval knurl::place {
                     set g [expr {max($g, [dict get $s g] + 5)}]
                 }
             }
+            variable gaps
+            if {[dict exists $gaps $ci]} { incr g [dict get $gaps $ci] }
             # A gate that did not need the pitch-2 slot keeps the low pad.
             if {$tier && $g - $lastany >= $pitch} { set tier 0 }
             set gnet ""
