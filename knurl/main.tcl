@@ -76,8 +76,13 @@ proc knurl::run {spice out} {
                 # before the gates there) and try again, twice at most.
                 if {[llength $legs] > 12} {
                     set pl2 [list [lindex $cands 0 $a] [lindex $cands 1 $b]]
+                    # An attempt that failed before negotiating (a terminal boxed in) leaves
+                    # no conflicts: spread again around the previous ones, now read against
+                    # the spread placement (its gates there are further right: more room).
+                    set bad {}
                     for {set sp 1} {$sp <= 2 && !$done} {incr sp} {
-                        set pl2 [knurl::spread $pl2 [lindex $opt 4] $ni $knurl::negotiate::lastbad]
+                        if {[llength $knurl::negotiate::lastbad]} { set bad $knurl::negotiate::lastbad }
+                        set pl2 [knurl::spread $pl2 [lindex $opt 4] $ni $bad]
                         if {$pl2 eq ""} break
                         set t1 [::tcl::clock::milliseconds]
                         set ok [expr {![catch {knurl::place_route $pl2 $ni $ports} res]}]
