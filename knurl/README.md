@@ -58,29 +58,41 @@ other mcon within ct.2, so OpenROAD can drop a via on it.
 Clean (Magic full DRC 0 and kit KLayout deck 0, each between kit taps and in an abutment array,
 netgen LVS unique match; tests in mk/synth.mk; sizes in reports/synth.md):
 tests/cases/synth inv (3 sites), nand2 (4), nor2 (4), aoi21 (6), tgmux2 (transmission-gate mux, 7),
-clkinv (clocked inverter, 5), nand3n (narrow devices, gates at 0.46 um, 5).
+clkinv (clocked inverter, 5), nand3n (narrow devices, gates at 0.46 um, 5); library cells
+knurl__sdff_1 (19), knurl__edff_1 (22), knurl__fa_srcpl_1 (23 sites, 57.6 um2 = 2.88 x fa_1) and
+knurl__fa_dpl_1 (27 sites, 67.6 um2 = 3.37 x fa_1); both adders also signed off (RC-extracted sim
+tt/ss, originality). Target 8 sites: not met.
 
-Not yet: the full adders and the flops. Measured 2026-12-16 (KNURL_DEBUG=1 prints every attempt):
-fa_dpl_1 places at 16 sites with staggered pads and break filling (17 without filling, 20 at pitch 3),
-fa_srcpl_1 at 16 (18, 20); neither
-routes, also with 3 or 6 spare sites (20-24 sites, 130-190 s per attempt on the loaded machine):
-negotiation stops at a few nets fighting around the middle-rail crossings (track 7) and the pad rows.
-The full retry chain (pitch 2, 3, 4 at 16, 20, 24-25 sites) fails too, each time around tracks 6-7 of
-the lower half: the capacity to cross the middle rail, not the width, is what stops the adders now.
-Why still 16-18 sites (fa_dpl_1, best order per half): 9-12 gate columns per half, of which only 4-7
-hold an N and a P gate (pass-transistor logic: N and P gates of one column rarely share a net), only
-3-4 pads can go high (the 1.0 um P legs of the four inverters forbid high pads next to them), and 3-4
-diffusion breaks per half cost 5 columns each (difftap.3 between end contacts). Next steps, in order:
-- fewer or cheaper breaks first (the largest cost: fa_dpl_1's upper half has gates at columns
-  3 5 | 10 12 14 | 19 | 22 | 27 29, three breaks of 5 columns);
-- split columns (an N and a P gate of different nets in one column: N pad low at 1.165, P pad at 1.705 =
-  low pad + pad height + poly.2, P legs <= 0.46) were tried and dropped: a split column needs pitch 3
-  on both sides, so it rarely beats two staggered columns, and no case nor either adder chose it;
-- for the breaks: order.tcl now also tries an alignment that emits the other row's unmatched gates
-  where one row breaks (fill, when it keeps the LCS length): 17 -> 16 and 18 -> 16 sites; next, keep
-  the wide inverter legs at chain ends, away from narrow runs, and search orders for fewer breaks;
-- first for routing: more capacity across the middle rail (a crossing needs track 7 in both halves,
-  every second column at most, next to the P contacts and VPWR stubs of track 6), e.g. met1 crossings
-  over the rail are impossible (it is met1), so li1 under it must be planned, or a partition that
-  keeps nets in one half; staggered pads also block j2..j5 locally;
-- then route the adders; the flops follow.
+How the adders got routed, measured 2026-12-16 (KNURL_DEBUG=1 prints every attempt and, on a
+failed negotiation, the last pass as a map with its conflicts):
+- Partition: single-leg FM moves could not leave the half-half start (pass-transistor logic joins
+  every leg by diffusion, so moving one leg first adds a crossing net): 8 nets crossed the middle
+  rail. A start that groups legs by gate net and scores every split of the groups puts inverters
+  A/B + XOR/XNOR + nand/nor in one half, CIN inverter + sum/carry muxes + output inverters in the
+  other: 4 crossing nets (x xn nand nor), both adders.
+- Negotiation: the present-congestion factor grew 1.3x per pass without bound (1e8 at pass 80);
+  nets then minimise conflicts strictly first and a few deadlock (fa_dpl_1 at pitch 4 sat at 2-6
+  conflicts for 60 passes). Capped at 20: 0 conflicts at pass 54, fa_dpl_1 routes at pitch 4.
+- Spread: free columns at the right edge do not help (fa_srcpl_1 pitch 3 + 3 spare sites: 36-60
+  conflicts, worse), nor more width everywhere (pitch 5, 26 sites: 16-33 conflicts), more passes
+  (160: 10-16), other order pairs, or choosing the pair whose crossing nets' terminals line up
+  across the halves. What works: two free columns before each gate next to a node the failed
+  negotiation left conflicted, then route again (twice per pitch). fa_srcpl_1: pitch 2 placed at
+  17 sites, spread to 23, routed.
+- li.6: a pin reached over met1 could be a lone 0.17 x 0.17 li1 square; draw.tcl stretches it.
+- fa_dpl_1: pitch 2 (17 sites) fails at once (a contact of nand boxed in by other terminals, so no
+  conflict list to spread around); pitch 3 (21) ends at 38-57 conflicts, spread to 28 still fails;
+  pitch 4 (27) routes.
+- Time on the shared machine: fa_dpl_1 about 220-330 s, fa_srcpl_1 about 110 s (sdff_1 70-95 s,
+  edff_1 100 s). A negotiation attempt costs 40-90 s (80 passes of about 1 s in Tcl); ordering
+  7-12 s per half and pitch. The one-half option is no longer placed for cells over 12 legs (it
+  cost 23 s per pitch and is never the narrowest).
+
+Next steps, in order:
+- fa_dpl_1 narrower: a placement rule that keeps every contact reachable (pitch 2 dies with a boxed-in
+  terminal before negotiating), then the spread rule applies there too; spread at pitch 3 by one
+  column instead of two;
+- speed: negotiation reroutes every net on every pass; rerouting only nets touching conflicts, and
+  stopping an attempt whose conflicts have not fallen for 20 passes, would cut minutes;
+- area: fewer or cheaper diffusion breaks (3-4 per half at 5 columns each); the 8-site target
+  needs a different template idea, not more search;
