@@ -9,6 +9,8 @@ foreach stage {template netlist fold order place route negotiate partition draw}
     source $root/knurl/$stage.tcl
 }
 
+# Contact pad rule of the current attempt (see place_route).
+namespace eval knurl { variable padrule alternate }
 proc knurl::run {spice out} {
     set t0 [::tcl::clock::milliseconds]
     set nl [knurl::netlist::read $spice]
@@ -22,7 +24,8 @@ proc knurl::run {spice out} {
     # Small cells have many cheap alternatives: negotiate briefly on each.
     set knurl::negotiate::maxiter [expr {[llength $legs] > 12 ? 80 : 15}]
     # Pitch 2 = staggered pads (0.46 um where the pads allow it, else 0.69).
-    foreach pitch {2 3 4} {
+    foreach {pitch padrule} {2 alternate 2 sparse 3 alternate 3 sparse 4 alternate 4 sparse} {
+        set knurl::padrule $padrule
         set knurl::place::stagger [expr {$pitch == 2}]
         set knurl::place::pitch [expr {max(3, $pitch)}]
         # Each partition option placed; the narrowest (by its best column order) first.
@@ -85,7 +88,7 @@ proc knurl::run {spice out} {
                 set t1 [::tcl::clock::milliseconds]
                 set ok [expr {![catch {knurl::place_route [list [lindex $cands 0 $a] [lindex $cands 1 $b]] $ni $ports} res]}]
                 if {[info exists ::env(KNURL_DEBUG)]} {
-                    puts stderr "knurl: try pitch $pitch width [lindex $opt 0] (+[lindex $opt 2] spare) pair $a $b: [expr {$ok ? "routed" : "failed"}] in [expr {[::tcl::clock::milliseconds] - $t1}] ms"
+                    puts stderr "knurl: try pitch $pitch $padrule width [lindex $opt 0] (+[lindex $opt 2] spare) pair $a $b: [expr {$ok ? "routed" : "failed"}] in [expr {[::tcl::clock::milliseconds] - $t1}] ms"
                 }
                 if {$ok} { set done 1; break }
                 if {$firsterr eq ""} { set firsterr $res }
@@ -104,7 +107,8 @@ proc knurl::run {spice out} {
                         set t1 [::tcl::clock::milliseconds]
                         set ok [expr {![catch {knurl::place_route $pl2 $ni $ports} res]}]
                         if {[info exists ::env(KNURL_DEBUG)]} {
-                            puts stderr "knurl: try pitch $pitch spread $sp width [expr {max([dict get [lindex $pl2 0] width], [dict get [lindex $pl2 1] width])}]: [expr {$ok ? "routed" : "failed"}] in [expr {[::tcl::clock::milliseconds] - $t1}] ms"
+                            puts stderr "knurl: try pitch $pitch $padrule spread $sp width [expr {max([dict get [lindex $pl2 0] width], [dict get [lindex $pl2 1] width])}]: [expr {$ok ? "routed" : "failed"}] in [expr {[::tcl::clock::milliseconds] - $t1}] ms"
+                            if {!$ok} { puts stderr "knurl:   $res" }
                         }
                         if {$ok} { set done 1 }
                     }
@@ -239,15 +243,23 @@ proc knurl::place_route {pls ni ports} {
     # beside a vertical one is 0.21 apart.  So, left to right in each row, a contact gets a
     # horizontal pad unless a different net's contact two columns to its left has one:
     # every second contact of a dense row then leaves track 7 (and 2, 5) free.
+    # That is the "alternate" pad rule.  The "sparse" rule gives a horizontal pad only to a
+    # contact with no other contact within two columns: fewer horizontal pads, but the
+    # vertical ones then free the contact's own track at its neighbours; some cells (the
+    # SR-CPL adder) route only under it, the flops only under "alternate": main.tcl tries both.
     set hpadset [dict create]
     dict for {ht cs} $cpos {
         set prev {}
         foreach c [lsort -integer -index 0 $cs] {
             lassign $c pos net
             set horiz 1
-            foreach p $prev {
-                lassign $p ppos pnet
-                if {$pos - $ppos <= 2 && $pnet ne $net} { set horiz 0 }
+            if {$knurl::padrule eq "sparse"} {
+                foreach o $cs { set o [lindex $o 0]; if {$o != $pos && abs($o - $pos) <= 2} { set horiz 0 } }
+            } else {
+                foreach p $prev {
+                    lassign $p ppos pnet
+                    if {$pos - $ppos <= 2 && $pnet ne $net} { set horiz 0 }
+                }
             }
             if {$horiz} { dict set hpadset $ht,$pos 1; lappend prev $c }
         }
