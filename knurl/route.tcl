@@ -268,32 +268,17 @@ namespace eval knurl::route {
             }
         }
         # A pin reached from met1 through a via is an li1 island of one node (0.17 x 0.17,
-        # below li.6's 0.0561 um2).  draw.tcl stretches it along its track, which needs the
-        # two columns either side free of other nets: such a target is taken only when they
-        # are free, and they are then claimed for the net (later nets keep out); otherwise
-        # it is dropped and the next tried.  When every target is so dropped, the first one
-        # is taken after all: draw.tcl may still widen it across onto a free neighbour track
-        # (and sign-off DRC judges the result).
+        # below li.6's 0.0561 um2): such a target is dropped and the next tried.  When every
+        # target is so dropped, the first is taken after all: draw.tcl stretches the island
+        # (lonely_li) where its track or the next one has room, and sign-off DRC judges it.
         set first ""
         while 1 {
             set path [dijkstra $net $nodes $targets owner {}]
             if {$path eq "" && $first ne ""} { set path $first; break }
             if {$path eq ""} { error "net $net: no free li1 track crossing for its pin" }
             if {[llength $path] < 2 || ![m1 [lindex $path end-1]]} break
-            set end [lindex $path end]
-            lassign [split $end ,] h i j
-            set side {}
-            foreach di {-2 -1 1 2} {
-                set n [key $h [expr {$i + $di}] $j]
-                if {$i + $di < 1 || $i + $di > $IMAX || ![usable owner $n $net]} { set side ""; break }
-                lappend side $n
-            }
-            if {[llength $side] == 4} {
-                foreach n $side { if {![dict exists $owner $n]} { dict set owner $n $net } }
-                break
-            }
             if {$first eq ""} { set first $path }
-            set targets [lsearch -all -inline -not -exact $targets $end]
+            set targets [lsearch -all -inline -not -exact $targets [lindex $path end]]
         }
         set edges [lindex $routed 1]; set prev ""
         foreach k $path {
