@@ -46,6 +46,21 @@ namespace eval knurl::draw {
     # Fills are themselves shapes of the net: a fill can leave a notch narrower than the
     # spacing against another shape or fill (e.g. a contact pad, a route bar and the fill
     # between two nodes meeting at one corner), so fill again until nothing changes.
+    # A fill closer than the spacing to another net's shape would trade a notch for a
+    # spacing error (fills of fills can reach a neighbour's wire): it is not drawn.
+    proc near_other {f net rects s} {
+        lassign $f fx0 fy0 fx1 fy1
+        foreach r $rects {
+            lassign $r rn x0 y0 x1 y1
+            if {$rn eq $net} continue
+            set dx [expr {max($x0 - $fx1, $fx0 - $x1)}]
+            set dy [expr {max($y0 - $fy1, $fy0 - $y1)}]
+            if {$dx < 0} { set dx 0 }
+            if {$dy < 0} { set dy 0 }
+            if {hypot($dx, $dy) < $s - 1e-6} { return 1 }
+        }
+        return 0
+    }
     proc gapfill {rects s layer} {
         set bynet [dict create]
         foreach r $rects { dict lappend bynet [lindex $r 0] [lrange $r 1 end] }
@@ -69,6 +84,7 @@ namespace eval knurl::draw {
                         if {$dy > 0} { set fy0 [expr {min($ay1,$by1)}]; set fy1 [expr {max($ay0,$by0)}] } else { set fy0 [expr {max($ay0,$by0)}]; set fy1 [expr {min($ay1,$by1)}] }
                         set f [list [format %.3f $fx0] [format %.3f $fy0] [format %.3f $fx1] [format %.3f $fy1]]
                         if {[dict exists $seen $f]} continue
+                        if {[near_other $f $net $rects $s]} continue
                         dict set seen $f 1
                         lappend added $f
                     }
