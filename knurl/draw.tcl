@@ -46,6 +46,21 @@ namespace eval knurl::draw {
     # Fills are themselves shapes of the net: a fill can leave a notch narrower than the
     # spacing against another shape or fill (e.g. a contact pad, a route bar and the fill
     # between two nodes meeting at one corner), so fill again until nothing changes.
+    # A fill closer than the spacing to another net's shape would trade a notch for a
+    # spacing error (fills of fills can reach a neighbour's wire): it is not drawn.
+    proc near_other {f net rects s} {
+        lassign $f fx0 fy0 fx1 fy1
+        foreach r $rects {
+            lassign $r rn x0 y0 x1 y1
+            if {$rn eq $net} continue
+            set dx [expr {max($x0 - $fx1, $fx0 - $x1)}]
+            set dy [expr {max($y0 - $fy1, $fy0 - $y1)}]
+            if {$dx < 0} { set dx 0 }
+            if {$dy < 0} { set dy 0 }
+            if {hypot($dx, $dy) < $s - 1e-6} { return 1 }
+        }
+        return 0
+    }
     proc gapfill {rects s layer} {
         set bynet [dict create]
         foreach r $rects { dict lappend bynet [lindex $r 0] [lrange $r 1 end] }
@@ -69,6 +84,7 @@ namespace eval knurl::draw {
                         if {$dy > 0} { set fy0 [expr {min($ay1,$by1)}]; set fy1 [expr {max($ay0,$by0)}] } else { set fy0 [expr {max($ay0,$by0)}]; set fy1 [expr {min($ay1,$by1)}] }
                         set f [list [format %.3f $fx0] [format %.3f $fy0] [format %.3f $fx1] [format %.3f $fy1]]
                         if {[dict exists $seen $f]} continue
+                        if {[near_other $f $net $rects $s]} continue
                         dict set seen $f 1
                         lappend added $f
                     }
@@ -215,6 +231,7 @@ namespace eval knurl::draw {
                 set r [expr {$ism ? "m," : ""}][knurl::route::key $h [expr {$i+1}] $j]
                 if {[dict exists $owner $r] && [dict get $owner $r] eq $net} { lappend edges [list $k $r] }
             }
+            lonely_li $net $nodes $edges $owner
             foreach e $edges {
                 lassign $e a b
                 lassign [nodexy $a] xa ya
@@ -236,6 +253,54 @@ namespace eval knurl::draw {
         }
     }
     # Count of in-cell met1 shapes (connected met1 pieces, one per net segment), for the report.
+    # li.6: an li1 node that no li1 edge joins and that is no terminal (a pin reached over
+    # met1, typically) would be a 0.17 x 0.17 square, below li1 minimum area.  Stretch it
+    # along its track to li.6 / li.1 when no other net's li1 lies two columns either side
+    # (the router keeps the columns beside it clear), else across to the next track on the
+    # side whose three nodes are free; else leave it (DRC reports it).
+    variable fixed {}
+    proc lonely_li {net nodes edges owner} {
+        variable fixed
+        variable hpad
+        set deg [dict create]
+        foreach e $edges {
+            lassign $e a b
+            if {[string match m,* $a] || [string match m,* $b]} continue
+            dict incr deg $a; dict incr deg $b
+        }
+        set g [R grid]
+        set len [expr {ceil([R li.area] / [R li.w] / (2 * $g) - 1e-9) * 2 * $g}]
+        set li2 [expr {[R li.w] / 2.0}]
+        foreach k $nodes {
+            if {[string match m,* $k] || [dict exists $deg $k] || [dict exists $fixed $k]} continue
+            lassign [split $k ,] h i j
+            lassign [nodexy $k] x y
+            set other 0
+            foreach di {-2 -1 1 2} {
+                set n [knurl::route::key $h [expr {$i + $di}] $j]
+                if {[dict exists $owner $n] && [dict get $owner $n] ne $net} { set other 1 }
+                foreach t {n p} { if {[dict exists $hpad $h,$t,[expr {$i + $di}]] && [knurl::tmpl::jcont $t] == $j} { set other 1 } }
+            }
+            if {!$other} {
+                li 0 $net [expr {$x - $len / 2.0}] [expr {$y - $li2}] [expr {$x + $len / 2.0}] [expr {$y + $li2}]
+                continue
+            }
+            foreach dj {1 -1} {
+                set jn [expr {$j + $dj}]
+                if {$jn < 1 || $jn > 6} continue
+                set free 1
+                foreach di {-1 0 1} {
+                    set n [knurl::route::key $h [expr {$i + $di}] $jn]
+                    if {[dict exists $owner $n] && [dict get $owner $n] ne $net} { set free 0 }
+                }
+                if {!$free} continue
+                lassign [nodexy [knurl::route::key $h $i $jn]] xn yn
+                set y1 [expr {$yn > $y ? $y - $li2 + $len : $y + $li2 - $len}]
+                li 0 $net [expr {$x - $li2}] [expr {min($y - $li2, $y1)}] [expr {$x + $li2}] [expr {max($y + $li2, $y1)}]
+                break
+            }
+        }
+    }
     proc m1_count {routed} {
         set n 0
         dict for {net r} $routed {

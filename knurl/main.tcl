@@ -9,6 +9,8 @@ foreach stage {template netlist fold order place route negotiate partition draw}
     source $root/knurl/$stage.tcl
 }
 
+# Contact pad rule of the current attempt (see place_route).
+namespace eval knurl { variable padrule alternate }
 proc knurl::run {spice out} {
     set t0 [::tcl::clock::milliseconds]
     set nl [knurl::netlist::read $spice]
@@ -22,7 +24,8 @@ proc knurl::run {spice out} {
     # Small cells have many cheap alternatives: negotiate briefly on each.
     set knurl::negotiate::maxiter [expr {[llength $legs] > 12 ? 80 : 15}]
     # Pitch 2 = staggered pads (0.46 um where the pads allow it, else 0.69).
-    foreach pitch {2 3 4} {
+    foreach {pitch padrule} {2 alternate 2 sparse 3 alternate 3 sparse 4 alternate 4 sparse} {
+        set knurl::padrule $padrule
         set knurl::place::stagger [expr {$pitch == 2}]
         set knurl::place::pitch [expr {max(3, $pitch)}]
         # Each partition option placed; the narrowest (by its best column order) first.
@@ -42,6 +45,7 @@ proc knurl::run {spice out} {
                 if {$lb > $wbest} continue
             }
             set cands {}
+            set devs {}
             set w 0
             foreach h {0 1} {
                 set hl [lindex $halves $h]
@@ -50,8 +54,9 @@ proc knurl::run {spice out} {
                 set c [expr {[llength $hl] ? [knurl::order::best $nd $pd $ni] : [list {}]}]
                 if {[lindex $c 0] ne ""} { set w [expr {max($w, [dict get [lindex $c 0] width])}] }
                 lappend cands $c
+                lappend devs [list $nd $pd]
             }
-            lappend opts [list $w [llength $opts] $cands]
+            lappend opts [list $w [llength $opts] $cands $devs]
             if {$wbest eq "" || $w < $wbest} { set wbest $w }
         }
         if {[info exists ::env(KNURL_DEBUG)]} {
@@ -61,7 +66,7 @@ proc knurl::run {spice out} {
         # detours), narrowest first.
         set tries {}
         foreach opt $opts {
-            foreach extra {0 1 2} { lappend tries [list [expr {[lindex $opt 0] + $extra}] [lindex $opt 1] $extra [lindex $opt 2]] }
+            foreach extra {0 1 2} { lappend tries [list [expr {[lindex $opt 0] + $extra}] [lindex $opt 1] $extra [lindex $opt 2] [lindex $opt 3]] }
         }
         set opts [lsort -integer -index 0 [lsort -integer -index 2 [lsort -integer -index 1 $tries]]]
         foreach opt $opts {
@@ -83,10 +88,32 @@ proc knurl::run {spice out} {
                 set t1 [::tcl::clock::milliseconds]
                 set ok [expr {![catch {knurl::place_route [list [lindex $cands 0 $a] [lindex $cands 1 $b]] $ni $ports} res]}]
                 if {[info exists ::env(KNURL_DEBUG)]} {
-                    puts stderr "knurl: try pitch $pitch width [lindex $opt 0] (+[lindex $opt 2] spare) pair $a $b: [expr {$ok ? "routed" : "failed"}] in [expr {[::tcl::clock::milliseconds] - $t1}] ms"
+                    puts stderr "knurl: try pitch $pitch $padrule width [lindex $opt 0] (+[lindex $opt 2] spare) pair $a $b: [expr {$ok ? "routed" : "failed"}] in [expr {[::tcl::clock::milliseconds] - $t1}] ms"
                 }
                 if {$ok} { set done 1; break }
                 if {$firsterr eq ""} { set firsterr $res }
+                # Large cells: spread where the negotiation left its conflicts (free columns
+                # before the gates there) and try again, twice at most.
+                if {[llength $legs] > 12} {
+                    set pl2 [list [lindex $cands 0 $a] [lindex $cands 1 $b]]
+                    # An attempt that failed before negotiating (a terminal boxed in) leaves
+                    # no conflicts: spread again around the previous ones, now read against
+                    # the spread placement (its gates there are further right: more room).
+                    set bad {}
+                    for {set sp 1} {$sp <= 2 && !$done} {incr sp} {
+                        if {[llength $knurl::negotiate::lastbad]} { set bad $knurl::negotiate::lastbad }
+                        set pl2 [knurl::spread $pl2 [lindex $opt 4] $ni $bad]
+                        if {$pl2 eq ""} break
+                        set t1 [::tcl::clock::milliseconds]
+                        set ok [expr {![catch {knurl::place_route $pl2 $ni $ports} res]}]
+                        if {[info exists ::env(KNURL_DEBUG)]} {
+                            puts stderr "knurl: try pitch $pitch $padrule spread $sp width [expr {max([dict get [lindex $pl2 0] width], [dict get [lindex $pl2 1] width])}]: [expr {$ok ? "routed" : "failed"}] in [expr {[::tcl::clock::milliseconds] - $t1}] ms"
+                            if {!$ok} { puts stderr "knurl:   $res" }
+                        }
+                        if {$ok} { set done 1 }
+                    }
+                    if {$done} break
+                }
             }
             if {$done} break
             # Large cells: only the narrowest partition.
@@ -159,6 +186,36 @@ proc knurl::run {spice out} {
     file delete -force $tmp
     puts "knurl: $cell: $W sites ([format %.2f $Wum] x [knurl::tmpl cell.h] um), [llength $legs] devices, $ms ms -> $out/$cell.mag"
 }
+# Re-place both halves with two free columns before every gate next to a conflicted node
+# of the last failed negotiation (conflicted keys h,i,j or m,h,i,j).  Returns "" when there
+# is nothing to spread.
+proc knurl::spread {pls devs ni bad} {
+    if {![llength $bad]} { return "" }
+    set out {}
+    foreach h {0 1} {
+        set pl [lindex $pls $h]
+        if {$pl eq ""} { lappend out $pl; continue }
+        set gaps [dict create]
+        if {[dict exists $pl gaps]} { set gaps [dict get $pl gaps] }
+        set gs [lmap gt [dict get $pl gates] { lindex $gt 0 }]
+        foreach k $bad {
+            set f [split [string map {m, ""} $k] ,]
+            if {[lindex $f 0] != $h} continue
+            set i [lindex $f 1]
+            # The first gate at or right of the conflict (or the last gate).
+            set ci [expr {[llength $gs] - 1}]
+            for {set c 0} {$c < [llength $gs]} {incr c} { if {[lindex $gs $c] >= $i} { set ci $c; break } }
+            dict set gaps $ci 2
+        }
+        set knurl::place::gaps $gaps
+        lassign [lindex $devs $h] nd pd
+        set np [knurl::place::columns [dict get $pl cols] $nd $pd $ni]
+        set knurl::place::gaps {}
+        dict set np gaps $gaps
+        lappend out $np
+    }
+    return $out
+}
 proc knurl::place_route {pls ni ports} {
     set W 0
     foreach pl $pls { if {$pl ne ""} { set W [expr {max($W, [dict get $pl width])}] } }
@@ -169,13 +226,42 @@ proc knurl::place_route {pls ni ports} {
     # blocks: nodes that a contact's li1 pad comes too close to (li.3) for any other net.
     set blocks [dict create]
     set knurl::draw::hpad [dict create]
+    set knurl::draw::fixed [dict create]
     set cpos [dict create 0,n {} 0,p {} 1,n {} 1,p {}]
     foreach h {0 1} {
         set pl [lindex $pls $h]
         if {$pl eq ""} continue
         foreach sd [dict get $pl sd] {
             lassign $sd t pos net con
-            if {$con} { dict lappend cpos $h,$t $pos }
+            if {$con} { dict lappend cpos $h,$t [list $pos $net] }
+        }
+    }
+    # li.5 pads: left/right ("horizontal", 0.33 wide, in the contact's own track) keeps the
+    # tracks above and below free; up/down ("vertical") takes them for three columns (for
+    # P contacts: track 7, the only way across the middle rail).  Two horizontal pads of
+    # different nets two columns apart would be 0.13 apart (< li.3); a horizontal pad
+    # beside a vertical one is 0.21 apart.  So, left to right in each row, a contact gets a
+    # horizontal pad unless a different net's contact two columns to its left has one:
+    # every second contact of a dense row then leaves track 7 (and 2, 5) free.
+    # That is the "alternate" pad rule.  The "sparse" rule gives a horizontal pad only to a
+    # contact with no other contact within two columns: fewer horizontal pads, but the
+    # vertical ones then free the contact's own track at its neighbours; some cells (the
+    # SR-CPL adder) route only under it, the flops only under "alternate": main.tcl tries both.
+    set hpadset [dict create]
+    dict for {ht cs} $cpos {
+        set prev {}
+        foreach c [lsort -integer -index 0 $cs] {
+            lassign $c pos net
+            set horiz 1
+            if {$knurl::padrule eq "sparse"} {
+                foreach o $cs { set o [lindex $o 0]; if {$o != $pos && abs($o - $pos) <= 2} { set horiz 0 } }
+            } else {
+                foreach p $prev {
+                    lassign $p ppos pnet
+                    if {$pos - $ppos <= 2 && $pnet ne $net} { set horiz 0 }
+                }
+            }
+            if {$horiz} { dict set hpadset $ht,$pos 1; lappend prev $c }
         }
     }
     foreach h {0 1} {
@@ -188,14 +274,12 @@ proc knurl::place_route {pls ni ports} {
             set bad [expr {($net eq "VGND" && $t eq "p") || ($net eq "VPWR" && $t eq "n")}]
             if {$bad} { error "net $net on [expr {$t eq "n" ? "an N" : "a P"}]-diffusion: the template ties only N to VGND and P to VPWR" }
             claim fixed $k $net
-            # li.5: the contact's li1 pad extends 0.08 past the licon on one pair of sides.
-            # Left/right when no other contact of the row is two columns away (the pad
-            # then stays within the node's own row); otherwise up/down, and the tracks on
-            # either side (within li.3) become the pad net's only, for three columns.
+            # li.5: the contact's li1 pad extends 0.08 past the licon on one pair of sides:
+            # left/right where chosen above (the pad stays within the node's own track);
+            # otherwise up/down, and the tracks on either side (within li.3) become the
+            # pad net's only, for three columns.
             set jc [knurl::tmpl::jcont $t]
-            set near 0
-            foreach o [dict get $cpos $h,$t] { if {$o != $pos && abs($o - $pos) <= 2} { set near 1 } }
-            if {$near} {
+            if {![dict exists $hpadset $h,$t,$pos]} {
                 foreach jb [list [expr {$jc - 1}] [expr {$jc + 1}]] {
                     if {$jb < 1} continue
                     foreach di {-1 0 1} { dict lappend blocks [knurl::route::key $h [expr {$pos + $di}] $jb] $net }
@@ -248,6 +332,7 @@ proc knurl::place_route {pls ni ports} {
             error "$err1; negotiated routing: $routed"
         }
     }
+    set knurl::draw::fixed $fixed
     set owner $fixed
     dict for {net r} $routed {
         foreach k [lindex $r 0] { dict set owner $k $net }

@@ -267,12 +267,17 @@ namespace eval knurl::route {
                 }
             }
         }
-        # A pin reached from met1 through a via would be an li1 island of one node (0.17 x
-        # 0.17, below li.6's 0.0561 um2): such a target is dropped and the next tried.
+        # A pin reached from met1 through a via is an li1 island of one node (0.17 x 0.17,
+        # below li.6's 0.0561 um2): such a target is dropped and the next tried.  When every
+        # target is so dropped, the first is taken after all: draw.tcl stretches the island
+        # (lonely_li) where its track or the next one has room, and sign-off DRC judges it.
+        set first ""
         while 1 {
             set path [dijkstra $net $nodes $targets owner {}]
+            if {$path eq "" && $first ne ""} { set path $first; break }
             if {$path eq ""} { error "net $net: no free li1 track crossing for its pin" }
             if {[llength $path] < 2 || ![m1 [lindex $path end-1]]} break
+            if {$first eq ""} { set first $path }
             set targets [lsearch -all -inline -not -exact $targets [lindex $path end]]
         }
         set edges [lindex $routed 1]; set prev ""

@@ -58,12 +58,51 @@ other mcon within ct.2, so OpenROAD can drop a via on it.
 Clean (Magic full DRC 0 and kit KLayout deck 0, each between kit taps and in an abutment array,
 netgen LVS unique match; tests in mk/synth.mk; sizes in reports/synth.md):
 tests/cases/synth inv (3 sites), nand2 (4), nor2 (4), aoi21 (6), tgmux2 (transmission-gate mux, 7),
-clkinv (clocked inverter, 5), nand3n (narrow devices, gates at 0.46 um, 5).
+clkinv (clocked inverter, 5), nand3n (narrow devices, gates at 0.46 um, 5); library cells
+knurl__sdff_1 (19), knurl__edff_1 (22), knurl__fa_srcpl_1 (23 sites, 57.6 um2 = 2.88 x fa_1) and
+knurl__fa_dpl_1 (27 sites, 67.6 um2 = 3.37 x fa_1); both adders also signed off (RC-extracted sim
+tt/ss, originality). Target 8 sites: not met.
 
-Library cells clean and signed off (mk/synth.mk SYNTH_CELLS): knurl__sdff_1 (19 sites), knurl__edff_1 (22),
-knurl__sdff_2 (23), knurl__edff_2 (23). Views (lef/, lib/) exist for sdff_1 and edff_1.
+Flops (issue 5), each also signed off (mk/signoff.mk: DRC tap/array Magic and KLayout 0, LVS, RC-extracted
+simulation tt and ss, originality); area against the kit cell of the same function in reports/synth.md:
 
-Not yet: the full adders and the other six flops. Measured 2026-12-16 (KNURL_DEBUG=1 prints every attempt):
+| cell | sites | area um2 | / kit | routed at | time (loaded machine) |
+|---|---|---|---|---|---|
+| knurl__sdff_1 | 18 | 45.04 | 1.71 sdfxtp_1 | pitch 2 | 34 s |
+| knurl__sdff_2 | 18 | 45.04 | 1.64 sdfxtp_2 | pitch 2 | 28 s |
+| knurl__edff_1 | 19 | 47.55 | 1.58 edfxtp_1 | pitch 2 | 84 s |
+| knurl__edff_2 | 19 | 47.55 | 1.58 edfxtp_1 | pitch 2 | 74 s |
+| knurl__sdffr_1 | 25 | 62.56 | 2.00 sdfrtp_1 | pitch 4 | 242 s |
+| knurl__sedff_1 | 27 | 67.56 | 1.86 sedfxtp_1 | pitch 4 | 224 s |
+
+What made them: left/right contact pads wherever no different net's left/right pad is two columns away
+(main.tcl; before, any contact within two columns forced up/down pads, which take tracks 5 and 7 over
+three columns: the P-contact row walled off the middle-rail crossing), the same-net gap fill repeated on
+its own fills (a notch of 0.06 x 0.08 between a fill, a pad and a bar: li.3 on the _2 flops), no pin on a
+one-node li1 island under a via (li.6), and placement 5x faster (a template constant computed once per
+run instead of per column, column orders kept across pitches, hopeless partition options not placed).
+Against issue 5's targets: every flop is still 1.6-2.0x its kit cell's area (target <= 1) and the six take
+34-242 s each (target: all ten in 60 s); `make JOBS=3 test` now takes 25 min on the loaded machine.
+
+Still failing (measured 2026-12-16, each attempt's plain router then 80 negotiation passes, 45-75 s per
+attempt, 3-4 min per cell): sdffs_1, sdffs_2, sdffr_2, sedff_2 at pitch 2, 3 and 4; negotiation ends with
+9-40 conflicts, on tracks 6-7 (the middle-rail crossing) or around the pad rows.  A net that crosses
+reaches track 7 only through a track-6 column with no other net's P contact within one column, or
+through its own P contact.  Columns free on tracks 6 and 7 in both halves, for the first placement
+(3-4 crossing nets each):
+
+| cell | pitch 2 | pitch 4 |
+|---|---|---|
+| sdffs_1 | 0 of 33 (lower half: no free track-6 column at all, a crossing net is walled in) | 3 of 45 |
+| sdffs_2 | 0 of 39 | 3 of 49 |
+| sdffr_2 | 0 of 43 | 6 of 53 |
+| sedff_2 | 0 of 41 | 4 of 55 |
+
+Tried and dropped (no cell routed): the next column-order pair after a walled failure (sdffs_1), and one
+or two spare sites at pitch 4 (sedff_2).  Next: plan crossing columns in placement (a gap in the
+P-contact row where a crossing net needs it), the same limit as for the adders below.
+
+Not yet: the full adders and the four flops above. Measured 2026-12-16 (KNURL_DEBUG=1 prints every attempt):
 fa_dpl_1 places at 16 sites with staggered pads and break filling (17 without filling, 20 at pitch 3),
 fa_srcpl_1 at 16 (18, 20); neither
 routes, also with 3 or 6 spare sites (20-24 sites, 130-190 s per attempt on the loaded machine):
@@ -87,3 +126,36 @@ diffusion breaks per half cost 5 columns each (difftap.3 between end contacts). 
   over the rail are impossible (it is met1), so li1 under it must be planned, or a partition that
   keeps nets in one half; staggered pads also block j2..j5 locally;
 - then route the adders; the flops follow.
+How the adders got routed, measured 2026-12-16 (KNURL_DEBUG=1 prints every attempt and, on a
+failed negotiation, the last pass as a map with its conflicts):
+- Partition: single-leg FM moves could not leave the half-half start (pass-transistor logic joins
+  every leg by diffusion, so moving one leg first adds a crossing net): 8 nets crossed the middle
+  rail. A start that groups legs by gate net and scores every split of the groups puts inverters
+  A/B + XOR/XNOR + nand/nor in one half, CIN inverter + sum/carry muxes + output inverters in the
+  other: 4 crossing nets (x xn nand nor), both adders.
+- Negotiation: the present-congestion factor grew 1.3x per pass without bound (1e8 at pass 80);
+  nets then minimise conflicts strictly first and a few deadlock (fa_dpl_1 at pitch 4 sat at 2-6
+  conflicts for 60 passes). Capped at 20: 0 conflicts at pass 54, fa_dpl_1 routes at pitch 4.
+- Spread: free columns at the right edge do not help (fa_srcpl_1 pitch 3 + 3 spare sites: 36-60
+  conflicts, worse), nor more width everywhere (pitch 5, 26 sites: 16-33 conflicts), more passes
+  (160: 10-16), other order pairs, or choosing the pair whose crossing nets' terminals line up
+  across the halves. What works: two free columns before each gate next to a node the failed
+  negotiation left conflicted, then route again (twice per pitch). fa_srcpl_1: pitch 2 placed at
+  17 sites, spread to 23, routed.
+- li.6: a pin reached over met1 could be a lone 0.17 x 0.17 li1 square; draw.tcl stretches it.
+- fa_dpl_1: pitch 2 (17 sites) fails at once (a contact of nand boxed in by other terminals, so no
+  conflict list to spread around); pitch 3 (21) ends at 38-57 conflicts, spread to 28 still fails;
+  pitch 4 (27) routes.
+- Time on the shared machine: fa_dpl_1 about 220-330 s, fa_srcpl_1 about 110 s (sdff_1 70-95 s,
+  edff_1 100 s). A negotiation attempt costs 40-90 s (80 passes of about 1 s in Tcl); ordering
+  7-12 s per half and pitch. The one-half option is no longer placed for cells over 12 legs (it
+  cost 23 s per pitch and is never the narrowest).
+
+Next steps, in order:
+- fa_dpl_1 narrower: a placement rule that keeps every contact reachable (pitch 2 dies with a boxed-in
+  terminal before negotiating), then the spread rule applies there too; spread at pitch 3 by one
+  column instead of two;
+- speed: negotiation reroutes every net on every pass; rerouting only nets touching conflicts, and
+  stopping an attempt whose conflicts have not fallen for 20 passes, would cut minutes;
+- area: fewer or cheaper diffusion breaks (3-4 per half at 5 columns each); the 8-site target
+  needs a different template idea, not more search;
