@@ -89,6 +89,7 @@ proc knurl::run {spice out} {
                 set ok [expr {![catch {knurl::place_route [list [lindex $cands 0 $a] [lindex $cands 1 $b]] $ni $ports} res]}]
                 if {[info exists ::env(KNURL_DEBUG)]} {
                     puts stderr "knurl: try pitch $pitch $padrule width [lindex $opt 0] (+[lindex $opt 2] spare) pair $a $b: [expr {$ok ? "routed" : "failed"}] in [expr {[::tcl::clock::milliseconds] - $t1}] ms"
+                    if {!$ok} { puts stderr "knurl:   $res" }
                 }
                 if {$ok} { set done 1; break }
                 if {$firsterr eq ""} { set firsterr $res }
@@ -198,15 +199,20 @@ proc knurl::spread {pls devs ni bad} {
         set gaps [dict create]
         if {[dict exists $pl gaps]} { set gaps [dict get $pl gaps] }
         set gs [lmap gt [dict get $pl gates] { lindex $gt 0 }]
+        # Gates to spread before, each once per round: the first gate at or right of a
+        # conflict (or the last gate).  A conflict on tracks 6-7 (the middle-rail crossing)
+        # needs a free column in both halves: the other half spreads at the same x too.
+        set hit [dict create]
         foreach k $bad {
-            set f [split [string map {m, ""} $k] ,]
-            if {[lindex $f 0] != $h} continue
-            set i [lindex $f 1]
-            # The first gate at or right of the conflict (or the last gate).
+            set f [split [string map {m, "" v, ""} $k] ,]
+            lassign $f kh i j
+            if {$kh != $h && $j < 6} continue
             set ci [expr {[llength $gs] - 1}]
             for {set c 0} {$c < [llength $gs]} {incr c} { if {[lindex $gs $c] >= $i} { set ci $c; break } }
-            dict set gaps $ci 2
+            dict set hit $ci 1
         }
+        # Two more free columns per round: a second round at the same conflicts widens there.
+        foreach ci [dict keys $hit] { dict incr gaps $ci 2 }
         set knurl::place::gaps $gaps
         lassign [lindex $devs $h] nd pd
         set np [knurl::place::columns [dict get $pl cols] $nd $pd $ni]

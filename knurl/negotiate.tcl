@@ -251,6 +251,9 @@ namespace eval knurl::negotiate {
                 set r [route_net $net [dict get $terms $net] pres $hist $pf]
                 if {[lindex $r 0] eq "fail"} {
                     lassign [lindex $r 1] a b
+                    # No conflicts to spread around: the two terminals that cannot be
+                    # joined are where main.tcl spreads.
+                    variable lastbad [list $a $b]
                     error "net $net: no route between [dict get $termnames $a] and [dict get $termnames $b] (blocked by terminals)"
                 }
                 dict set routes $net $r
@@ -258,7 +261,13 @@ namespace eval knurl::negotiate {
             set bad [conflicted pres]
             if {[info exists ::env(KNURL_DEBUG)]} { puts stderr "negotiate pass $it: [llength $bad] conflicts [lrange $bad 0 5], pf $pf, [::tcl::clock::milliseconds]" }
             if {![llength $bad]} {
-                return [finish $routes $fixed $pinnets]
+                if {[catch {finish $routes $fixed $pinnets} res]} {
+                    # A pin with no free crossing: main.tcl spreads around its terminals.
+                    variable pinfail
+                    variable lastbad [dict get $terms $pinfail]
+                    error $res
+                }
+                return $res
             }
             # History on the routing nodes themselves (a via conflict charges the li1 and
             # met1 nodes under it, which is where the router pays).
@@ -312,23 +321,34 @@ namespace eval knurl::negotiate {
         }
     }
     # Pins on the legal result, with route.tcl's hard rules.
+    # A pin placed first can take the last free crossing of a later one: a net whose pin
+    # fails moves to the front of the pin order and all pins are placed again (once per net).
     proc finish {routes fixed pinnets} {
-        set owner $fixed
+        set owner0 $fixed
         dict for {net r} $routes {
-            foreach k [lindex $r 0] { dict set owner $k $net }
+            foreach k [lindex $r 0] { dict set owner0 $k $net }
             foreach e [lindex $r 1] {
                 lassign $e a b
-                if {[m1 $a] != [m1 $b]} { dict set owner "v,[expr {[m1 $a] ? $b : $a}]" $net }
+                if {[m1 $a] != [m1 $b]} { dict set owner0 "v,[expr {[m1 $a] ? $b : $a}]" $net }
             }
         }
-        set res [dict create]
-        dict for {net r} $routes {
-            if {$net in $pinnets} {
-                lassign [knurl::route::pin_node $net $r owner] pn r
+        set order [lsearch -all -inline -regexp $pinnets .]
+        set tried {}
+        while 1 {
+            set owner $owner0
+            set res $routes
+            set failed ""
+            foreach net $order {
+                if {![dict exists $routes $net]} continue
+                if {[catch {knurl::route::pin_node $net [dict get $routes $net] owner} pr]} { set failed $net; set err $pr; break }
+                lassign $pr pn r
                 dict set owner "p,$pn" $net
                 dict set res $net [list {*}$r $pn]
-            } else { dict set res $net $r }
+            }
+            if {$failed eq ""} { return $res }
+            if {$failed in $tried} { variable pinfail $failed; error $err }
+            lappend tried $failed
+            set order [concat [list $failed] [lsearch -all -inline -not -exact $order $failed]]
         }
-        return $res
     }
 }
