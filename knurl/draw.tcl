@@ -65,6 +65,13 @@ namespace eval knurl::draw {
                         set dy [expr {max($by0 - $ay1, $ay0 - $by1)}]
                         set gap [expr {max($dx, $dy)}]
                         if {$gap <= 1e-6 || $gap >= $s - 1e-6} continue
+                        # Corner to corner: fill only between two real corners of the
+                        # net's outline.  A corner that another shape of the net continues
+                        # past (towards the other rectangle) is no corner: the gap there is
+                        # a straight one, filled by its own pair.  A fill between such
+                        # corners reached beside other nets' wires (li.3 on sdffr_2: a gate
+                        # pad, a via pad inside a track-2 wire, a track-3 wire of another net).
+                        if {$dx > 0 && $dy > 0 && [fake_corner $rs $a $b]} continue
                         if {$dx > 0} { set fx0 [expr {min($ax1,$bx1)}]; set fx1 [expr {max($ax0,$bx0)}] } else { set fx0 [expr {max($ax0,$bx0)}]; set fx1 [expr {min($ax1,$bx1)}] }
                         if {$dy > 0} { set fy0 [expr {min($ay1,$by1)}]; set fy1 [expr {max($ay0,$by0)}] } else { set fy0 [expr {max($ay0,$by0)}]; set fy1 [expr {min($ay1,$by1)}] }
                         set f [list [format %.3f $fx0] [format %.3f $fy0] [format %.3f $fx1] [format %.3f $fy1]]
@@ -82,6 +89,28 @@ namespace eval knurl::draw {
             box values [f $x0] [f $y0] [f $x1] [f $y1]
             paint $layer
         }
+    }
+    # Rectangles a and b (indices in rs) lie diagonally apart: is the corner of either
+    # that faces the other covered just past it, along x or along y, by another rectangle?
+    proc fake_corner {rs a b} {
+        set e 0.001
+        foreach {p q} [list $a $b $b $a] {
+            lassign [lindex $rs $p] x0 y0 x1 y1
+            lassign [lindex $rs $q] qx0 qy0 qx1 qy1
+            set sx [expr {$qx0 >= $x1 ? 1 : -1}]
+            set sy [expr {$qy0 >= $y1 ? 1 : -1}]
+            set cx [expr {$sx > 0 ? $x1 : $x0}]
+            set cy [expr {$sy > 0 ? $y1 : $y0}]
+            foreach pt [list [list [expr {$cx + $sx * $e}] [expr {$cy - $sy * $e}]] [list [expr {$cx - $sx * $e}] [expr {$cy + $sy * $e}]]] {
+                lassign $pt px py
+                for {set k 0} {$k < [llength $rs]} {incr k} {
+                    if {$k == $p} continue
+                    lassign [lindex $rs $k] rx0 ry0 rx1 ry1
+                    if {$px > $rx0 && $px < $rx1 && $py > $ry0 && $py < $ry1} { return 1 }
+                }
+            }
+        }
+        return 0
     }
     proc sq {h type x y half} { rect $h $type [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}] }
 
