@@ -59,48 +59,53 @@ Clean (Magic full DRC 0 and kit KLayout deck 0, each between kit taps and in an 
 netgen LVS unique match; tests in mk/synth.mk; sizes in reports/synth.md):
 tests/cases/synth inv (3 sites), nand2 (4), nor2 (4), aoi21 (6), tgmux2 (transmission-gate mux, 7),
 clkinv (clocked inverter, 5), nand3n (narrow devices, gates at 0.46 um, 5); library cells
-knurl__sdff_1 (19), knurl__edff_1 (22), knurl__fa_srcpl_1 (23 sites, 57.6 um2 = 2.88 x fa_1) and
-knurl__fa_dpl_1 (27 sites, 67.6 um2 = 3.37 x fa_1); both adders also signed off (RC-extracted sim
+knurl__sdff_1 (18), knurl__edff_1 (19), knurl__fa_srcpl_1 (24 sites, 60.1 um2 = 3.00 x fa_1) and
+knurl__fa_dpl_1 (29 sites, 72.6 um2 = 3.62 x fa_1); both adders also signed off (RC-extracted sim
 tt/ss, originality). Target 8 sites: not met.
 
-Flops (issue 5), each also signed off (mk/signoff.mk: DRC tap/array Magic and KLayout 0, LVS, RC-extracted
-simulation tt and ss, originality); area against the kit cell of the same function in reports/synth.md:
+Flops (issue 5): all ten come out of the synthesiser, each signed off (mk/signoff.mk: DRC tap/array
+Magic and KLayout 0, LVS, RC-extracted simulation tt and ss, originality); area against the kit cell of
+the same function in reports/synth.md.  Measured 2026-12-16 on this branch, the shared machine loaded
+(3 synthesiser runs at once); "before" = the branch before the spread rule below (00e4164):
 
-| cell | sites | area um2 | / kit | routed at | time (loaded machine) |
+| cell | sites | area um2 | / kit | time | before |
 |---|---|---|---|---|---|
-| knurl__sdff_1 | 18 | 45.04 | 1.71 sdfxtp_1 | pitch 2 | 34 s |
-| knurl__sdff_2 | 18 | 45.04 | 1.64 sdfxtp_2 | pitch 2 | 28 s |
-| knurl__edff_1 | 19 | 47.55 | 1.58 edfxtp_1 | pitch 2 | 84 s |
-| knurl__edff_2 | 19 | 47.55 | 1.58 edfxtp_1 | pitch 2 | 74 s |
-| knurl__sdffr_1 | 25 | 62.56 | 2.00 sdfrtp_1 | pitch 4 | 242 s |
-| knurl__sedff_1 | 27 | 67.56 | 1.86 sedfxtp_1 | pitch 4 | 224 s |
+| knurl__sdff_1 | 18 | 45.04 | 1.71 sdfxtp_1 | 25 s | 18 sites, 41 s |
+| knurl__sdff_2 | 18 | 45.04 | 1.64 sdfxtp_2 | 35 s | 18, 44 s |
+| knurl__edff_1 | 19 | 47.55 | 1.58 edfxtp_1 | 127 s | 19, 128 s |
+| knurl__edff_2 | 23 | 57.56 | 1.92 edfxtp_1 | 55 s | 23, 69 s |
+| knurl__sdffr_1 | 29 | 72.57 | 2.32 sdfrtp_1 | 658 s | no route (1598 s) |
+| knurl__sedff_1 | 25 | 62.56 | 1.72 sedfxtp_1 | 118 s | 25, 82 s |
+| knurl__sdffs_1 | 26 | 65.06 | 1.93 sdfstp_1 | 166 s | 25, 135 s |
+| knurl__sdffs_2 | 28 | 70.07 | 2.00 sdfstp_2 | 136 s | no route |
+| knurl__sdffr_2 | 32 | 80.08 | 2.46 sdfrtp_2 | 450 s | no route |
+| knurl__sedff_2 | 28 | 70.07 | 1.87 sedfxtp_2 | 378 s | no route |
 
-What made them: left/right contact pads wherever no different net's left/right pad is two columns away
-(main.tcl; before, any contact within two columns forced up/down pads, which take tracks 5 and 7 over
-three columns: the P-contact row walled off the middle-rail crossing), the same-net gap fill repeated on
-its own fills (a notch of 0.06 x 0.08 between a fill, a pad and a bar: li.3 on the _2 flops), no pin on a
-one-node li1 island under a via (li.6), and placement 5x faster (a template constant computed once per
-run instead of per column, column orders kept across pitches, hopeless partition options not placed).
-Against issue 5's targets: every flop is still 1.6-2.0x its kit cell's area (target <= 1) and the six take
-34-242 s each (target: all ten in 60 s); `make JOBS=3 test` now takes 25 min on the loaded machine.
+The adders under the same rule: fa_dpl_1 29 sites in 174 s (before 26, 308 s), fa_srcpl_1 24 in 207 s
+(before 23, 146 s): they now route at an earlier pitch after spreading, a little wider.
 
-Still failing (measured 2026-12-16, each attempt's plain router then 80 negotiation passes, 45-75 s per
-attempt, 3-4 min per cell): sdffs_1, sdffs_2, sdffr_2, sedff_2 at pitch 2, 3 and 4; negotiation ends with
-9-40 conflicts, on tracks 6-7 (the middle-rail crossing) or around the pad rows.  A net that crosses
-reaches track 7 only through a track-6 column with no other net's P contact within one column, or
-through its own P contact.  Columns free on tracks 6 and 7 in both halves, for the first placement
-(3-4 crossing nets each):
+What routed the last four (main.tcl spread, negotiate.tcl, draw.tcl; a rule of the synthesiser, no
+per-cell edit).  Their negotiations ended on the middle-rail crossing (tracks 6-7: every P-contact row
+column taken at pitch 2) or, once that was spread, with a pin that found no free crossing:
+- spread accumulates: each round adds two more free columns before every gate next to a conflict
+  (before, the second round set the same gaps again and repeated the first attempt exactly: sdffr_2);
+- a conflict on tracks 6-7 spreads both halves at that x (a crossing needs a free column in both);
+  via conflicts (v,...) are read too (they were skipped);
+- an attempt that fails before negotiating (a terminal boxed in) or whose negotiation succeeds but
+  leaves a pin without a free crossing now leaves those terminals for the spread (before: no
+  conflicts, no spread, straight to the next pitch);
+- pins after negotiation are placed again with the failing net first (once per net): sedff_2's D and
+  SCD pins failed only because an earlier pin took the last crossing;
+- draw.tcl: the same-net corner-to-corner gap fill only between real corners of the net's outline;
+  a via pad inside a track-2 wire beside a gate pad gave a diagonal fill 0.065 from another net's
+  track-3 wire (li.3, sdffr_2).
+Against issue 5's targets: every flop is still 1.6-2.5x its kit cell's area (target <= 1) and they
+take 25-660 s each (target: all ten in 60 s).
 
-| cell | pitch 2 | pitch 4 |
-|---|---|---|
-| sdffs_1 | 0 of 33 (lower half: no free track-6 column at all, a crossing net is walled in) | 3 of 45 |
-| sdffs_2 | 0 of 39 | 3 of 49 |
-| sdffr_2 | 0 of 43 | 6 of 53 |
-| sedff_2 | 0 of 41 | 4 of 55 |
-
-Tried and dropped (no cell routed): the next column-order pair after a walled failure (sdffs_1), and one
-or two spare sites at pitch 4 (sedff_2).  Next: plan crossing columns in placement (a gap in the
-P-contact row where a crossing net needs it), the same limit as for the adders below.
+Not tried (measured above that spreading is enough to route; these would make the cells narrower):
+gates of one net shared by the two P rows on one poly under the middle rail (a free crossing for the
+clock nets clkp/clkn, which cross in every flop), and crossing columns planned in placement rather
+than found by a failed negotiation (each failed attempt costs 40-190 s on the loaded machine).
 
 Not yet: the full adders and the four flops above. Measured 2026-12-16 (KNURL_DEBUG=1 prints every attempt):
 fa_dpl_1 places at 16 sites with staggered pads and break filling (17 without filling, 20 at pitch 3),
