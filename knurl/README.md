@@ -102,6 +102,10 @@ column taken at pitch 2) or, once that was spread, with a pin that found no free
 Against issue 5's targets: every flop is still 1.6-2.5x its kit cell's area (target <= 1) and they
 take 25-660 s each (target: all ten in 60 s).
 
+Tried and dropped: putting off a spread more than 1.5x as wide as its attempt until every pitch has
+failed (fa_dpl_1 then routes at pitch 4, 27 sites but in 699 s instead of 29 in 174 s; sdffs_1 the same
+26 sites in 344 s instead of 166 s; the other ten unchanged, byte-identical): not worth the time.
+
 Not tried (measured above that spreading is enough to route; these would make the cells narrower):
 gates of one net shared by the two P rows on one poly under the middle rail (a free crossing for the
 clock nets clkp/clkn, which cross in every flop), and crossing columns planned in placement rather
