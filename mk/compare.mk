@@ -46,7 +46,7 @@ $(CMP)/kit/%/rc.result: $(CMP_KIT_GDS) signoff/rc_extract.sh signoff/magic_extra
 # making all of them (GNU make), and only one corner would run.
 define cmp_bench_rules
 $(CMP)/kit/%/$(1).txt: $(CMP)/kit/%/rc.result $(CMP_SRC)
-	@compare/run.sh $$* $(1) $$(@D)/rc/$$*.spice $$@
+	@nice -n 10 compare/run.sh $$* $(1) $$(@D)/rc/$$*.spice $$@
 # knurl cells: the sign-off stage's RC netlist (build/signoff/<c>/rc/)
 $(CMP)/knurl/%/$(1).txt: $(BUILD)/signoff/%/rc.result $(CMP_SRC)
 	@compare/run.sh $$* $(1) $(BUILD)/signoff/$$*/rc/$$*.spice $$@

@@ -36,10 +36,9 @@ $(BUILD)/results/views/lefdamage_%.res: $(BUILD)/views/kit/pinmoved/%.lef views/
 # ---- views of knurl cells ------------------------------------------------------------------
 # Cells with views: clean cells of the synthesiser (SYNTH_CELLS, mk/synth.mk).  Their layouts
 # come from build/layout/<c>/, RC netlists from the sign-off stage (build/signoff/<c>/rc/).
-# Cells with committed views.  Each flop costs about 3 CPU-minutes per corner to characterise
-# (views/README.md) and CI re-characterises every one of them to prove the committed files
-# fresh, so cells join here one by one as the CI budget is measured, not all of SYNTH_CELLS.
-VIEW_CELLS   ?= knurl__sdff_1 knurl__edff_1
+# Cells with committed views: every clean cell of the synthesiser.  CI re-characterises each
+# to prove the committed files fresh; a flop costs 2-4 CPU-minutes per corner (views/README.md).
+VIEW_CELLS   ?= $(SYNTH_CELLS)
 LIB_CORNERS  := tt ss
 lib_file_tt  := lib/knurl__tt_025C_1v80.lib
 lib_file_ss  := lib/knurl__ss_100C_1v60.lib
@@ -68,7 +67,7 @@ $(BUILD)/views/knurl.lef: $(BUILD)/views/cells.list $(foreach c,$(VIEW_CELLS),$(
 define lib_cell_rule
 $(BUILD)/views/lib/$(1)/$(2).cell: cells/$(2)/$(2).char.tcl $(BUILD)/signoff/$(2)/rc.result $(BUILD)/views/lef/$(2).lef $(CHAR_SRC)
 	@mkdir -p $$(@D)
-	@tclsh views/liberty/characterise.tcl $$< $(BUILD)/signoff/$(2)/rc/$(2).spice $(2) $(1) $$@ \
+	@nice -n 10 tclsh views/liberty/characterise.tcl $$< $(BUILD)/signoff/$(2)/rc/$(2).spice $(2) $(1) $$@ \
 	  $$$$(awk '/^  SIZE/ {print $$$$2*$$$$4; exit}' $(BUILD)/views/lef/$(2).lef)
 endef
 $(foreach k,$(LIB_CORNERS),$(foreach c,$(CELLS),$(eval $(call lib_cell_rule,$(k),$(c)))))
