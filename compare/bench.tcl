@@ -24,11 +24,12 @@ namespace eval cmp {
     variable ff_idle {SCE 0 SCD 0 DE 1 RESET_B 1 SET_B 1}
     variable power {VPWR VGND VPB VNB}
     # Setup/hold: bisection of the D edge's distance to the clock edge, 'steps' runs over
-    # 'range' ns (6 steps over 1.5 ns: 23 ps).  A point passes when Q reaches 50 % of its new
+    # 'range' ns (8 steps over 3.5 ns: 13.7 ps; wide because knurl__sedff_1 at ss did not
+    # capture a D fall 1 ns before the edge and knurl__sedff_2's ss hold lies below -0.5 ns).  A point passes when Q reaches 50 % of its new
     # value no later than 10 % beyond the CLK->Q delay with ample margin and keeps it to
     # the end (the views characteriser's rule, views/liberty/seq.tcl).
-    variable steps 6
-    variable range {-0.5 1.0}
+    variable steps 8
+    variable range {-1.5 2.0}
     # Full adder: the eight input vectors in a Gray cycle (each step toggles one input), so
     # the energy per vector covers every input state once and every input toggling.
     variable gray {{0 0 0} {1 0 0} {1 1 0} {0 1 0} {0 1 1} {1 1 1} {1 0 1} {0 0 1}}
@@ -99,11 +100,13 @@ namespace eval cmp {
         set ports [char::subckt_ports $netlist $subckt]
         foreach p {CLK D Q} { if {$p ni $ports} { error "$subckt has no pin $p" } }
         set vdd [char::corner $corner vdd]
-        # Clock: period 4 ns, 50 % rises at 2 6 10 14 18.  Instance 0: D toggles at 5 9 13 17,
-        # so Q loads 0 (2), 1 (6), 0 (10), 1 (14), 0 (18).  Instance 1: D steady low.
+        # Clock: period 4 ns, 50 % rises at 2 6 10 14 18.  Instance 0: D toggles at 3 7 11 15
+        # (3 ns before the next edge: knurl__sedff_1 at ss did not capture a D fall 1 ns before
+        # the edge), so Q loads 0 (2), 1 (6), 0 (10), 1 (14), 0 (18).
+        # Instance 1: D steady low.
         set clk {{2 1} {4 0} {6 1} {8 0} {10 1} {12 0} {14 1} {16 0} {18 1} {20 0}}
         set deck [header $corner $netlist]
-        append deck [inst $ports $subckt $corner 0 [ff_waves $ports {0 {{5 1} {9 0} {13 1} {17 0}}} $clk] Q]
+        append deck [inst $ports $subckt $corner 0 [ff_waves $ports {0 {{3 1} {7 0} {11 1} {15 0}}} $clk] Q]
         append deck ".meas tran dr0 trig v(CLK_0) val='vdd/2' rise=1 td=5.5n targ v(Q_0) val='vdd/2' rise=1 td=5.5n\n"
         append deck ".meas tran df0 trig v(CLK_0) val='vdd/2' rise=1 td=9.5n targ v(Q_0) val='vdd/2' fall=1 td=9.5n\n"
         # energy over two whole clock cycles (9.5 .. 17.5 ns), each with one D and one Q edge

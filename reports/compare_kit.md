@@ -21,33 +21,103 @@ idle (scan off, enable on, set / reset inactive).
 
 | knurl cell | kit cell | corner | area | CLK->Q | setup (ps) | hold (ps) | CLK cap | energy, D toggling | energy, D steady |
 |---|---|---|---|---|---|---|---|---|---|
-| knurl__sdff_1 | sdfxtp_1 | tt | 1.81 | 1.15 | +141 | -47 | 0.83 | 1.12 | 1.09 |
-| knurl__sdff_1 | sdfxtp_1 | ss | 1.81 | 1.15 | +281 | -70 | 0.82 | 1.12 | 1.09 |
-| knurl__edff_1 | edfxtp_1 | tt | 1.83 | 1.14 | +117 | -23 | 0.82 | 1.06 | 0.94 |
-| knurl__edff_1 | edfxtp_1 | ss | 1.83 | 1.11 | +258 | -47 | 0.82 | 1.07 | 0.94 |
-| knurl__sdff_2 | sdfxtp_2 | tt | 2.09 | 1.21 | +141 | -47 | 0.82 | 1.13 | 1.01 |
-| knurl__sdff_2 | sdfxtp_2 | ss | 2.09 | 1.23 | +305 | -94 | 0.82 | 1.14 | 1.01 |
-| knurl__edff_2 | edfxtp_1 | tt | 1.92 | 1.11 | +141 | -23 | 0.82 | 1.08 | 0.89 |
-| knurl__edff_2 | edfxtp_1 | ss | 1.92 | 1.09 | +281 | -47 | 0.82 | 1.09 | 0.89 |
+| knurl__sdff_1 | sdfxtp_1 | tt | 1.71 | 1.14 | +137 | -55 | 0.83 | 1.13 | 1.15 |
+| knurl__sdff_1 | sdfxtp_1 | ss | 1.71 | 1.14 | +273 | -68 | 0.82 | 1.15 | 1.15 |
+| knurl__edff_1 | edfxtp_1 | tt | 1.58 | 1.10 | +96 | -27 | 0.82 | 1.05 | 1.05 |
+| knurl__edff_1 | edfxtp_1 | ss | 1.58 | 1.07 | +178 | -27 | 0.82 | 1.06 | 1.05 |
+| knurl__sdff_2 | sdfxtp_2 | tt | 1.64 | 1.16 | +137 | -55 | 0.83 | 1.12 | 1.11 |
+| knurl__sdff_2 | sdfxtp_2 | ss | 1.64 | 1.16 | +273 | -68 | 0.82 | 1.13 | 1.11 |
+| knurl__edff_2 | edfxtp_1 | tt | 1.92 | 1.04 | +137 | -27 | 0.83 | 1.04 | 0.85 |
+| knurl__edff_2 | edfxtp_1 | ss | 1.92 | 1.02 | +246 | -14 | 0.83 | 1.06 | 0.85 |
+| knurl__sdffr_1 | sdfrtp_1 | tt | 2.32 | 1.23 | +123 | -55 | 0.62 | 1.13 | 0.92 |
+| knurl__sdffr_1 | sdfrtp_1 | ss | 2.32 | 1.23 | +274 | -14 | 0.62 | 1.14 | 0.92 |
+| knurl__sedff_1 | sedfxtp_1 | tt | 1.72 | 1.09 | +164 | -41 | 0.83 | 0.97 | 0.82 |
+| knurl__sedff_1 | sedfxtp_1 | ss | 1.72 | 1.06 | +232 | -27 | 0.83 | 0.98 | 0.82 |
+| knurl__sdffs_1 | sdfstp_1 | tt | 1.93 | 1.20 | +41 | -27 | 0.71 | 1.12 | 1.20 |
+| knurl__sdffs_1 | sdfstp_1 | ss | 1.93 | 1.23 | +68 | -96 | 0.70 | 1.12 | 1.19 |
+| knurl__sdffs_2 | sdfstp_2 | tt | 2.00 | 1.18 | +96 | -55 | 0.74 | 1.18 | 1.20 |
+| knurl__sdffs_2 | sdfstp_2 | ss | 2.00 | 1.21 | +164 | -82 | 0.74 | 1.18 | 1.19 |
+| knurl__sdffr_2 | sdfrtp_2 | tt | 2.46 | 1.27 | +150 | -68 | 0.62 | 1.22 | 0.98 |
+| knurl__sdffr_2 | sdfrtp_2 | ss | 2.46 | 1.25 | +301 | -27 | 0.62 | 1.23 | 0.98 |
+| knurl__sedff_2 | sedfxtp_2 | tt | 1.87 | 1.09 | +273 | -68 | 0.84 | 1.03 | 0.89 |
+| knurl__sedff_2 | sedfxtp_2 | ss | 1.87 | 1.06 | +438 | -55 | 0.83 | 1.05 | 0.89 |
 
 ### Measured values
 
 | cell | corner | area (um2) | CLK->Q rise / fall (ns) | setup D rise / fall (ns) | hold D rise / fall (ns) | CLK cap (fF) | energy D toggling (fJ/cycle) | energy D steady (fJ/cycle) |
 |---|---|---|---|---|---|---|---|---|
-| knurl__sdff_1 | tt | 47.55 | 0.457 / 0.423 | 0.250 / 0.367 | -0.148 / -0.172 | 1.59 | 107.2 | 45.1 |
-| knurl__sdff_1 | ss | 47.55 | 0.722 / 0.649 | 0.414 / 0.648 | -0.242 / -0.219 | 1.55 | 85.3 | 35.8 |
-| sky130_fd_sc_hd__sdfxtp_1 | tt | 26.28 | 0.395 / 0.371 | 0.156 / 0.227 | -0.102 / -0.125 | 1.92 | 95.9 | 41.3 |
-| sky130_fd_sc_hd__sdfxtp_1 | ss | 26.28 | 0.609 / 0.579 | 0.273 / 0.367 | -0.172 / -0.148 | 1.89 | 75.9 | 32.7 |
-| knurl__edff_1 | tt | 55.05 | 0.547 / 0.459 | 0.250 / 0.438 | -0.148 / -0.242 | 1.59 | 114.5 | 42.4 |
-| knurl__edff_1 | ss | 55.05 | 0.878 / 0.713 | 0.438 / 0.766 | -0.266 / -0.359 | 1.55 | 91.3 | 33.7 |
-| sky130_fd_sc_hd__edfxtp_1 | tt | 30.03 | 0.420 / 0.464 | 0.156 / 0.320 | -0.125 / -0.219 | 1.92 | 107.6 | 45.2 |
-| sky130_fd_sc_hd__edfxtp_1 | ss | 30.03 | 0.673 / 0.760 | 0.273 / 0.508 | -0.219 / -0.336 | 1.89 | 85.2 | 36.0 |
-| knurl__sdff_2 | tt | 57.56 | 0.468 / 0.434 | 0.227 / 0.367 | -0.148 / -0.172 | 1.58 | 113.8 | 41.5 |
-| knurl__sdff_2 | ss | 57.56 | 0.756 / 0.669 | 0.391 / 0.672 | -0.242 / -0.242 | 1.54 | 90.9 | 33.0 |
-| sky130_fd_sc_hd__sdfxtp_2 | tt | 27.53 | 0.374 / 0.372 | 0.156 / 0.227 | -0.102 / -0.125 | 1.92 | 100.9 | 41.3 |
-| sky130_fd_sc_hd__sdfxtp_2 | ss | 27.53 | 0.581 / 0.582 | 0.273 / 0.367 | -0.172 / -0.148 | 1.89 | 79.9 | 32.8 |
-| knurl__edff_2 | tt | 57.56 | 0.526 / 0.455 | 0.250 / 0.461 | -0.148 / -0.266 | 1.59 | 116.6 | 40.2 |
-| knurl__edff_2 | ss | 57.56 | 0.857 / 0.707 | 0.438 / 0.789 | -0.266 / -0.383 | 1.55 | 93.0 | 31.9 |
+| knurl__sdff_1 | tt | 45.04 | 0.445 / 0.428 | 0.236 / 0.359 | -0.146 / -0.174 | 1.59 | 110.2 | 47.3 |
+| knurl__sdff_1 | ss | 45.04 | 0.695 / 0.655 | 0.414 / 0.633 | -0.242 / -0.229 | 1.55 | 87.6 | 37.6 |
+| sky130_fd_sc_hd__sdfxtp_1 | tt | 26.28 | 0.395 / 0.371 | 0.141 / 0.223 | -0.092 / -0.119 | 1.92 | 97.2 | 41.3 |
+| sky130_fd_sc_hd__sdfxtp_1 | ss | 26.28 | 0.609 / 0.580 | 0.264 / 0.359 | -0.174 / -0.160 | 1.89 | 76.4 | 32.7 |
+| knurl__edff_1 | tt | 47.55 | 0.519 / 0.457 | 0.223 / 0.400 | -0.146 / -0.229 | 1.59 | 114.7 | 47.5 |
+| knurl__edff_1 | ss | 47.55 | 0.823 / 0.704 | 0.414 / 0.688 | -0.256 / -0.324 | 1.55 | 91.0 | 37.7 |
+| sky130_fd_sc_hd__edfxtp_1 | tt | 30.03 | 0.420 / 0.464 | 0.154 / 0.305 | -0.119 / -0.215 | 1.92 | 109.3 | 45.2 |
+| sky130_fd_sc_hd__edfxtp_1 | ss | 30.03 | 0.673 / 0.759 | 0.264 / 0.510 | -0.229 / -0.338 | 1.89 | 85.5 | 36.0 |
+| knurl__sdff_2 | tt | 45.04 | 0.434 / 0.433 | 0.236 / 0.359 | -0.146 / -0.174 | 1.59 | 114.2 | 45.8 |
+| knurl__sdff_2 | ss | 45.04 | 0.692 / 0.662 | 0.414 / 0.633 | -0.242 / -0.229 | 1.55 | 90.8 | 36.4 |
+| sky130_fd_sc_hd__sdfxtp_2 | tt | 27.53 | 0.374 / 0.372 | 0.141 / 0.223 | -0.092 / -0.119 | 1.92 | 102.2 | 41.3 |
+| sky130_fd_sc_hd__sdfxtp_2 | ss | 27.53 | 0.581 / 0.582 | 0.264 / 0.359 | -0.174 / -0.160 | 1.89 | 80.4 | 32.8 |
+| knurl__edff_2 | tt | 57.56 | 0.486 / 0.436 | 0.236 / 0.441 | -0.146 / -0.256 | 1.61 | 113.7 | 38.4 |
+| knurl__edff_2 | ss | 57.56 | 0.791 / 0.674 | 0.414 / 0.756 | -0.242 / -0.379 | 1.56 | 90.8 | 30.5 |
+| knurl__sdffr_1 | tt | 72.57 | 0.532 / 0.483 | 0.291 / 0.441 | -0.174 / -0.160 | 1.59 | 119.7 | 46.4 |
+| knurl__sdffr_1 | ss | 72.57 | 0.841 / 0.744 | 0.496 / 0.797 | -0.283 / -0.215 | 1.55 | 95.3 | 36.8 |
+| sky130_fd_sc_hd__sdfrtp_1 | tt | 31.28 | 0.410 / 0.414 | 0.168 / 0.318 | -0.105 / -0.174 | 2.55 | 106.2 | 50.6 |
+| sky130_fd_sc_hd__sdfrtp_1 | ss | 31.28 | 0.643 / 0.650 | 0.305 / 0.523 | -0.201 / -0.242 | 2.49 | 83.8 | 40.1 |
+| knurl__sedff_1 | tt | 62.56 | 0.526 / 0.453 | 0.387 / 0.660 | -0.256 / -0.393 | 1.60 | 115.7 | 39.5 |
+| knurl__sedff_1 | ss | 62.56 | 0.849 / 0.701 | 0.701 / 1.111 | -0.434 / -0.557 | 1.56 | 92.3 | 31.4 |
+| sky130_fd_sc_hd__sedfxtp_1 | tt | 36.28 | 0.434 / 0.466 | 0.250 / 0.496 | -0.215 / -0.406 | 1.92 | 119.9 | 48.3 |
+| sky130_fd_sc_hd__sedfxtp_1 | ss | 36.28 | 0.695 / 0.763 | 0.469 / 0.879 | -0.406 / -0.693 | 1.89 | 93.9 | 38.4 |
+| knurl__sdffs_1 | tt | 65.06 | 0.511 / 0.496 | 0.250 / 0.359 | -0.146 / -0.188 | 1.59 | 122.9 | 53.0 |
+| knurl__sdffs_1 | ss | 65.06 | 0.808 / 0.756 | 0.428 / 0.606 | -0.256 / -0.256 | 1.55 | 97.7 | 41.9 |
+| sky130_fd_sc_hd__sdfstp_1 | tt | 33.78 | 0.424 / 0.415 | 0.182 / 0.318 | -0.133 / -0.119 | 2.25 | 109.5 | 44.2 |
+| sky130_fd_sc_hd__sdfstp_1 | ss | 33.78 | 0.646 / 0.628 | 0.318 / 0.537 | -0.229 / -0.160 | 2.21 | 87.3 | 35.3 |
+| knurl__sdffs_2 | tt | 70.07 | 0.482 / 0.516 | 0.305 / 0.414 | -0.174 / -0.188 | 1.67 | 135.2 | 52.9 |
+| knurl__sdffs_2 | ss | 70.07 | 0.772 / 0.788 | 0.523 / 0.701 | -0.283 / -0.242 | 1.63 | 107.6 | 41.9 |
+| sky130_fd_sc_hd__sdfstp_2 | tt | 35.03 | 0.414 / 0.430 | 0.182 / 0.318 | -0.133 / -0.119 | 2.25 | 114.9 | 44.2 |
+| sky130_fd_sc_hd__sdfstp_2 | ss | 35.03 | 0.637 / 0.651 | 0.318 / 0.537 | -0.229 / -0.160 | 2.21 | 91.4 | 35.3 |
+| knurl__sdffr_2 | tt | 80.08 | 0.537 / 0.523 | 0.346 / 0.469 | -0.174 / -0.174 | 1.59 | 135.4 | 49.4 |
+| knurl__sdffr_2 | ss | 80.08 | 0.859 / 0.806 | 0.578 / 0.824 | -0.283 / -0.229 | 1.55 | 107.9 | 39.2 |
+| sky130_fd_sc_hd__sdfrtp_2 | tt | 32.53 | 0.402 / 0.435 | 0.168 / 0.318 | -0.105 / -0.174 | 2.55 | 111.1 | 50.6 |
+| sky130_fd_sc_hd__sdfrtp_2 | ss | 32.53 | 0.640 / 0.689 | 0.305 / 0.523 | -0.201 / -0.242 | 2.49 | 87.5 | 40.1 |
+| knurl__sedff_2 | tt | 70.07 | 0.543 / 0.485 | 0.400 / 0.769 | -0.283 / -0.461 | 1.61 | 128.3 | 43.1 |
+| knurl__sedff_2 | ss | 70.07 | 0.888 / 0.751 | 0.756 / 1.303 | -0.461 / -0.666 | 1.57 | 102.2 | 34.2 |
+| sky130_fd_sc_hd__sedfxtp_2 | tt | 37.54 | 0.420 / 0.519 | 0.250 / 0.496 | -0.215 / -0.406 | 1.92 | 124.8 | 48.3 |
+| sky130_fd_sc_hd__sedfxtp_2 | ss | 37.54 | 0.689 / 0.863 | 0.455 / 0.865 | -0.406 / -0.693 | 1.89 | 97.1 | 38.4 |
+
+## Full adders
+
+Arcs: CIN->COUT with A=1 B=0; A->SUM with B=CIN=0; B->SUM with A=CIN=0; delay = mean of the six (three arcs,
+rise and fall). Energy per vector over the eight vectors in a Gray cycle (000 100 110 010 011 111 101 001,
+one input toggling per step, 2 ns apart, second pass measured): from the supply, and drawn by the input
+drivers (VDD times the charge each sources); the supply energy includes charging the output loads.
+PDP = (supply + input energy per vector) x delay.
+
+### knurl / kit
+
+| knurl cell | kit cell | corner | area | delay | energy (supply + inputs) | energy from inputs | PDP |
+|---|---|---|---|---|---|---|---|
+| knurl__fa_dpl_1 | fa_1 | tt | 3.62 | 1.13 | 1.53 | 1.62 | 1.72 |
+| knurl__fa_dpl_1 | fa_1 | ss | 3.62 | 1.13 | 1.54 | 1.62 | 1.73 |
+| knurl__fa_dpl_1 | fa_2 | tt | 3.22 | 1.23 | 1.29 | 1.50 | 1.58 |
+| knurl__fa_dpl_1 | fa_2 | ss | 3.22 | 1.29 | 1.30 | 1.50 | 1.67 |
+| knurl__fa_srcpl_1 | fa_1 | tt | 3.00 | 1.06 | 1.45 | 0.99 | 1.54 |
+| knurl__fa_srcpl_1 | fa_1 | ss | 3.00 | 1.06 | 1.46 | 0.96 | 1.55 |
+| knurl__fa_srcpl_1 | fa_2 | tt | 2.67 | 1.15 | 1.22 | 0.92 | 1.41 |
+| knurl__fa_srcpl_1 | fa_2 | ss | 2.67 | 1.22 | 1.23 | 0.89 | 1.50 |
+
+### Measured values
+
+| cell | corner | area (um2) | CIN->COUT rise / fall (ns) | A->SUM rise / fall (ns) | B->SUM rise / fall (ns) | energy/vector supply (fJ) | energy/vector inputs (fJ) | PDP (fJ ns) |
+|---|---|---|---|---|---|---|---|---|
+| knurl__fa_dpl_1 | tt | 72.57 | 0.266 / 0.351 | 0.308 / 0.690 | 0.430 / 0.552 | 61.4 | 25.3 | 37.5 |
+| knurl__fa_dpl_1 | ss | 72.57 | 0.390 / 0.568 | 0.460 / 1.130 | 0.673 / 0.940 | 49.1 | 19.8 | 47.9 |
+| sky130_fd_sc_hd__fa_1 | tt | 20.02 | 0.259 / 0.446 | 0.239 / 0.570 | 0.237 / 0.553 | 41.2 | 15.6 | 21.8 |
+| sky130_fd_sc_hd__fa_1 | ss | 20.02 | 0.388 / 0.715 | 0.364 / 0.950 | 0.361 / 0.922 | 32.6 | 12.3 | 27.7 |
+| sky130_fd_sc_hd__fa_2 | tt | 22.52 | 0.252 / 0.393 | 0.237 / 0.508 | 0.234 / 0.491 | 50.5 | 16.8 | 23.8 |
+| sky130_fd_sc_hd__fa_2 | ss | 22.52 | 0.392 / 0.576 | 0.377 / 0.768 | 0.370 / 0.743 | 39.9 | 13.2 | 28.6 |
+| knurl__fa_srcpl_1 | tt | 60.06 | 0.261 / 0.369 | 0.330 / 0.586 | 0.418 / 0.475 | 67.0 | 15.5 | 33.5 |
+| knurl__fa_srcpl_1 | ss | 60.06 | 0.390 / 0.605 | 0.497 / 0.970 | 0.665 / 0.808 | 53.6 | 11.8 | 42.9 |
 
 ## Is the bench sane?
 
@@ -58,25 +128,81 @@ table), and each knurl cell with committed views against lib/. Checked in `make 
 | cell | corner | arc | bench (ns) | Liberty (ns) | bench - Liberty |
 |---|---|---|---|---|---|
 | sky130_fd_sc_hd__edfxtp_1 | tt | CLK->Q rise | 0.420 | 0.396 | +6.3 % |
-| sky130_fd_sc_hd__edfxtp_1 | tt | CLK->Q fall | 0.464 | 0.439 | +5.7 % |
+| sky130_fd_sc_hd__edfxtp_1 | tt | CLK->Q fall | 0.464 | 0.439 | +5.6 % |
 | sky130_fd_sc_hd__edfxtp_1 | ss | CLK->Q rise | 0.673 | 0.736 | -8.6 % |
-| sky130_fd_sc_hd__edfxtp_1 | ss | CLK->Q fall | 0.760 | 0.916 | -17.0 % |
+| sky130_fd_sc_hd__edfxtp_1 | ss | CLK->Q fall | 0.759 | 0.916 | -17.1 % |
+| sky130_fd_sc_hd__fa_1 | tt | CIN->COUT rise | 0.259 | 0.232 | +11.8 % |
+| sky130_fd_sc_hd__fa_1 | tt | CIN->COUT fall | 0.446 | 0.441 | +1.2 % |
+| sky130_fd_sc_hd__fa_1 | tt | A->SUM rise | 0.239 | 0.225 | +6.2 % |
+| sky130_fd_sc_hd__fa_1 | tt | A->SUM fall | 0.570 | 0.547 | +4.2 % |
+| sky130_fd_sc_hd__fa_1 | tt | B->SUM rise | 0.237 | 0.224 | +5.7 % |
+| sky130_fd_sc_hd__fa_1 | tt | B->SUM fall | 0.553 | 0.530 | +4.4 % |
+| sky130_fd_sc_hd__fa_1 | ss | CIN->COUT rise | 0.388 | 0.397 | -2.5 % |
+| sky130_fd_sc_hd__fa_1 | ss | CIN->COUT fall | 0.715 | 0.917 | -22.0 % |
+| sky130_fd_sc_hd__fa_1 | ss | A->SUM rise | 0.364 | 0.420 | -13.4 % |
+| sky130_fd_sc_hd__fa_1 | ss | A->SUM fall | 0.950 | 1.180 | -19.5 % |
+| sky130_fd_sc_hd__fa_1 | ss | B->SUM rise | 0.361 | 0.407 | -11.5 % |
+| sky130_fd_sc_hd__fa_1 | ss | B->SUM fall | 0.922 | 1.127 | -18.2 % |
+| sky130_fd_sc_hd__fa_2 | tt | CIN->COUT rise | 0.252 | 0.236 | +6.7 % |
+| sky130_fd_sc_hd__fa_2 | tt | CIN->COUT fall | 0.393 | 0.389 | +1.0 % |
+| sky130_fd_sc_hd__fa_2 | tt | A->SUM rise | 0.237 | 0.245 | -3.0 % |
+| sky130_fd_sc_hd__fa_2 | tt | A->SUM fall | 0.508 | 0.516 | -1.7 % |
+| sky130_fd_sc_hd__fa_2 | tt | B->SUM rise | 0.234 | 0.245 | -4.1 % |
+| sky130_fd_sc_hd__fa_2 | tt | B->SUM fall | 0.491 | 0.497 | -1.2 % |
+| sky130_fd_sc_hd__fa_2 | ss | CIN->COUT rise | 0.392 | 0.422 | -6.9 % |
+| sky130_fd_sc_hd__fa_2 | ss | CIN->COUT fall | 0.576 | 0.750 | -23.1 % |
+| sky130_fd_sc_hd__fa_2 | ss | A->SUM rise | 0.377 | 0.485 | -22.2 % |
+| sky130_fd_sc_hd__fa_2 | ss | A->SUM fall | 0.768 | 1.032 | -25.6 % |
+| sky130_fd_sc_hd__fa_2 | ss | B->SUM rise | 0.370 | 0.473 | -21.7 % |
+| sky130_fd_sc_hd__fa_2 | ss | B->SUM fall | 0.743 | 0.986 | -24.7 % |
+| sky130_fd_sc_hd__sdfrtp_1 | tt | CLK->Q rise | 0.410 | 0.364 | +12.7 % |
+| sky130_fd_sc_hd__sdfrtp_1 | tt | CLK->Q fall | 0.414 | 0.386 | +7.4 % |
+| sky130_fd_sc_hd__sdfrtp_1 | ss | CLK->Q rise | 0.643 | 0.695 | -7.5 % |
+| sky130_fd_sc_hd__sdfrtp_1 | ss | CLK->Q fall | 0.650 | 0.752 | -13.5 % |
+| sky130_fd_sc_hd__sdfrtp_2 | tt | CLK->Q rise | 0.402 | 0.370 | +8.7 % |
+| sky130_fd_sc_hd__sdfrtp_2 | tt | CLK->Q fall | 0.435 | 0.403 | +8.1 % |
+| sky130_fd_sc_hd__sdfrtp_2 | ss | CLK->Q rise | 0.640 | 0.719 | -11.0 % |
+| sky130_fd_sc_hd__sdfrtp_2 | ss | CLK->Q fall | 0.689 | 0.798 | -13.6 % |
+| sky130_fd_sc_hd__sdfstp_1 | tt | CLK->Q rise | 0.424 | 0.409 | +3.7 % |
+| sky130_fd_sc_hd__sdfstp_1 | tt | CLK->Q fall | 0.415 | 0.388 | +7.1 % |
+| sky130_fd_sc_hd__sdfstp_1 | ss | CLK->Q rise | 0.646 | 0.717 | -9.9 % |
+| sky130_fd_sc_hd__sdfstp_1 | ss | CLK->Q fall | 0.628 | 0.715 | -12.1 % |
+| sky130_fd_sc_hd__sdfstp_2 | tt | CLK->Q rise | 0.414 | 0.409 | +1.3 % |
+| sky130_fd_sc_hd__sdfstp_2 | tt | CLK->Q fall | 0.430 | 0.399 | +7.6 % |
+| sky130_fd_sc_hd__sdfstp_2 | ss | CLK->Q rise | 0.637 | 0.723 | -11.9 % |
+| sky130_fd_sc_hd__sdfstp_2 | ss | CLK->Q fall | 0.651 | 0.741 | -12.1 % |
 | sky130_fd_sc_hd__sdfxtp_1 | tt | CLK->Q rise | 0.395 | 0.378 | +4.6 % |
 | sky130_fd_sc_hd__sdfxtp_1 | tt | CLK->Q fall | 0.371 | 0.353 | +4.9 % |
 | sky130_fd_sc_hd__sdfxtp_1 | ss | CLK->Q rise | 0.609 | 0.728 | -16.3 % |
-| sky130_fd_sc_hd__sdfxtp_1 | ss | CLK->Q fall | 0.579 | 0.655 | -11.5 % |
+| sky130_fd_sc_hd__sdfxtp_1 | ss | CLK->Q fall | 0.580 | 0.655 | -11.5 % |
 | sky130_fd_sc_hd__sdfxtp_2 | tt | CLK->Q rise | 0.374 | 0.365 | +2.3 % |
 | sky130_fd_sc_hd__sdfxtp_2 | tt | CLK->Q fall | 0.372 | 0.355 | +4.8 % |
 | sky130_fd_sc_hd__sdfxtp_2 | ss | CLK->Q rise | 0.581 | 0.712 | -18.5 % |
 | sky130_fd_sc_hd__sdfxtp_2 | ss | CLK->Q fall | 0.582 | 0.659 | -11.7 % |
-| knurl__sdff_1 | tt | CLK->Q rise | 0.457 | 0.457 | +0.1 % |
-| knurl__sdff_1 | tt | CLK->Q fall | 0.423 | 0.422 | +0.2 % |
-| knurl__sdff_1 | ss | CLK->Q rise | 0.722 | 0.721 | +0.0 % |
-| knurl__sdff_1 | ss | CLK->Q fall | 0.649 | 0.647 | +0.3 % |
-| knurl__edff_1 | tt | CLK->Q rise | 0.547 | 0.547 | +0.2 % |
-| knurl__edff_1 | tt | CLK->Q fall | 0.459 | 0.458 | +0.2 % |
-| knurl__edff_1 | ss | CLK->Q rise | 0.878 | 0.876 | +0.2 % |
-| knurl__edff_1 | ss | CLK->Q fall | 0.713 | 0.709 | +0.5 % |
+| sky130_fd_sc_hd__sedfxtp_1 | tt | CLK->Q rise | 0.434 | 0.410 | +5.9 % |
+| sky130_fd_sc_hd__sedfxtp_1 | tt | CLK->Q fall | 0.466 | 0.443 | +5.1 % |
+| sky130_fd_sc_hd__sedfxtp_1 | ss | CLK->Q rise | 0.695 | 0.763 | -8.9 % |
+| sky130_fd_sc_hd__sedfxtp_1 | ss | CLK->Q fall | 0.763 | 0.924 | -17.4 % |
+| sky130_fd_sc_hd__sedfxtp_2 | tt | CLK->Q rise | 0.420 | 0.408 | +3.0 % |
+| sky130_fd_sc_hd__sedfxtp_2 | tt | CLK->Q fall | 0.519 | 0.487 | +6.4 % |
+| sky130_fd_sc_hd__sedfxtp_2 | ss | CLK->Q rise | 0.689 | 0.776 | -11.3 % |
+| sky130_fd_sc_hd__sedfxtp_2 | ss | CLK->Q fall | 0.863 | 1.044 | -17.3 % |
+| knurl__sdff_1 | tt | CLK->Q rise | 0.445 | 0.444 | +0.2 % |
+| knurl__sdff_1 | tt | CLK->Q fall | 0.428 | 0.428 | +0.2 % |
+| knurl__sdff_1 | ss | CLK->Q rise | 0.695 | 0.695 | +0.0 % |
+| knurl__sdff_1 | ss | CLK->Q fall | 0.655 | 0.654 | +0.2 % |
+| knurl__edff_1 | tt | CLK->Q rise | 0.519 | 0.518 | +0.1 % |
+| knurl__edff_1 | tt | CLK->Q fall | 0.457 | 0.456 | +0.2 % |
+| knurl__edff_1 | ss | CLK->Q rise | 0.823 | 0.823 | +0.0 % |
+| knurl__edff_1 | ss | CLK->Q fall | 0.704 | 0.702 | +0.2 % |
+| knurl__sdff_2 | tt | CLK->Q rise | 0.434 | 0.434 | +0.1 % |
+| knurl__sdff_2 | tt | CLK->Q fall | 0.433 | 0.433 | +0.1 % |
+| knurl__sdff_2 | ss | CLK->Q rise | 0.692 | 0.691 | +0.0 % |
+| knurl__sdff_2 | ss | CLK->Q fall | 0.662 | 0.661 | +0.1 % |
+| knurl__edff_2 | tt | CLK->Q rise | 0.486 | 0.486 | +0.0 % |
+| knurl__edff_2 | tt | CLK->Q fall | 0.436 | 0.435 | +0.2 % |
+| knurl__edff_2 | ss | CLK->Q rise | 0.791 | 0.791 | +0.1 % |
+| knurl__edff_2 | ss | CLK->Q fall | 0.674 | 0.674 | +0.1 % |
 
 ## Layouts
 
@@ -86,10 +212,13 @@ KLayout in batch (compare/layout_png.py) from build/layout/<cell>/<cell>.gds, th
 - knurl__edff_1: ![knurl__edff_1](png/knurl__edff_1.png)
 - knurl__sdff_2: ![knurl__sdff_2](png/knurl__sdff_2.png)
 - knurl__edff_2: ![knurl__edff_2](png/knurl__edff_2.png)
+- knurl__sdffr_1: ![knurl__sdffr_1](png/knurl__sdffr_1.png)
+- knurl__sedff_1: ![knurl__sedff_1](png/knurl__sedff_1.png)
+- knurl__fa_dpl_1: ![knurl__fa_dpl_1](png/knurl__fa_dpl_1.png)
+- knurl__fa_srcpl_1: ![knurl__fa_srcpl_1](png/knurl__fa_srcpl_1.png)
+- knurl__sdffs_1: ![knurl__sdffs_1](png/knurl__sdffs_1.png)
+- knurl__sdffs_2: ![knurl__sdffs_2](png/knurl__sdffs_2.png)
+- knurl__sdffr_2: ![knurl__sdffr_2](png/knurl__sdffr_2.png)
+- knurl__sedff_2: ![knurl__sedff_2](png/knurl__sedff_2.png)
 
-## Not compared yet
-
-Rows of compare/pairs.txt whose knurl cell is not clean yet (not in SYNTH_CELLS); each joins this report
-when it is: knurl__sdffr_1 (sdfrtp_1); knurl__sdffr_2 (sdfrtp_2); knurl__sdffs_1 (sdfstp_1); knurl__sdffs_2 (sdfstp_2); knurl__sedff_1 (sedfxtp_1); knurl__sedff_2 (sedfxtp_2); knurl__fa_dpl_1 (fa_1, fa_2); knurl__fa_srcpl_1 (fa_1, fa_2).
-
-Bench cost: 364 ngspice runs for 4 knurl cells and 3 kit cells at 2 corners.
+Bench cost: 1324 ngspice runs for 12 knurl cells and 11 kit cells at 2 corners.
