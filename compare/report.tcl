@@ -85,7 +85,8 @@ if {[llength $ffs]} {
     puts "## Flip-flops"
     puts ""
     puts "CLK->Q: mean of Q rise and Q fall. Setup / hold of D: the larger of D rise and D fall, found by bisection"
-    puts "(6 steps over -0.5 .. 1.0 ns, 23 ps resolution; pass: Q settles no later than 10 % beyond its CLK->Q delay"
+    lassign $cmp::range rlo rhi
+    puts "($cmp::steps steps over $rlo .. $rhi ns, [format %.1f [expr {($rhi - $rlo) / (1 << $cmp::steps) * 1000}]] ps resolution; pass: Q settles no later than 10 % beyond its CLK->Q delay"
     puts "and keeps the value), given as knurl - kit difference in ps. CLK cap: charge drawn on a clock rise and"
     puts "fall / VDD. Energy per clock cycle (one rise, one fall of CLK) from the supply plus the energy the CLK and"
     puts "D drivers draw, with D toggling every cycle (Q toggles, load charged) and with D steady low; other pins"

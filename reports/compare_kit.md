@@ -11,7 +11,7 @@ better for knurl. Pairs and the cells compared: compare/pairs.txt, rows whose kn
 ## Flip-flops
 
 CLK->Q: mean of Q rise and Q fall. Setup / hold of D: the larger of D rise and D fall, found by bisection
-(6 steps over -0.5 .. 1.0 ns, 23 ps resolution; pass: Q settles no later than 10 % beyond its CLK->Q delay
+(8 steps over -1.5 .. 2.0 ns, 13.7 ps resolution; pass: Q settles no later than 10 % beyond its CLK->Q delay
 and keeps the value), given as knurl - kit difference in ps. CLK cap: charge drawn on a clock rise and
 fall / VDD. Energy per clock cycle (one rise, one fall of CLK) from the supply plus the energy the CLK and
 D drivers draw, with D toggling every cycle (Q toggles, load charged) and with D steady low; other pins
