@@ -10,6 +10,12 @@
 SHELL      := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= sky130A
+# ngspice (built with OpenMP) keeps a second thread that spin-waits, whatever OMP_NUM_THREADS
+# says.  With make -j filling the cores, the spinning threads starve the real work: measured
+# here, 48 characterisation decks 8 at a time took 57 s with the default wait policy and
+# 5.1 s with the passive one (4 at a time: 8 s either way).  Passive only changes how idle
+# threads wait, never a result.
+export OMP_WAIT_POLICY := passive
 TOP        := $(abspath .)
 BUILD      := $(TOP)/build
 # a cell is a folder of cells/ holding its schematic cells/<c>/<c>.sch
