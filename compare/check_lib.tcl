@@ -10,10 +10,13 @@ set here [file dirname [file normalize [info script]]]
 source $here/liberty_delay.tcl
 
 namespace eval cmp {
-    # bench key, Liberty output pin, related pin, timing_type, per bench kind
+    # bench key, Liberty output pin, related pin, timing_type, timing_sense, side-input state,
+    # per bench kind: the states compare/bench.tcl holds (CIN->COUT with A=1 B=0, A->SUM and
+    # B->SUM with the other inputs low), in each of which the output follows the input.
     variable lib_arcs {
-        ff {{clkq Q CLK rising_edge}}
-        fa {{cin_cout COUT CIN combinational} {a_sum SUM A combinational} {b_sum SUM B combinational}}
+        ff {{clkq Q CLK rising_edge {} {}}}
+        fa {{cin_cout COUT CIN combinational positive_unate A&!B} {a_sum SUM A combinational positive_unate !B&!CIN}
+            {b_sum SUM B combinational positive_unate !A&!CIN}}
     }
     proc read_result {file} {
         set fh [open $file]; set r [dict create]
@@ -29,14 +32,14 @@ namespace eval cmp {
         set r [read_result $result]
         set rows {}
         foreach a [dict get $lib_arcs $kind] {
-            lassign $a key out rel ttype
+            lassign $a key out rel ttype sense when
             foreach edge {rise fall} {
                 if {![dict exists $r ${key}_$edge]} { error "$result: no ${key}_$edge" }
                 set b [dict get $r ${key}_$edge]
                 # the bench's own slew and load, as it states them in its first line
                 set fh [open $result]; gets $fh head; close $fh
                 if {![regexp {slew ([0-9.]+) ns, load ([0-9.]+) pF} $head -> slew load]} { error "$result: no slew/load line" }
-                set l [lib::delay $lib $cell $out $rel $ttype cell_$edge $slew $load]
+                set l [lib::delay $lib $cell $out $rel $ttype cell_$edge $slew $load $sense $when]
                 lappend rows [list "$rel->$out $edge" $b $l [expr {100.0 * ($b - $l) / $l}]]
             }
         }

@@ -26,8 +26,12 @@ namespace eval lib {
 
     # cell_rise or cell_fall ('kind') of the arc related_pin 'rel' -> pin 'out' of 'cell',
     # of timing_type 'ttype' (combinational, rising_edge), at input slew 'slew' (ns) and
-    # load 'load' (pF).  Fails if the file has no such arc: a missing value is never zero.
-    proc delay {file cell out rel ttype kind slew load} {
+    # load 'load' (pF).  A non-unate arc is written as a positive_unate and a negative_unate
+    # group (kit and knurl alike): 'sense', when given, picks the group of that timing_sense.
+    # 'when' (e.g. "!B&!CIN") is the side-input state: a group whose own 'when' differs is
+    # skipped; a group without 'when' holds every state (the kit's worst-case arcs).
+    # Fails if the file has no such arc: a missing value is never zero.
+    proc delay {file cell out rel ttype kind slew load {sense ""} {when ""}} {
         set fh [open $file]; set text [read $fh]; close $fh
         set c [group $text "cell (\"$cell\")"]
         if {$c eq ""} { error "$file: no cell $cell" }
@@ -40,6 +44,9 @@ namespace eval lib {
             set ty combinational
             regexp {timing_type : "([^"]+)"} $tt -> ty
             if {![regexp {related_pin : "([^"]+)"} $tt -> r] || $r ne $rel || $ty ne $ttype} continue
+            if {$sense ne "" && (![regexp {timing_sense : "([^"]+)"} $tt -> ts] || $ts ne $sense)} continue
+            if {$when ne "" && [regexp {when : "([^"]+)"} $tt -> tw] &&
+                [lsort [split $tw &]] ne [lsort [split $when &]]} continue
             set g [lindex [group $tt "$kind ("] 0]
             if {$g eq ""} continue
             regexp {index_1\(([^)]*)\)} $g -> i1
@@ -53,6 +60,6 @@ namespace eval lib {
             set v10 [lindex $v [expr {($r + 1) * $w + $q}]]; set v11 [lindex $v [expr {($r + 1) * $w + $q + 1}]]
             return [expr {(1 - $fr) * ((1 - $fq) * $v00 + $fq * $v01) + $fr * ((1 - $fq) * $v10 + $fq * $v11)}]
         }
-        error "$file: $cell has no $ttype $kind arc $rel -> $out"
+        error "$file: $cell has no $ttype $kind arc $rel -> $out[expr {$sense eq "" ? "" : " ($sense)"}][expr {$when eq "" ? "" : " when $when"}]"
     }
 }

@@ -36,12 +36,10 @@ $(BUILD)/results/views/lefdamage_%.res: $(BUILD)/views/kit/pinmoved/%.lef views/
 # ---- views of knurl cells ------------------------------------------------------------------
 # Cells with views: clean cells of the synthesiser (SYNTH_CELLS, mk/synth.mk).  Their layouts
 # come from build/layout/<c>/, RC netlists from the sign-off stage (build/signoff/<c>/rc/).
-# Cells with committed views.  CI re-characterises each to prove the committed files fresh:
-# a plain or enable flop costs 2-4 CPU-minutes per corner (views/README.md), but all twelve
-# clean cells were far beyond CI's budget (measured: 5 of 24 cell-corners done 30 min after the
-# first started, on 8 cores; the adders' combinational tables the slowest).  So the four
-# cheapest flops here; the rest join as the characteriser gets cheaper.
-VIEW_CELLS   ?= knurl__sdff_1 knurl__edff_1 knurl__sdff_2 knurl__edff_2
+# Cells with committed views: every clean cell.  CI re-characterises each to prove the committed
+# files fresh.  With ngspice's idle threads waiting passively (Makefile: OMP_WAIT_POLICY) an
+# adder or a flop costs about a CPU-minute or a few per corner (views/README.md).
+VIEW_CELLS   ?= $(SYNTH_CELLS)
 LIB_CORNERS  := tt ss
 lib_file_tt  := lib/knurl__tt_025C_1v80.lib
 lib_file_ss  := lib/knurl__ss_100C_1v60.lib

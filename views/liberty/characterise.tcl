@@ -40,19 +40,18 @@ proc cell_comb {spec netlist subckt corner dir area} {
     foreach O [dict get $spec outputs] {
         foreach P [dict get $spec inputs] {
             set sides [lsearch -all -inline -not [dict get $spec inputs] $P]
-            set senses {}
-            set worst {}
+            # one timing group per sensitising side-input state, with its 'when' (A->SUM of a
+            # full adder: four, two positive_unate and two negative_unate): STA without
+            # conditions takes the worst of them; a bench or an STA with conditions the right one
+            set groups {}
             foreach side [char::states $sides] {
                 set f0 [char::eval_function [dict get $spec functions $O] [dict merge $side [dict create $P 0]]]
                 set f1 [char::eval_function [dict get $spec functions $O] [dict merge $side [dict create $P 1]]]
                 if {$f0 == $f1} continue
                 lassign [char::measure_arc $spec $netlist $subckt $corner $dir $P $O $side] dir_r pts
-                lappend senses [expr {$dir_r eq "rise" ? "positive_unate" : "negative_unate"}]
+                set sense [expr {$dir_r eq "rise" ? "positive_unate" : "negative_unate"}]
+                lappend groups [list $sense $pts [char::when $side]]
                 dict for {i d} $pts {
-                    foreach k {rise_delay fall_delay rise_tr fall_tr rise_e fall_e} {
-                        set v [dict get $d $k]
-                        if {![dict exists $worst $i $k] || $v > [dict get $worst $i $k]} { dict set worst $i $k $v }
-                    }
                     foreach k {cin_r cin_f} {
                         set v [dict get $d $k]
                         # capacitance at the smallest load, 0.05 ns slew (point 5): away from Miller extremes
@@ -60,10 +59,7 @@ proc cell_comb {spec netlist subckt corner dir area} {
                     }
                 }
             }
-            if {$senses eq ""} continue
-            set senses [lsort -unique $senses]
-            set sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
-            dict set arcs $O $P [list $sense $worst]
+            if {[llength $groups]} { dict set arcs $O $P $groups }
         }
     }
     foreach P [lsort [dict get $spec inputs]] {
@@ -80,8 +76,10 @@ proc cell_comb {spec netlist subckt corner dir area} {
         append s "            max_capacitance : [char::num [lindex $char::loads end]];\n"
         append s "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
         foreach P [lsort [dict keys [dict get $arcs $O]]] {
-            lassign [dict get $arcs $O $P] sense worst
-            append s [char::arc_groups $P $sense combinational $worst]
+            foreach group [dict get $arcs $O $P] {
+                lassign $group sense pts when
+                append s [char::arc_groups $P $sense combinational $pts $when]
+            }
         }
         append s "        \}\n"
     }

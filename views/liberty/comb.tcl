@@ -1,8 +1,8 @@
 # Combinational characterisation: delay, transition and internal-energy tables per arc,
 # pin capacitance, leakage per input state.  An arc (input P -> output O) is measured under
-# every side-input state that makes O depend on P; the table keeps the worst value of each
-# point over those states (the kit's "worst_edges" arc mode) and the arc's timing_sense
-# says whether O follows P, inverts it, or both (non_unate, e.g. a full adder's SUM).
+# every side-input state that makes O depend on P, and each state gets its own timing group
+# with a 'when' condition and its timing_sense (O follows P: positive_unate, or inverts it):
+# STA without conditions takes the worst group, as the kit's worst-case arcs give.
 namespace eval char {
 
     # Evaluate a Liberty function string ("(A&B) | !C", "A^B") with pin values from dict vals.

@@ -13,11 +13,17 @@
 namespace eval char {
     variable data_slew 0.15
     # Constraint search, per point: one reference run at an ample margin (ref_margin), then
-    # bisection inside the kind's range; 1.25 ns / 2^6 -> 19.5 ps resolution (mpw 15.6 ps).
-    # The ranges hold every constraint measured so far (tt and ss) with room to spare; a result
-    # that reaches either end of its range is an error, never a table value (see ff_constraints).
-    variable bisect_steps 6
-    variable bisect_ranges {setup {-0.125 1.125} recovery {-0.125 1.125} hold {-0.875 0.375} removal {-0.875 0.375}
+    # bisection inside the kind's range: 8 steps, so the resolution is the range / 256 (setup
+    # 8.8 ps, hold 4.9 ps, recovery/removal 15.6 ps, pulse widths 3.9 ps).  The reset/set flops
+    # and the scan-enable flops need wide ranges, measured on their RC netlists:
+    # - knurl__sdffr/sdffs: while CLK is low the master follows D whatever RESET_B does; at the
+    #   rising edge a clocked keeper must flip it.  Releasing RESET_B 0.36 ns after the edge still
+    #   lets D through at tt (removal > 0.375 ns); with a 1.5 ns clock slew at ss D is captured
+    #   with RESET_B released 0.875 ns after the clock's 50 % point (recovery < -0.875 ns), and
+    #   removal exceeds 1.125 ns.
+    # - knurl__sedff_1/2 at ss: a falling D needs over 1.1 ns of setup (compare bench: 1.11, 1.30).
+    variable bisect_steps 8
+    variable bisect_ranges {setup {-0.125 2.125} recovery {-1.875 2.125} hold {-0.875 0.375} removal {-1.875 2.125}
                             mpw_high {0.0 1.0} mpw_low {0.0 1.0} mpw_async {0.0 1.0}}
     variable ref_margin 1.75
     # Constraint deck timeline (ns): the init clock pulse, the tested clock edge, and how long

@@ -24,19 +24,22 @@ namespace eval char {
 
     # timing and internal_power groups of one arc from measured points (point index ->
     # dict of rise_delay fall_delay rise_tr fall_tr rise_e fall_e), tables slew-major.
-    proc arc_groups {related sense type pts} {
+    # 'when', if given, is the side-input state the tables hold (one group per state).
+    proc arc_groups {related sense type pts {when ""}} {
         set col {}
         foreach k {rise_delay fall_delay rise_tr fall_tr rise_e fall_e} {
             dict set col $k [lmap i [lsort -integer [dict keys $pts]] {dict get $pts $i $k}]
         }
         set s "            timing () \{\n                related_pin : \"$related\";\n"
         append s "                timing_sense : \"$sense\";\n                timing_type : \"$type\";\n"
+        if {$when ne ""} { append s "                when : \"$when\";\n                sdf_cond : \"$when\";\n" }
         append s [table cell_rise knurl_5x5 [dict get $col rise_delay] 16]
         append s [table cell_fall knurl_5x5 [dict get $col fall_delay] 16]
         append s [table rise_transition knurl_5x5 [dict get $col rise_tr] 16]
         append s [table fall_transition knurl_5x5 [dict get $col fall_tr] 16]
         append s "            \}\n"
         append s "            internal_power () \{\n                related_pin : \"$related\";\n"
+        if {$when ne ""} { append s "                when : \"$when\";\n" }
         append s [table rise_power knurl_power_5x5 [dict get $col rise_e] 16]
         append s [table fall_power knurl_power_5x5 [dict get $col fall_e] 16]
         append s "            \}\n"

@@ -25,20 +25,34 @@
   `nproc`). The deck cut never depends on the machine, so the output does not either. The models are the kit's
   text for the two knurl devices only (`models.tcl`): 0.03 s of CPU to load instead of 15 s for the whole corner
   section, with the same `.meas` values to the last printed digit (measured on a knurl__sdff_1 CLK->Q deck).
-- Cost: a flop at one corner is 25 CLK->Q decks (12.6 ns) plus 7 search steps over its constraint points
+- Cost: a flop at one corner is 25 CLK->Q decks (12.6 ns) plus 9 search runs (a reference run and 8 bisection steps) over its constraint points
   (7.5 ns decks), about 3 CPU-minutes; see "Flop cost" below.
 - Delays 50 %-50 %, transitions 20-80 % (slew_derate 1.0), as the kit's Liberty.
 - Internal energy: charge from the instance's own VPWR source over the edge's window, minus C*V^2 for a rising
   output (the part that charges the load).
-- Constraints: one reference run at 1.75 ns margin, then bisection (6 steps) on the data edge time inside a range
-  per kind: setup/recovery -0.125..1.125 ns, hold/removal -0.875..0.375 ns, pulse widths 0..1.0 ns (19.5 ps
-  resolution, 15.6 ps for widths). A point that never passed or never failed inside its range stops the
+- Constraints: one reference run at 1.75 ns margin, then bisection (8 steps) on the data edge time inside a range
+  per kind: setup -0.125..2.125 ns, recovery and removal -1.875..2.125 ns, hold -0.875..0.375 ns, pulse widths
+  0..1.0 ns (resolution range/256: 8.8 ps setup, 4.9 ps hold, 15.6 ps recovery/removal, 3.9 ps widths).  The
+  wide ranges are measured needs: while CLK is low the reset/set flops' master follows D whatever RESET_B does,
+  and at the rising edge a clocked keeper (NAND with RESET_B) must flip it; on the RC netlist at tt RESET_B
+  released 0.36 ns after the edge still lets D through (removal), and at ss with a 1.5 ns clock slew D is
+  captured with RESET_B released 0.875 ns after the clock's 50 % point (recovery) and removal exceeds 1.125 ns.  knurl__sedff_1/2 need over
+  1.1 ns of setup for a falling D at ss.  These are weaknesses of the cells (knurl__sdffr_1/README.md), not of
+  the search. A point that never passed or never failed inside its range stops the
   characterisation (the range is wrong, not the cell); every setup and hold of sdff_1/edff_1 (tt, ss) lies at
   least 0.3 ns inside, every width 0.2 ns. Pass = Q
   crosses 50 % towards the expected value no later than 10 % beyond the reference run's crossing, and ends there.
   Constraint tables are over the clock slew (0.01, 0.5, 1.5 ns), data slew 0.15 ns.
 - An enable pin (DE: low keeps Q) has no state in which its hold on the rising edge, or its setup on the falling
   edge, makes Q move: there Q starts at the expected value and a point passes when Q ends there (as for removal).
+
+## The spin-waiting thread (the largest cost, fixed in the Makefile)
+ngspice here is built with OpenMP and keeps a second thread that spin-waits even with OMP_NUM_THREADS=1.  When
+make -j and the characteriser's own parallel decks fill the 8 cores, those spinning threads starve the
+simulations: 48 adder arc decks, 8 at a time, took 57 s with the default wait policy and 5.1 s with
+`OMP_WAIT_POLICY=passive` (one at a time 27.6 s; 4 at a time 8 s either way).  The top Makefile exports
+`OMP_WAIT_POLICY=passive`; run `tclsh views/liberty/characterise.tcl` by hand with it set too.  After this,
+knurl__fa_dpl_1 at tt characterises in 56 s wall on the 8 cores (it did not finish in 30 min before).
 
 ## Flop cost (one flop, one corner)
 Work counted as ngspice Newton iterations (`.option acct`; machine-independent) and CPU time (user+sys of the

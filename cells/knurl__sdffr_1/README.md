@@ -54,3 +54,12 @@ CLK->Q and setup: pre-layout (schematic netlists of both cells, no wiring capaci
 Output swing is rail to rail at both corners (static CMOS output; no reduced-swing node reaches Q).
 The stimulus proves capture of 0 and 1, hold while CLK stays high and low, scan select, RESET_B asserted while CLK is high, while low and across a rising edge, release while CLK is high and low; D differs from SCD at every capture, so a copy with D and SCD exchanged fails (checked: the bench reports FAIL on the swapped copy at tt).
 
+
+## Known weakness: removal and recovery (measured by the characteriser)
+
+RESET_B acts on the master only through its clocked keeper, so while CLK is low the master follows D. At the
+rising edge the keeper must flip the master against its wiring capacitance; on the RC-extracted netlist at tt
+that takes over 0.36 ns, and RESET_B released before then lets D through (removal time in lib/). With a slow
+clock edge (1.5 ns) D is even captured when RESET_B is released 0.875 ns after the clock's 50 % point
+(negative recovery). A reset that also forces the master while CLK is low (a NAND in the master's forward
+path, as the slave has) would remove the race; the same holds for knurl__sdffs_* and the _2 variants.
