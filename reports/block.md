@@ -8,24 +8,24 @@ the drives and the two adder styles used in turn; kit cells only for roles no su
 
 | | kit | inv | lib | knurl |
 |---|---|---|---|---|
-| instances (incl. taps) | 79 | 86 | 114 | 117 |
-| double-height (knurl_dh) instances | 0 | 6 | 21 | 23 |
-| knurl cells placed (instances) | - | inv x6 | knurl__sdff_1 x21 | knurl__edff_1 x2, knurl__sdff_1 x21 |
-| die area (um^2) | 4372.5 | 4439.6 | 5695.0 | 5841.5 |
-| core area (um^2) | 2829.0 | 2852.7 | 3853.7 | 4086.4 |
-| cell area incl. taps (um^2) | 1252.5 | 1283.7 | 1742.9 | 1796.7 |
-| utilisation (%) | 44.3 | 45.0 | 45.2 | 44.0 |
-| WNS at 10 ns clock, tt, global-route parasitics (ns) | 7.447 | 7.466 | 7.480 | 7.411 |
-| pins given access points | 118 | 128 | 110 | 120 |
+| instances (incl. taps) | 79 | 86 | 114 | 129 |
+| double-height (knurl_dh) instances | 0 | 6 | 21 | 42 |
+| knurl cells placed (instances) | - | inv x6 | knurl__sdff_1 x21 | knurl__edff_1 x1, knurl__edff_2 x1, knurl__fa_dpl_1 x2, knurl__fa_srcpl_1 x2, knurl__sdff_1 x11, knurl__sdff_2 x10, knurl__sdffr_1 x4, knurl__sdffr_2 x4, knurl__sdffs_1 x1, knurl__sdffs_2 x1, knurl__sedff_1 x3, knurl__sedff_2 x2 |
+| die area (um^2) | 4372.5 | 4439.6 | 5541.3 | 7867.7 |
+| core area (um^2) | 2829.0 | 2852.7 | 3771.1 | 5675.4 |
+| cell area incl. taps (um^2) | 1252.5 | 1283.7 | 1690.4 | 2513.7 |
+| utilisation (%) | 44.3 | 45.0 | 44.8 | 44.3 |
+| WNS at 10 ns clock, tt, global-route parasitics (ns) | 7.447 | 7.466 | 7.492 | 7.352 |
+| pins given access points | 118 | 128 | 120 | 186 |
 | pins without access point (DRT-0073) | 0 | 0 | 0 | 0 |
-| DRT violations after the first iteration | 19 | 6 | 59 | 60 |
+| DRT violations after the first iteration | 19 | 6 | 44 | 58 |
 | DRT violations at the end | 0 | 0 | 0 | 0 |
-| floorplan to placement (s) | 2 | 1 | 3 | 1 |
-| global + detailed routing (s) | 144 | 96 | 148 | 123 |
+| floorplan to placement (s) | 1 | 0 | 1 | 1 |
+| global + detailed routing (s) | 36 | 55 | 55 | 180 |
 | gate-level sim of routed netlist (reset, sums, hold, scan) | pass | pass | pass | pass |
-| merged GDS: Magic drc(full), flattened | 0 errors (7 s) | - | 0 errors (5 s) | 0 errors (6 s) |
-| merged GDS: KLayout sky130A_mr.drc | 0 errors (13.6 s) | - | 0 errors (15.4 s) | 0 errors (12.9 s) |
-| merged GDS: netgen LVS vs routed netlist | circuits match uniquely (2 s) | - | circuits match uniquely (3 s) | circuits match uniquely (3 s) |
+| merged GDS: Magic drc(full), flattened | 0 errors (2 s) | - | 0 errors (6 s) | 0 errors (4 s) |
+| merged GDS: KLayout sky130A_mr.drc | 0 errors (4.4 s) | - | 0 errors (11.2 s) | 0 errors (7.0 s) |
+| merged GDS: netgen LVS vs routed netlist | circuits match uniquely (1 s) | - | circuits match uniquely (3 s) | circuits match uniquely (2 s) |
 
 ## Utilisation sweep
 
@@ -36,17 +36,17 @@ could not legalise some instances; GPL-0301: global placement over capacity) nev
 
 | target % | kit | lib | knurl |
 |---|---|---|---|
-| 40 | 0 / 118 / 0 / 44.3 | 0 / 110 / 0 / 45.2 | 0 / 120 / 0 / 44.0 |
-| 45 | 0 / 111 / 0 / 49.6 | 0 / 119 / 0 / 50.1 | 0 / 119 / 0 / 50.8 |
-| 50 | 0 / 110 / 0 / 54.9 | detailed placement failed (DPL-0036) | 0 / 120 / 0 / 56.2 |
-| 55 | 0 / 128 / 0 / 61.1 | 0 / 128 / 0 / 60.4 | 0 / 128 / 0 / 61.1 |
-| 60 | 0 / 118 / 0 / 68.4 | 0 / 128 / 0 / 66.4 | 0 / 122 / 0 / 67.2 |
-| 65 | 0 / 118 / 0 / 76.3 | 0 / 128 / 0 / 73.4 | 0 / 120 / 0 / 74.2 |
-| 70 | 0 / 114 / 0 / 78.3 | 0 / 128 / 0 / 80.9 | detailed placement failed (DPL-0036) |
+| 40 | 0 / 118 / 0 / 44.3 | 0 / 120 / 0 / 44.8 | 0 / 186 / 0 / 44.3 |
+| 45 | 0 / 111 / 0 / 49.6 | 0 / 120 / 0 / 49.8 | 0 / 195 / 0 / 50.4 |
+| 50 | 0 / 110 / 0 / 54.9 | detailed placement failed (DPL-0036) | 0 / 195 / 0 / 55.2 |
+| 55 | 0 / 128 / 0 / 61.1 | 0 / 120 / 0 / 62.7 | 0 / 185 / 0 / 60.7 |
+| 60 | 0 / 118 / 0 / 68.4 | 0 / 128 / 0 / 65.5 | 0 / 194 / 0 / 66.2 |
+| 65 | 0 / 118 / 0 / 76.3 | 0 / 120 / 0 / 71.8 | 0 / 185 / 0 / 71.8 |
+| 70 | 0 / 114 / 0 / 78.3 | 0 / 122 / 0 / 79.1 | detailed placement failed (DPL-0036) |
 | 75 | detailed placement failed (DPL-0036) | detailed placement failed (DPL-0036) | detailed placement failed (DPL-0036) |
 | 80 | detailed placement failed (DPL-0036) | detailed placement failed (DPL-0036) | detailed placement failed (DPL-0036) |
-| 85 | detailed placement failed (DPL-0036) | stopped: GPL-0301 | stopped: GPL-0301 |
-| 90 | stopped: GPL-0301 | stopped: GPL-0301 | stopped: GPL-0301 |
+| 85 | detailed placement failed (DPL-0036) | detailed placement failed (DPL-0036) | detailed placement failed (DPL-0036) |
+| 90 | stopped: GPL-0301 | stopped: GPL-0301 | detailed placement failed (DPL-0036) |
 | max routable | 70 | 70 (not at 50) | 65 |
 
 Block: flow/adder4_netlist.tcl (structural, from the cell map): one scan chain of 38 flops: a scan-in hold
