@@ -6,7 +6,7 @@
 #   KNURL_LEF / KNURL_LIB   optional: double-height cells' LEF (with SITE knurl_dh) and Liberty
 #   BLOCK_DAMAGE   optional, for the damage test only: "no_row_fix" runs pdngen over the
 #                  double-height rows and stops after check_power_grid (which must fail)
-# Writes BLOCK_OUT/adder4.{def,odb,v}, drc.rpt and metrics.tcl (numbers for the report).
+# Writes BLOCK_OUT/adder4.{def,odb,v,spef}, adder4_pwr.v (LVS), adder4_sta.v (STA), drc.rpt and metrics.tcl (numbers for the report).
 set pdk   $::env(PDK_ROOT)/$::env(PDK)/libs.ref/sky130_fd_sc_hd
 set out   $::env(BLOCK_OUT)
 set knurl [expr {[info exists ::env(KNURL_LEF)] && $::env(KNURL_LEF) ne ""}]
@@ -20,10 +20,7 @@ if {$knurl} { read_lef $::env(KNURL_LEF); read_liberty $::env(KNURL_LIB) }
 read_verilog $::env(BLOCK_NETLIST)
 link_design adder4
 
-# timing: a 10 ns clock, inputs and outputs 2 ns from the edge
-create_clock -name clk -period 10 [get_ports CLK]
-set_input_delay 2 -clock clk [delete_from_list [all_inputs] [get_ports CLK]]
-set_output_delay 2 -clock clk [all_outputs]
+read_sdc [file dirname [file normalize [info script]]]/adder4.sdc
 source $::env(FLOW_HOME)/platforms/sky130hd/setRC.tcl
 
 # ---- floorplan: hd rows, plus the 5.44 um knurl_dh rows over them ------------------------
@@ -128,6 +125,11 @@ global_route -congestion_iterations 30
 estimate_parasitics -global_routing
 detailed_route -output_drc $out/drc.rpt -verbose 1
 set t_route [clock milliseconds]
+# wire parasitics of the routed nets for the sign-off STA (flow/sta.tcl), with the
+# platform's OpenRCX rules as ORFS's final report does
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
+write_spef $out/adder4.spef
 
 # ---- results ----------------------------------------------------------------------------
 set core_area [expr {[[$block getCoreArea] dx] * [[$block getCoreArea] dy] / 1e6}]
@@ -149,6 +151,8 @@ write_db $out/adder4.odb
 write_verilog $out/adder4.v
 # the LVS reference netlist: the same, with every cell's power and well pins connected
 write_verilog -include_pwr_gnd $out/adder4_pwr.v
+# the STA netlist: without the physical-only cells (fill, taps), which have no Liberty
+write_verilog -remove_cells {sky130_fd_sc_hd__fill_* sky130_fd_sc_hd__tapvpwrvgnd_1} $out/adder4_sta.v
 set die [$block getDieArea]
 set fh [open $out/metrics.tcl w]
 puts $fh "die_area [format %.1f [expr {[$die dx] * [$die dy] / 1e6}]]"

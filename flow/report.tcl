@@ -5,7 +5,7 @@
 # are missing show "-", runs that did not finish show "failed").
 # Numbers come from dir/routed/metrics.tcl (flow/pnr.tcl), pin access from the OpenROAD log
 # (DRT-0078: pins given access points; DRT-0073: a pin with no access point), the gate-level
-# simulation verdict from dir/sim.log.
+# simulation verdict from dir/sim.log, the sign-off slacks from dir/sta_<corner>.log.
 lassign $argv out cmd
 set args [lrange $argv 2 end]
 set sweep {}
@@ -41,6 +41,15 @@ foreach a $args {
         }
         dict set d $k $v
     }
+    # sign-off STA (flow/sta.tcl) at both corners: worst setup / hold slack, "-" if not run
+    foreach k {tt ss} {
+        set v "-"
+        if {[file exists $dir/sta_$k.log]} {
+            set fh [open $dir/sta_$k.log]; set r [read $fh]; close $fh
+            if {[regexp {worst slack max (\S+)} $r -> a] && [regexp {worst slack min (\S+)} $r -> b]} { set v "$a / $b" }
+        }
+        dict set d sta_$k $v
+    }
     lappend maps $m $d
 }
 set rows {
@@ -52,6 +61,8 @@ set rows {
     cell_area        "cell area incl. taps (um^2)"
     util             "utilisation (%)"
     wns_ns           "WNS at 10 ns clock, tt, global-route parasitics (ns)"
+    sta_tt           "sign-off STA, tt 1.8 V 25 C, routed RC: worst setup / hold slack (ns)"
+    sta_ss           "sign-off STA, ss 1.6 V 100 C, routed RC: worst setup / hold slack (ns)"
     pa_pins          "pins given access points"
     pa_unreachable   "pins without access point (DRT-0073)"
     drt_iter0        "DRT violations after the first iteration"

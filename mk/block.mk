@@ -80,6 +80,7 @@ $(foreach m,kit inv lib knurl,$(eval $(call block_rules,$(m))))
 .PHONY: block
 block: reports/block.md
 reports/block.md: $(foreach m,$(BLOCK_MAPS),$(BLOCK)/$(m)/routed/metrics.tcl $(BLOCK)/$(m)/sim.log) flow/report.tcl \
+                  $(foreach m,$(filter kit lib knurl,$(BLOCK_MAPS)),$(foreach k,tt ss,$(BLOCK)/$(m)/sta_$(k).log)) \
                   $(foreach m,$(filter kit lib knurl,$(BLOCK_MAPS)),$(foreach f,block.magic block.klayout lvs.result,$(BLOCK)/$(m)/signoff/$(f)))
 	@tclsh flow/report.tcl $@ "make block (BLOCK_UTIL=$(BLOCK_UTIL))$(if $(wildcard $(BLOCK)/sweep),; make block-sweep)" \
 	  $(foreach m,$(BLOCK_MAPS),$(m)=$(BLOCK)/$(m)) $(if $(wildcard $(BLOCK)/sweep),-- $(BLOCK)/sweep $(SWEEP_MAPS) -- $(SWEEP_UTILS))
@@ -127,6 +128,23 @@ $(BUILD)/results/block/damage_no_row_fix.res: $(BLOCK)/inv/adder4.v $(BLOCK_SRC)
 	  tests/expect_error.sh "PSM-0039] Unconnected instance" env BLOCK_DAMAGE=no_row_fix BLOCK_NETLIST=$< \
 	  BLOCK_OUT=$(BLOCK)/damage_no_row_fix BLOCK_UTIL=$(BLOCK_UTIL) KNURL_LEF=$(word 1,$(KNURL_VIEWS_inv)) \
 	  KNURL_LIB=$(word 2,$(KNURL_VIEWS_inv)) $(OPENROAD) -exit -no_init flow/pnr.tcl
+
+# ---- sign-off STA at both corners --------------------------------------------------------------
+# OpenSTA (flow/sta.tcl) on the routed netlist with its OpenRCX parasitics, hd Liberty plus the
+# committed knurl Liberty of the same corner (tt 1.8 V 25 C, ss 1.6 V 100 C).
+STA_LIBDIR_kit   :=
+STA_LIBDIR_lib   := lib
+STA_LIBDIR_knurl := lib
+STA_LIBS_lib     := lib/knurl__tt_025C_1v80.lib lib/knurl__ss_100C_1v60.lib
+STA_LIBS_knurl   := $(STA_LIBS_lib)
+define block_sta_rules
+$(BLOCK)/$(1)/sta_$(2).log: $(BLOCK)/$(1)/routed/metrics.tcl flow/sta.tcl flow/adder4.sdc $(STA_LIBS_$(1))
+	@STA_CORNER=$(2) STA_DIR=$(BLOCK)/$(1) KNURL_LIB_DIR=$(STA_LIBDIR_$(1)) sta -exit -no_init flow/sta.tcl >$$@ 2>&1 || true
+$(BUILD)/results/block/sta_$(1)_$(2).res: $(BLOCK)/$(1)/sta_$(2).log flow/check_sta.sh
+	@tests/record.sh $$@ "block $(1): OpenSTA at $(2) with routed parasitics, no warnings, slacks >= 0" flow/check_sta.sh $$<
+TEST_RESULTS += $(BUILD)/results/block/sta_$(1)_$(2).res
+endef
+$(foreach m,kit lib knurl,$(foreach k,tt ss,$(eval $(call block_sta_rules,$(m),$(k)))))
 
 # ---- sign-off of the merged GDS -------------------------------------------------------------
 # flow/block_signoff.sh: the routed DEF with kit cells from the kit's GDS and knurl cells from

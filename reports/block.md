@@ -16,16 +16,18 @@ the drives and the two adder styles used in turn; kit cells only for roles no su
 | cell area incl. taps (um^2) | 1252.5 | 1283.7 | 1690.4 | 2513.7 |
 | utilisation (%) | 44.3 | 45.0 | 44.8 | 44.3 |
 | WNS at 10 ns clock, tt, global-route parasitics (ns) | 7.447 | 7.466 | 7.492 | 7.352 |
+| sign-off STA, tt 1.8 V 25 C, routed RC: worst setup / hold slack (ns) | 7.459 / 0.377 | - | 7.518 / 0.454 | 7.398 / 0.540 |
+| sign-off STA, ss 1.6 V 100 C, routed RC: worst setup / hold slack (ns) | 6.842 / 0.780 | - | 6.973 / 0.815 | 6.966 / 0.838 |
 | pins given access points | 118 | 128 | 120 | 186 |
 | pins without access point (DRT-0073) | 0 | 0 | 0 | 0 |
 | DRT violations after the first iteration | 19 | 6 | 44 | 58 |
 | DRT violations at the end | 0 | 0 | 0 | 0 |
-| floorplan to placement (s) | 1 | 0 | 1 | 1 |
-| global + detailed routing (s) | 36 | 55 | 55 | 180 |
+| floorplan to placement (s) | 0 | 0 | 0 | 0 |
+| global + detailed routing (s) | 44 | 46 | 49 | 155 |
 | gate-level sim of routed netlist (reset, sums, hold, scan) | pass | pass | pass | pass |
-| merged GDS: Magic drc(full), flattened | 0 errors (2 s) | - | 0 errors (6 s) | 0 errors (4 s) |
-| merged GDS: KLayout sky130A_mr.drc | 0 errors (4.4 s) | - | 0 errors (11.2 s) | 0 errors (7.0 s) |
-| merged GDS: netgen LVS vs routed netlist | circuits match uniquely (1 s) | - | circuits match uniquely (3 s) | circuits match uniquely (2 s) |
+| merged GDS: Magic drc(full), flattened | 0 errors (3 s) | - | 0 errors (3 s) | 0 errors (4 s) |
+| merged GDS: KLayout sky130A_mr.drc | 0 errors (7.0 s) | - | 0 errors (6.4 s) | 0 errors (7.7 s) |
+| merged GDS: netgen LVS vs routed netlist | circuits match uniquely (2 s) | - | circuits match uniquely (1 s) | circuits match uniquely (2 s) |
 
 ## Utilisation sweep
 
