@@ -10,6 +10,7 @@
 # Guards against a false zero (../shared/notes/toolchain.md): the top cell must hold every
 # placed instance, and the flattened layout must hold poly, diffusion and li1 (a block that
 # Magic read as wires only, or not at all, is DRC-clean).
+source [file join [file dirname [file dirname [file normalize [info script]]]] signoff layout_io.tcl]
 set gds  [file normalize $::env(BLK_GDS)]
 set top  $::env(BLK_TOP)
 set kind $::env(BLK_KIND)
@@ -48,30 +49,12 @@ switch $kind {
         flatten ${top}_flat
         load ${top}_flat
         layer_check
-        select top cell
-        drc style drc(full)
-        drc on
-        drc check
-        drc catchup
-        set total 0
-        foreach {why boxes} [drc listall why] {
-            set n [llength $boxes]
-            incr total $n
-            puts "DRC_RULE $n $why"
-        }
-        puts "DRC_TOTAL $total"
+        knurl_so::drc_count
     }
     lvs {
         # Hierarchical: each cell extracts as its own subcircuit, compared by netgen with
         # the kit's and the xschem subcircuits of the same name.
-        select top cell
-        extract do local
-        extract no capacitance
-        extract no coupling
-        extract no resistance
-        extract all
-        ext2spice lvs
-        ext2spice -o $out/$top.spice
+        knurl_so::extract_lvs $out/$top.spice
         puts "WROTE $out/$top.spice"
     }
     default { error "block: unknown BLK_KIND '$kind' (drc or lvs)" }

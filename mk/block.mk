@@ -151,7 +151,7 @@ $(foreach m,kit lib knurl,$(foreach k,tt ss,$(eval $(call block_sta_rules,$(m),$
 # their generated GDS (flow/merge_gds.py), Magic drc(full) flattened, the kit's KLayout deck,
 # netgen LVS of the Magic extraction against the routed netlist with power pins (hd cells
 # from the kit's SPICE, knurl cells from their xschem netlists).  About 20 s per mapping.
-BLOCK_SO_SRC := flow/block_signoff.sh flow/block_magic.tcl flow/merge_gds.py signoff/common.sh
+BLOCK_SO_SRC := flow/block_signoff.sh flow/block_magic.tcl flow/merge_gds.py signoff/common.sh signoff/layout_io.tcl
 # block_signoff_rules(NAME, ROUTED_DIR, LEF or -, GDS files, SPICE files)
 define block_signoff_rules
 $(BLOCK)/$(1)/signoff/adder4.gds: $(2)/metrics.tcl $(4) $(filter-out -,$(3)) $(BLOCK_SO_SRC)

@@ -1,5 +1,5 @@
-# Shared Magic helpers for the sign-off scripts: read a cell from .mag or .gds, and
-# find its abutment box.
+# Shared Magic helpers for the sign-off scripts (cells and the proof block): read a cell from
+# .mag or .gds, find its abutment box, count full DRC errors, extract for LVS.
 namespace eval knurl_so {
     # Load CELL from FILE (.mag or .gds) and make it the edit cell.
     proc load_layout {file cell} {
@@ -51,5 +51,35 @@ namespace eval knurl_so {
         set um {}
         foreach v $fb { lappend um [expr {round($v * $s * 1000) / 1000.0}] }
         return $um
+    }
+
+    # Full DRC of the loaded (flattened) top cell: prints "DRC_RULE <n> <why>" per rule and
+    # "DRC_TOTAL <n>", the lines the verdict scripts read.
+    proc drc_count {} {
+        select top cell
+        drc style drc(full)
+        drc on
+        drc check
+        drc catchup
+        set total 0
+        foreach {why boxes} [drc listall why] {
+            set n [llength $boxes]
+            incr total $n
+            puts "DRC_RULE $n $why"
+        }
+        puts "DRC_TOTAL $total"
+    }
+    # Devices and connectivity of the loaded top cell (hierarchical, no parasitics) into
+    # SPICE file 'spice'.  .ext files go to the current directory (`extract path` has no
+    # effect in Magic 8.3): cd to the output folder first.
+    proc extract_lvs {spice} {
+        select top cell
+        extract do local
+        extract no capacitance
+        extract no coupling
+        extract no resistance
+        extract all
+        ext2spice lvs
+        ext2spice -o $spice
     }
 }

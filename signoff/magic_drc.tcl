@@ -93,16 +93,5 @@ puts "WROTE $out/$mode.gds"
 # otherwise counted in the child, not where they matter).
 flatten ${arr}_flat
 load ${arr}_flat
-select top cell
-drc style drc(full)
-drc on
-drc check
-drc catchup
-set total 0
-foreach {why boxes} [drc listall why] {
-    set n [llength $boxes]
-    incr total $n
-    puts "DRC_RULE $n $why"
-}
-puts "DRC_TOTAL $total"
+knurl_so::drc_count
 quit -noprompt

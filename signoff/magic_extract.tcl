@@ -15,15 +15,7 @@ cd $out
 knurl_so::load_layout $layout $cell
 select top cell
 switch $kind {
-    lvs {
-        extract do local
-        extract no capacitance
-        extract no coupling
-        extract no resistance
-        extract all
-        ext2spice lvs
-        ext2spice -o $out/$cell.spice
-    }
+    lvs { knurl_so::extract_lvs $out/$cell.spice }
     rc {
         extract do local
         extract do capacitance
