@@ -10,7 +10,7 @@ foreach stage {template netlist fold order place route negotiate partition draw}
 }
 
 # Contact pad rule of the current attempt (see place_route).
-namespace eval knurl { variable padrule alternate }
+namespace eval knurl { variable padrule alternate; variable plain 1 }
 proc knurl::run {spice out} {
     set t0 [::tcl::clock::milliseconds]
     set nl [knurl::netlist::read $spice]
@@ -23,42 +23,22 @@ proc knurl::run {spice out} {
     set done 0; set firsterr ""
     # Small cells have many cheap alternatives: negotiate briefly on each.
     set knurl::negotiate::maxiter [expr {[llength $legs] > 12 ? 80 : 15}]
+    # Large cells go straight to negotiation: the plain router's rip-up never finished one
+    # (measured 2026-12-16 on all twelve library cells, every attempt), and its twelve
+    # iterations cost about a fifth of each attempt.
+    set knurl::plain [expr {[llength $legs] <= 12}]
+    # Partition options do not depend on the pitch: computed once.
+    set parts [knurl::partition::options $legs $ni]
     # Pitch 2 = staggered pads (0.46 um where the pads allow it, else 0.69).
     foreach {pitch padrule} {2 alternate 2 sparse 3 alternate 3 sparse 4 alternate 4 sparse} {
         set knurl::padrule $padrule
         set knurl::place::stagger [expr {$pitch == 2}]
         set knurl::place::pitch [expr {max(3, $pitch)}]
         # Each partition option placed; the narrowest (by its best column order) first.
+        # Placements depend on the pitch only, not on the pad rule: computed once per pitch.
         set tp [::tcl::clock::milliseconds]
-        set opts {}
-        set wbest ""
-        foreach halves [knurl::partition::options $legs $ni] {
-            # Large cells route only the narrowest option (below): an option that cannot
-            # be as narrow as one already placed is not placed at all (placing a flop's
-            # 36 legs in one half took 20 s per pitch, for a width never tried).
-            if {[llength $legs] > 12 && $wbest ne ""} {
-                set lb 0
-                foreach hl $halves {
-                    set nn 0; foreach dv $hl { if {[dict get $dv type] eq "n"} { incr nn } }
-                    set lb [expr {max($lb, [knurl::place::min_width $nn [expr {[llength $hl] - $nn}]])}]
-                }
-                if {$lb > $wbest} continue
-            }
-            set cands {}
-            set devs {}
-            set w 0
-            foreach h {0 1} {
-                set hl [lindex $halves $h]
-                set nd {}; set pd {}
-                foreach dv $hl { if {[dict get $dv type] eq "n"} { lappend nd $dv } else { lappend pd $dv } }
-                set c [expr {[llength $hl] ? [knurl::order::best $nd $pd $ni] : [list {}]}]
-                if {[lindex $c 0] ne ""} { set w [expr {max($w, [dict get [lindex $c 0] width])}] }
-                lappend cands $c
-                lappend devs [list $nd $pd]
-            }
-            lappend opts [list $w [llength $opts] $cands $devs]
-            if {$wbest eq "" || $w < $wbest} { set wbest $w }
-        }
+        if {![info exists placed($pitch)]} { set placed($pitch) [knurl::place_options $parts $legs $ni] }
+        set opts $placed($pitch)
         if {[info exists ::env(KNURL_DEBUG)]} {
             puts stderr "knurl: pitch $pitch: [llength $opts] partition options placed in [expr {[::tcl::clock::milliseconds] - $tp}] ms"
         }
@@ -186,6 +166,40 @@ proc knurl::run {spice out} {
     foreach ext {mag gds metrics} { file rename -force $tmp/$cell.$ext $out/$cell.$ext }
     file delete -force $tmp
     puts "knurl: $cell: $W sites ([format %.2f $Wum] x [knurl::tmpl cell.h] um), [llength $legs] devices, $ms ms -> $out/$cell.mag"
+}
+# Every partition option placed at the current pitch: a list of {width index cands devs},
+# cands the best column orders of each half, devs its N and P legs.
+proc knurl::place_options {parts legs ni} {
+    set opts {}
+    set wbest ""
+    foreach halves $parts {
+        # Large cells route only the narrowest option (below): an option that cannot
+        # be as narrow as one already placed is not placed at all (placing a flop's
+        # 36 legs in one half took 20 s per pitch, for a width never tried).
+        if {[llength $legs] > 12 && $wbest ne ""} {
+            set lb 0
+            foreach hl $halves {
+                set nn 0; foreach dv $hl { if {[dict get $dv type] eq "n"} { incr nn } }
+                set lb [expr {max($lb, [knurl::place::min_width $nn [expr {[llength $hl] - $nn}]])}]
+            }
+            if {$lb > $wbest} continue
+        }
+        set cands {}
+        set devs {}
+        set w 0
+        foreach h {0 1} {
+            set hl [lindex $halves $h]
+            set nd {}; set pd {}
+            foreach dv $hl { if {[dict get $dv type] eq "n"} { lappend nd $dv } else { lappend pd $dv } }
+            set c [expr {[llength $hl] ? [knurl::order::best $nd $pd $ni] : [list {}]}]
+            if {[lindex $c 0] ne ""} { set w [expr {max($w, [dict get [lindex $c 0] width])}] }
+            lappend cands $c
+            lappend devs [list $nd $pd]
+        }
+        lappend opts [list $w [llength $opts] $cands $devs]
+        if {$wbest eq "" || $w < $wbest} { set wbest $w }
+    }
+    return $opts
 }
 # Re-place both halves with two free columns before every gate next to a conflicted node
 # of the last failed negotiation (conflicted keys h,i,j or m,h,i,j).  Returns "" when there
@@ -332,7 +346,9 @@ proc knurl::place_route {pls ni ports} {
     foreach p $ports { if {$p ni {VPWR VGND VPB VNB}} { lappend pinnets $p } }
     # The plain rip-up router first (fast on small cells); negotiated congestion when it
     # cannot finish.
-    if {[catch {knurl::route::route $terms $fixed $blocks $imax $tnames $pinnets} routed]} {
+    if {!$knurl::plain} {
+        set routed [knurl::negotiate::route $terms $fixed $blocks $imax $tnames $pinnets]
+    } elseif {[catch {knurl::route::route $terms $fixed $blocks $imax $tnames $pinnets} routed]} {
         set err1 $routed
         if {[catch {knurl::negotiate::route $terms $fixed $blocks $imax $tnames $pinnets} routed]} {
             error "$err1; negotiated routing: $routed"

@@ -46,40 +46,6 @@ namespace eval knurl::negotiate {
         }
         return 1
     }
-    # Conflicts NET would have at node K (li1 or met1).
-    proc conflicts {pv k net} {
-        upvar 1 $pv pres
-        if {[m1 $k]} {
-            lassign [split $k ,] - h i j
-            set c [occ pres $k $net]
-            foreach di {-1 1} { incr c [occ pres "m,$h,[expr {$i+$di}],$j" $net] }
-            foreach di {-1 0 1} { incr c [occ pres "v,$h,[expr {$i+$di}],$j" $net] }
-            return $c
-        }
-        lassign [split $k ,] h i j
-        set c [occ pres $k $net]
-        foreach di {-1 1} { incr c [occ pres "$h,[expr {$i+$di}],$j" $net] }
-        return $c
-    }
-    # Conflicts of a via at li1 node (h,i,j); -1 when it is illegal outright.
-    proc via_conflicts {pv h i j net} {
-        upvar 1 $pv pres
-        variable FIXED
-        if {$j < 1 || $j > 6} { return -1 }
-        set c 0
-        foreach di {-1 1} { incr c [occ pres "m,$h,[expr {$i+$di}],$j" $net] }
-        foreach di {-1 0 1} {
-            foreach dj {-1 0 1} {
-                set p "p,$h,[expr {$i+$di}],[expr {$j+$dj}]"
-                if {[dict exists $FIXED $p] && [dict get $FIXED $p] ne $net} { return -1 }
-                if {$di == 0 && $dj == 0} continue
-                set v "v,$h,[expr {$i+$di}],[expr {$j+$dj}]"
-                if {[dict exists $pres $v]} { incr c [llength [dict get $pres $v]] }
-            }
-        }
-        return $c
-    }
-
     # Binary heap of {cost key}.
     proc hpush {hv item} {
         upvar 1 $hv H
@@ -92,60 +58,132 @@ namespace eval knurl::negotiate {
             set i $p
         }
     }
-    proc hpop {hv} {
-        upvar 1 $hv H
-        set top [lindex $H 0]
-        set last [lindex $H end]
-        set H [lrange $H 0 end-1]
-        set n [llength $H]
-        if {$n} {
-            lset H 0 $last
-            set i 0
-            while 1 {
-                set l [expr {2*$i+1}]; set r [expr {$l+1}]; set m $i
-                if {$l < $n && [lindex $H $l 0] < [lindex $H $m 0]} { set m $l }
-                if {$r < $n && [lindex $H $r 0] < [lindex $H $m 0]} { set m $r }
-                if {$m == $i} break
-                set t [lindex $H $m]; lset H $m [lindex $H $i]; lset H $i $t
-                set i $m
+    # Per-attempt geometry, computed once per node (route below clears it): the node's
+    # neighbours (NB), whether it is met1 (M1), the keys whose other nets it conflicts with
+    # (CK), and per net the hard rules (HOK) and a via's legality (VOK).  These depend only
+    # on the placement (FIXED, BLOCK, IMAX), never on the present routes; the search below
+    # then costs array look-ups instead of proc calls and key splitting per step.
+    proc geom {k} {
+        variable NB; variable M1; variable CK
+        set NB($k) [knurl::route::neighbours $k]
+        if {[string match m,* $k]} {
+            set M1($k) 1
+            lassign [split $k ,] - h i j
+            set CK($k) [list $k "m,$h,[expr {$i-1}],$j" "m,$h,[expr {$i+1}],$j" \
+                "v,$h,[expr {$i-1}],$j" "v,$h,$i,$j" "v,$h,[expr {$i+1}],$j"]
+        } else {
+            set M1($k) 0
+            lassign [split $k ,] h i j
+            set CK($k) [list $k "$h,[expr {$i-1}],$j" "$h,[expr {$i+1}],$j"]
+        }
+    }
+    # Via at li1 node LK for NET: -1 when illegal outright (track or a pin), else the keys
+    # whose nets it conflicts with: met1 beside it (other nets), vias around it (any net).
+    proc via_geom {lk net} {
+        variable FIXED
+        lassign [split $lk ,] h i j
+        if {$j < 1 || $j > 6} { return -1 }
+        set mk [list "m,$h,[expr {$i-1}],$j" "m,$h,[expr {$i+1}],$j"]
+        set vk {}
+        foreach di {-1 0 1} {
+            foreach dj {-1 0 1} {
+                set p "p,$h,[expr {$i+$di}],[expr {$j+$dj}]"
+                if {[dict exists $FIXED $p] && [dict get $FIXED $p] ne $net} { return -1 }
+                if {$di == 0 && $dj == 0} continue
+                lappend vk "v,$h,[expr {$i+$di}],[expr {$j+$dj}]"
             }
         }
-        return $top
+        return [list $mk $vk]
     }
 
+    # Dijkstra on a binary heap of {cost key} (push as hpush, pop inlined).  Cost of a
+    # step into node n: (base + history) * (1 + pf * conflicts), where conflicts counts
+    # the other nets at n and beside it (CK) and, for a via, other nets' met1 beside it and
+    # any via around it (ct.2).
     proc dijkstra {net sources targets pv hist pf} {
         upvar 1 $pv pres
+        variable NB; variable M1; variable CK; variable HOK; variable VOK
         set dist [dict create]; set from [dict create]
         set tset [dict create]
         foreach t $targets { dict set tset $t 1 }
         set H {}
         foreach s $sources { dict set dist $s 0; hpush H [list 0 $s] }
-        while {[llength $H]} {
-            lassign [hpop H] d k
+        while {[set hn [llength $H]]} {
+            # Pop (as hpop).
+            lassign [lindex $H 0] d k
+            set last [lindex $H end]
+            set H [lreplace $H[set H {}] end end]
+            incr hn -1
+            if {$hn} {
+                lset H 0 $last
+                set i 0
+                set lc [lindex $last 0]
+                while 1 {
+                    set l [expr {2*$i+1}]; set r [expr {$l+1}]; set m $i; set mc $lc
+                    if {$l < $hn && [set x [lindex $H $l 0]] < $mc} { set m $l; set mc $x }
+                    if {$r < $hn && [lindex $H $r 0] < $mc} { set m $r }
+                    if {$m == $i} break
+                    lset H $i [lindex $H $m]; lset H $m $last
+                    set i $m
+                }
+            }
             if {$d > [dict get $dist $k]} continue
             if {[dict exists $tset $k]} {
                 set path [list $k]
                 while {[dict exists $from $k]} { set k [dict get $from $k]; set path [linsert $path 0 $k] }
                 return $path
             }
-            foreach n [knurl::route::neighbours $k] {
-                if {![hard_ok $n $net]} continue
+            if {![info exists NB($k)]} { geom $k }
+            set km $M1($k)
+            foreach n $NB($k) {
+                # A step costs at least its base (10, met1 30, via 60) plus the node's
+                # history: a node already reached at or below that cannot improve (this
+                # skips every settled node before any conflict is counted).
+                if {[dict exists $dist $n] && [dict get $dist $n] <= $d + 10} continue
+                if {![info exists HOK($net|$n)]} { set HOK($net|$n) [hard_ok $n $net] }
+                if {!$HOK($net|$n)} continue
+                if {![info exists CK($n)]} { geom $n }
                 set step 10
-                set c [conflicts pres $n $net]
-                if {[m1 $n] != [m1 $k]} {
-                    set lk [expr {[m1 $k] ? $n : $k}]
-                    lassign [split $lk ,] vh vi vj
-                    if {[m1 $k] && [knurl::route::via_too_close $from $k $vi $vj]} continue
-                    set vc [via_conflicts pres $vh $vi $vj $net]
-                    if {$vc < 0} continue
-                    incr c $vc
+                set nm $M1($n)
+                if {$nm != $km} {
+                    set lk [expr {$km ? $n : $k}]
+                    if {![info exists VOK($net|$lk)]} { set VOK($net|$lk) [via_geom $lk $net] }
+                    set vg $VOK($net|$lk)
+                    # An illegal via (track, or another net's pin around it).
+                    if {$vg eq "-1"} continue
+                    if {$km} {
+                        lassign [split $lk ,] vh vi vj
+                        if {[knurl::route::via_too_close $from $k $vi $vj]} continue
+                    }
                     set step 60
-                } elseif {[m1 $n]} { set step 30 }
+                } elseif {$nm} { set step 30 }
                 set hc [expr {[dict exists $hist $n] ? [dict get $hist $n] : 0}]
+                if {[dict exists $dist $n] && [dict get $dist $n] <= $d + $step + $hc} continue
+                set c 0
+                foreach q $CK($n) {
+                    if {[dict exists $pres $q]} { foreach x [dict get $pres $q] { if {$x ne $net} { incr c } } }
+                }
+                if {$step == 60} {
+                    lassign $vg mk vk
+                    foreach q $mk {
+                        if {[dict exists $pres $q]} { foreach x [dict get $pres $q] { if {$x ne $net} { incr c } } }
+                    }
+                    foreach q $vk { if {[dict exists $pres $q]} { incr c [llength [dict get $pres $q]] } }
+                }
                 set cost [expr {$d + int(($step + $hc) * (1 + $pf * $c))}]
                 if {![dict exists $dist $n] || $cost < [dict get $dist $n]} {
                     dict set dist $n $cost; dict set from $n $k
-                    hpush H [list $cost $n]
+                    # Push (as hpush).
+                    set i $hn
+                    lappend H [list $cost $n]
+                    incr hn
+                    while {$i > 0} {
+                        set p [expr {($i - 1) / 2}]
+                        set pi [lindex $H $p]
+                        if {[lindex $pi 0] <= $cost} break
+                        lset H $i $pi; lset H $p [list $cost $n]
+                        set i $p
+                    }
                 }
             }
         }
@@ -233,8 +271,10 @@ namespace eval knurl::negotiate {
         variable pfmax
         variable lastbad {}
         variable FIXED $fixed
+        foreach a {NB M1 CK HOK VOK} { variable $a; array unset $a; array set $a {} }
         set knurl::route::IMAX $imax
         set knurl::route::BLOCK $blocks
+        knurl::route::clear_cache
         set order [lsort -command [list knurl::route::bysize $terms] [dict keys $terms]]
         set pres [dict create]
         dict for {k n} $fixed { if {![string match p,* $k]} { dict lappend pres $k $n } }

@@ -59,6 +59,10 @@ namespace eval knurl::order {
     # other row's unmatched gates first when that keeps the LCS length, so they fill the
     # break instead of widening the row elsewhere.
     proc align {ndevs nd pdevs pd {fill 0}} {
+        lindex [align2 $ndevs $nd $pdevs $pd [list $fill]] 0
+    }
+    # align for several fill values at once: the LCS table is shared.
+    proc align2 {ndevs nd pdevs pd fills} {
         set ns {}; set ci 0
         foreach ch $nd { foreach e $ch { lappend ns [concat $e $ci] }; incr ci }
         set ps {}; set ci 0
@@ -66,30 +70,48 @@ namespace eval knurl::order {
         set a [llength $ns]; set b [llength $ps]
         set gn {}; foreach e $ns { lappend gn [dict get [lindex $ndevs [lindex $e 0]] g] }
         set gp {}; foreach e $ps { lappend gp [dict get [lindex $pdevs [lindex $e 0]] g] }
-        # LCS table L(i,j) over suffixes.
-        array set L {}
-        for {set i $a} {$i >= 0} {incr i -1} {
-            for {set j $b} {$j >= 0} {incr j -1} {
-                if {$i == $a || $j == $b} { set L($i,$j) 0 } elseif {[lindex $gn $i] eq [lindex $gp $j]} {
-                    set L($i,$j) [expr {$L([expr {$i+1}],[expr {$j+1}]) + 1}]
+        # LCS table L(i,j) over suffixes, one list per row i (row a and column b are 0).
+        set below [lrepeat [expr {$b + 1}] 0]
+        set rows [list $below]
+        for {set i [expr {$a - 1}]} {$i >= 0} {incr i -1} {
+            set g [lindex $gn $i]
+            set row [lrepeat [expr {$b + 1}] 0]
+            set right 0
+            for {set j [expr {$b - 1}]} {$j >= 0} {incr j -1} {
+                if {$g eq [lindex $gp $j]} {
+                    set right [expr {[lindex $below [expr {$j + 1}]] + 1}]
                 } else {
-                    set L($i,$j) [expr {max($L([expr {$i+1}],$j), $L($i,[expr {$j+1}]))}]
+                    set x [lindex $below $j]
+                    if {$x > $right} { set right $x }
                 }
+                lset row $j $right
             }
+            lappend rows $row
+            set below $row
         }
+        # rows holds row a first: L(i,j) is [lindex $rows [expr {$a - $i}] $j].
+        set out {}
+        foreach fill $fills {
+            lappend out [walk $ns $ps $gn $gp $rows $a $b $fill]
+        }
+        return $out
+    }
+    proc walk {ns ps gn gp rows a b fill} {
         set cols {}; set i 0; set j 0
         set lastn ""; set lastp ""
         while {$i < $a || $j < $b} {
+            # Row of L for the current i (rows run from i = a down to 0).
+            set ai [expr {$a - $i}]
             set nbrk [expr {$i < $a && $lastn ne "" && [lindex $ns $i 3] != $lastn}]
             set pbrk [expr {$j < $b && $lastp ne "" && [lindex $ps $j 3] != $lastp}]
-            if {$fill && $nbrk && !$pbrk && $j < $b && $L($i,[expr {$j+1}]) == $L($i,$j)} {
+            if {$fill && $nbrk && !$pbrk && $j < $b && [lindex $rows $ai [expr {$j+1}]] == [lindex $rows $ai $j]} {
                 lappend cols [list n {} p [lindex $ps $j]]; set lastp [lindex $ps $j 3]; incr j
-            } elseif {$fill && $pbrk && !$nbrk && $i < $a && $L([expr {$i+1}],$j) == $L($i,$j)} {
+            } elseif {$fill && $pbrk && !$nbrk && $i < $a && [lindex $rows [expr {$ai-1}] $j] == [lindex $rows $ai $j]} {
                 lappend cols [list n [lindex $ns $i] p {}]; set lastn [lindex $ns $i 3]; incr i
             } elseif {$i < $a && $j < $b && [lindex $gn $i] eq [lindex $gp $j]} {
                 lappend cols [list n [lindex $ns $i] p [lindex $ps $j]]
                 set lastn [lindex $ns $i 3]; set lastp [lindex $ps $j 3]; incr i; incr j
-            } elseif {$j >= $b || ($i < $a && $L([expr {$i+1}],$j) >= $L($i,[expr {$j+1}]))} {
+            } elseif {$j >= $b || ($i < $a && [lindex $rows [expr {$ai-1}] $j] >= [lindex $rows $ai [expr {$j+1}]])} {
                 lappend cols [list n [lindex $ns $i] p {}]; set lastn [lindex $ns $i 3]; incr i
             } else {
                 lappend cols [list n {} p [lindex $ps $j]]; set lastp [lindex $ps $j 3]; incr j
@@ -115,7 +137,7 @@ namespace eval knurl::order {
         set out {}
         foreach nd $nds {
             foreach pd $pds {
-                foreach fill {0 1} { lappend out [align $ndevs $nd $pdevs $pd $fill] }
+                lappend out {*}[align2 $ndevs $nd $pdevs $pd {0 1}]
             }
         }
         dict set colcache $key $out
@@ -124,13 +146,25 @@ namespace eval knurl::order {
     proc best {ndevs pdevs netinfo {keep 6}} {
         set all {}
         set seen [dict create]
+        set seencols [dict create]
+        # The keep narrowest widths so far.
+        set wk {}
         foreach cols [column_orders $ndevs $pdevs] {
-            set pl [knurl::place::columns $cols $ndevs $pdevs $netinfo]
+            # The same column sequence gives the same placement: seen already.
+            if {[dict exists $seencols $cols]} continue
+            dict set seencols $cols 1
+            # An order wider than the keep-th narrowest distinct placement so far cannot
+            # be among the best: its placement stops as soon as it is known to be wider.
+            set wmax [expr {[llength $wk] < $keep ? "" : [lindex $wk end]}]
+            set pl [knurl::place::columns $cols $ndevs $pdevs $netinfo $wmax]
+            if {$pl eq ""} continue
             set sig [list [dict get $pl gates] [dict get $pl sd]]
             if {[dict exists $seen $sig]} continue
             dict set seen $sig 1
             lappend all [list [dict get $pl width] [dict get $pl span] [llength $all] $pl]
+            set wk [lrange [lsort -integer [concat $wk [dict get $pl width]]] 0 [expr {$keep - 1}]]
         }
+        if {[info exists ::env(KNURL_DEBUG)]} { puts stderr "order: [llength [column_orders $ndevs $pdevs]] orders, [dict size $seencols] distinct, [llength $all] placements, widths [lsort -integer -unique [lmap a $all {lindex $a 0}]]" }
         set all [lsort -integer -index 2 $all]
         set all [lsort -integer -index 1 $all]
         set all [lsort -integer -index 0 $all]

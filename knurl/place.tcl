@@ -43,7 +43,28 @@ namespace eval knurl::place {
         }
         return 1
     }
-    proc columns {cols ndevs pdevs netinfo} {
+    # Width in sites of a placement whose last contact is at column maxc.
+    proc width_at {maxc} {
+        set edge [expr {$maxc * [knurl::tmpl::dx] + [knurl::rule licon.w] / 2.0 + [knurl::rule licon.diff.encl] + [knurl::rule diff.s] / 2.0}]
+        return [expr {int(ceil($edge / [knurl::tmpl site.w] - 1e-6))}]
+    }
+    # The last column whose contact still fits in wmax sites.
+    variable cmax
+    array set cmax {}
+    proc last_column {wmax} {
+        variable cmax
+        if {![info exists cmax($wmax)]} {
+            set c 2
+            while {[width_at [expr {$c + 1}]] <= $wmax} { incr c }
+            set cmax($wmax) $c
+        }
+        return $cmax($wmax)
+    }
+    # wmax (optional): give up and return "" as soon as the placement is known to be wider
+    # than wmax sites (gates only move right, and the last contact is one column past the
+    # last gate); order.tcl's search then skips orders that cannot be among the best.
+    proc columns {cols ndevs pdevs netinfo {wmax ""}} {
+        set cend [expr {$wmax eq "" ? 1000000 : [last_column $wmax]}]
         set devs [dict create n $ndevs p $pdevs]
         set lastany -100
         set lasttier 0
@@ -75,6 +96,7 @@ namespace eval knurl::place {
             }
             variable gaps
             if {[dict exists $gaps $ci]} { incr g [dict get $gaps $ci] }
+            if {$g + 1 > $cend} { return "" }
             # A gate that did not need the pitch-2 slot keeps the low pad.
             if {$tier && $g - $lastany >= $pitch} { set tier 0 }
             set gnet ""
@@ -114,9 +136,7 @@ namespace eval knurl::place {
         # Width: the last contact's diffusion edge plus the half diffusion spacing.
         set maxc 2
         foreach c $sd { set maxc [expr {max($maxc, [lindex $c 1])}] }
-        set dx [knurl::tmpl::dx]
-        set edge [expr {$maxc * $dx + [knurl::rule licon.w] / 2.0 + [knurl::rule licon.diff.encl] + [knurl::rule diff.s] / 2.0}]
-        set width [expr {int(ceil($edge / [knurl::tmpl site.w] - 1e-6))}]
+        set width [width_at $maxc]
         # Span: sum over signal nets of the column extent of their terminals.
         set ext [dict create]
         foreach gt $gates { lassign $gt p n; dict lappend ext $n $p }

@@ -14,6 +14,10 @@
 # not be neighbours in any of the eight directions (ct.2), whatever their nets.
 namespace eval knurl::route {
     variable maxiter 12
+    # Last usable column and the contact-pad blocks of the current attempt (set by route
+    # and by negotiate.tcl, which may run first).
+    variable IMAX 0
+    variable BLOCK {}
 
     proc key {h i j} { return "$h,$i,$j" }
 
@@ -24,6 +28,7 @@ namespace eval knurl::route {
         variable maxiter
         variable IMAX $imax
         variable BLOCK $blocks
+        clear_cache
         set order [lsort -command [list bysize $terms] [dict keys $terms]]
         set hist [dict create]
         for {set it 1} {$it <= $maxiter} {incr it} {
@@ -130,24 +135,6 @@ namespace eval knurl::route {
         }
         return 1
     }
-    # A via at li1 node (h,i,j): its met1 pad must clear other nets' met1 and vias.
-    proc via_ok {ownervar h i j net} {
-        upvar 1 $ownervar owner
-        if {$j < 1 || $j > 6} { return 0 }
-        foreach di {-1 1} {
-            set m "m,$h,[expr {$i + $di}],$j"
-            if {[dict exists $owner $m] && [dict get $owner $m] ne $net} { return 0 }
-        }
-        foreach di {-1 0 1} {
-            foreach dj {-1 0 1} {
-                if {$di == 0 && $dj == 0} continue
-                if {[dict exists $owner "v,$h,[expr {$i + $di}],[expr {$j + $dj}]"]} { return 0 }
-                set p "p,$h,[expr {$i + $di}],[expr {$j + $dj}]"
-                if {[dict exists $owner $p] && [dict get $owner $p] ne $net} { return 0 }
-            }
-        }
-        return 1
-    }
     # Leaving met1 at column vi, track vj: is the via where this met1 run began (walk back
     # through `from`) one of the eight neighbours?  Two such mcons break ct.2 even on one net.
     proc via_too_close {from k vi vj} {
@@ -201,10 +188,72 @@ namespace eval knurl::route {
         }
         return [list $tree $edges]
     }
+    # Per-node geometry for the search, computed once per node key: neighbours (NB),
+    # met1 or not (M1), and the keys that another net's presence makes the node unusable
+    # (UK: the node and its left/right neighbours; for met1 also the vias and pins under
+    # and beside it).  Per net and node, the rules that do not depend on the routes so
+    # far (column range, contact-pad blocks, the middle-rail ends) are kept in SOK, which
+    # route/negotiate clear when IMAX and BLOCK change.  Same answers as usable and
+    # the via rules (vgeom), without a proc call and a key split per step.
+    variable NB; variable M1; variable UK; variable VK; variable SOK
+    array set NB {}; array set M1 {}; array set UK {}; array set VK {}; array set SOK {}
+    proc clear_cache {} {
+        variable SOK
+        array unset SOK
+        array set SOK {}
+    }
+    proc geom {k} {
+        variable NB; variable M1; variable UK
+        set NB($k) [neighbours $k]
+        if {[string match m,* $k]} {
+            set M1($k) 1
+            lassign [split $k ,] - h i j
+            set u [list $k "m,$h,[expr {$i-1}],$j" "m,$h,[expr {$i+1}],$j"]
+            foreach di {-1 0 1} { lappend u "v,$h,[expr {$i+$di}],$j" "p,$h,[expr {$i+$di}],$j" }
+            set UK($k) $u
+        } else {
+            set M1($k) 0
+            lassign [split $k ,] h i j
+            set UK($k) [list $k "$h,[expr {$i-1}],$j" "$h,[expr {$i+1}],$j"]
+        }
+    }
+    # The owner-independent part of usable.
+    proc static_ok {k net} {
+        variable IMAX
+        variable BLOCK
+        if {[m1 $k]} {
+            lassign [split $k ,] - h i j
+            return [expr {$i >= 1 && $i <= $IMAX && $j >= 1 && $j <= 6}]
+        }
+        if {[dict exists $BLOCK $k]} {
+            foreach b [dict get $BLOCK $k] { if {$b ne $net} { return 0 } }
+        }
+        lassign [split $k ,] h i j
+        if {$i < 1 || $i > $IMAX || $j < 1 || $j > 7} { return 0 }
+        if {$j == 7 && ($i == 1 || $i == $IMAX)} { return 0 }
+        return 1
+    }
+    # A via at li1 node LK: its met1 pad must clear other nets' met1, any via and other
+    # nets' pins in the eight neighbours (ct.2).  {i j met1-beside vias-around pins-around}.
+    proc vgeom {lk} {
+        variable VK
+        lassign [split $lk ,] h i j
+        set mk [list "m,$h,[expr {$i-1}],$j" "m,$h,[expr {$i+1}],$j"]
+        set vk {}; set pk {}
+        foreach di {-1 0 1} {
+            foreach dj {-1 0 1} {
+                if {$di == 0 && $dj == 0} continue
+                lappend vk "v,$h,[expr {$i+$di}],[expr {$j+$dj}]"
+                lappend pk "p,$h,[expr {$i+$di}],[expr {$j+$dj}]"
+            }
+        }
+        set VK($lk) [list $i $j $mk $vk $pk]
+    }
     # Dijkstra with integer costs on a bucket queue (Dial's algorithm): costs are small
     # integers, so buckets indexed by cost beat a sorted list by far.
     proc dijkstra {net sources targets ownervar hist} {
         upvar 1 $ownervar owner
+        variable NB; variable M1; variable UK; variable VK; variable SOK
         set dist [dict create]; set from [dict create]
         set tset [dict create]
         foreach t $targets { dict set tset $t 1 }
@@ -222,16 +271,35 @@ namespace eval knurl::route {
                     while {[dict exists $from $k]} { set k [dict get $from $k]; set path [linsert $path 0 $k] }
                     return $path
                 }
-                foreach n [neighbours $k] {
-                    if {![usable owner $n $net]} continue
+                if {![info exists NB($k)]} { geom $k }
+                set km $M1($k)
+                foreach n $NB($k) {
+                    # Every step costs at least 10: a node reached at or below d + 10
+                    # (every settled node among them) cannot improve.
+                    if {[dict exists $dist $n] && [dict get $dist $n] <= $d + 10} continue
+                    # usable, with the static part cached
+                    if {![info exists SOK($net|$n)]} { set SOK($net|$n) [static_ok $n $net] }
+                    if {!$SOK($net|$n)} continue
+                    if {![info exists UK($n)]} { geom $n }
+                    set ok 1
+                    foreach q $UK($n) { if {[dict exists $owner $q] && [dict get $owner $q] ne $net} { set ok 0; break } }
+                    if {!$ok} continue
                     set step 10
-                    if {[m1 $n] != [m1 $k]} {
-                        set lk [expr {[m1 $k] ? $n : $k}]
-                        lassign [split $lk ,] vh vi vj
-                        if {![via_ok owner $vh $vi $vj $net]} continue
-                        if {[m1 $k] && [via_too_close $from $k $vi $vj]} continue
+                    set nm $M1($n)
+                    if {$nm != $km} {
+                        set lk [expr {$km ? $n : $k}]
+                        if {![info exists VK($lk)]} { vgeom $lk }
+                        lassign $VK($lk) vi vj mk vk pk
+                        if {$vj < 1 || $vj > 6} continue
+                        foreach q $mk { if {[dict exists $owner $q] && [dict get $owner $q] ne $net} { set ok 0; break } }
+                        if {!$ok} continue
+                        foreach q $vk { if {[dict exists $owner $q]} { set ok 0; break } }
+                        if {!$ok} continue
+                        foreach q $pk { if {[dict exists $owner $q] && [dict get $owner $q] ne $net} { set ok 0; break } }
+                        if {!$ok} continue
+                        if {$km && [via_too_close $from $k $vi $vj]} continue
                         set step 60
-                    } elseif {[m1 $n]} { set step 30 }
+                    } elseif {$nm} { set step 30 }
                     set c [expr {$d + $step + ([dict exists $hist $n] ? [dict get $hist $n] : 0)}]
                     if {![dict exists $dist $n] || $c < [dict get $dist $n]} {
                         dict set dist $n $c; dict set from $n $k
