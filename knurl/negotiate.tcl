@@ -266,6 +266,47 @@ namespace eval knurl::negotiate {
         return [lsort -unique $bad]
     }
 
+    # Pin reach: a port net whose pin found no free crossing after a conflict-free pass
+    # gets one more target in the following passes: the nearest node where a pin could
+    # go (odd column, tracks 2..5, no other net's met1 beside it or via around it, as
+    # route.tcl's pin_ok), so the negotiation prices the way there like any other wire.
+    proc pin_free {pv h i j net} {
+        upvar 1 $pv pres
+        foreach di {-1 0 1} {
+            set m "m,$h,[expr {$i + $di}],$j"
+            if {[dict exists $pres $m]} { foreach x [dict get $pres $m] { if {$x ne $net} { return 0 } } }
+            foreach dj {-1 0 1} {
+                set v "v,$h,[expr {$i + $di}],[expr {$j + $dj}]"
+                if {[dict exists $pres $v]} { foreach x [dict get $pres $v] { if {$x ne $net} { return 0 } } }
+            }
+        }
+        return 1
+    }
+    proc reach_pin {net r pv hist pf} {
+        upvar 1 $pv pres
+        lassign $r tree edges
+        set cands {}
+        foreach h {0 1} {
+            for {set i 1} {$i <= $knurl::route::IMAX} {incr i 2} {
+                foreach j {2 3 4 5} {
+                    set k "$h,$i,$j"
+                    if {[hard_ok $k $net] && [pin_free pres $h $i $j $net]} { lappend cands $k }
+                }
+            }
+        }
+        foreach k $tree { if {$k in $cands} { return $r } }
+        set path [dijkstra $net $tree $cands pres $hist $pf]
+        if {$path eq ""} { return fail }
+        set prev ""; set newn {}; set newe {}
+        foreach k $path {
+            if {$k ni $tree} { lappend tree $k; lappend newn $k }
+            if {$prev ne ""} { lappend edges [list $prev $k]; lappend newe [list $prev $k] }
+            set prev $k
+        }
+        add pres $net $newn $newe
+        return [list $tree $edges]
+    }
+
     proc route {terms fixed blocks imax termnames pinnets} {
         variable maxiter
         variable pfmax
@@ -282,7 +323,10 @@ namespace eval knurl::negotiate {
         set hist [dict create]
         set pf 0.5
         if {[info exists ::env(KNURL_DEBUG)]} { puts stderr "negotiate: fixed-only conflicts: [conflicted pres]" }
-        for {set it 1} {$it <= $maxiter} {incr it} {
+        # Port nets given a pin target (reach_pin), the first pin failure {lastbad message}
+        # and the last pass allowed once pins are chased.
+        set pinreach {}; set firstfail ""; set last $maxiter
+        for {set it 1} {$it <= $last} {incr it} {
             foreach net $order {
                 if {[dict exists $routes $net]} { remove pres $net {*}[dict get $routes $net] }
                 # The first terminal enters pres with the net (route_net adds the rest).
@@ -296,16 +340,32 @@ namespace eval knurl::negotiate {
                     variable lastbad [list $a $b]
                     error "net $net: no route between [dict get $termnames $a] and [dict get $termnames $b] (blocked by terminals)"
                 }
+                if {$net in $pinreach} {
+                    set r [reach_pin $net $r pres $hist $pf]
+                    if {$r eq "fail"} { variable lastbad [lindex $firstfail 0]; error [lindex $firstfail 1] }
+                }
                 dict set routes $net $r
             }
             set bad [conflicted pres]
             if {[info exists ::env(KNURL_DEBUG)]} { puts stderr "negotiate pass $it: [llength $bad] conflicts [lrange $bad 0 5], pf $pf, [::tcl::clock::milliseconds]" }
             if {![llength $bad]} {
                 if {[catch {finish $routes $fixed $pinnets} res]} {
-                    # A pin with no free crossing: main.tcl spreads around its terminals.
                     variable pinfail
-                    variable lastbad [dict get $terms $pinfail]
-                    error $res
+                    if {$firstfail eq ""} {
+                        set firstfail [list [dict get $terms $pinfail] $res]
+                        # At most 25 more passes to bring the pins in.
+                        set last [expr {min($maxiter, $it + 25)}]
+                    }
+                    # Route the net to a free pin crossing in the next passes (once per net).
+                    if {$pinfail ni $pinreach && $it < $last} {
+                        lappend pinreach $pinfail
+                        if {[info exists ::env(KNURL_DEBUG)]} { puts stderr "negotiate: $res: $pinfail reaches for a pin" }
+                        continue
+                    }
+                    # A pin with no free crossing: main.tcl spreads around the terminals of
+                    # the first net that failed.
+                    variable lastbad [lindex $firstfail 0]
+                    error [lindex $firstfail 1]
                 }
                 return $res
             }
@@ -323,6 +383,8 @@ namespace eval knurl::negotiate {
             # at 2-6 conflicts for 60 passes); capped, history keeps weighing in.
             set pf [expr {min($pfmax, $pf * 1.3)}]
         }
+        # Pins chased without success: the attempt fails as at the first pin failure.
+        if {$firstfail ne ""} { variable lastbad [lindex $firstfail 0]; error [lindex $firstfail 1] }
         variable lastbad $bad
         if {[info exists ::env(KNURL_DEBUG)]} { dump $pres $bad }
         set nets {}
