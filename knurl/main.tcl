@@ -11,8 +11,15 @@ foreach stage {template netlist fold order place route negotiate partition draw}
 
 # Contact pad rule of the current attempt (see place_route).
 namespace eval knurl { variable padrule alternate; variable plain 1 }
+# CPU time of this process in ms (Linux: the first field of /proc/self/schedstat, in ns);
+# on a shared machine the wall time says more about the load than about the synthesiser.
+proc knurl::cpu_ms {} {
+    if {[catch {set fh [open /proc/self/schedstat r]; set v [lindex [read $fh] 0]; close $fh}]} { return -1 }
+    return [expr {$v / 1000000}]
+}
 proc knurl::run {spice out} {
     set t0 [::tcl::clock::milliseconds]
+    set c0 [knurl::cpu_ms]
     set nl [knurl::netlist::read $spice]
     set cell [dict get $nl name]
     set ports [dict get $nl ports]
@@ -149,6 +156,7 @@ proc knurl::run {spice out} {
     knurl::finish_mag $tmp/$cell.mag [list 0 0 [expr {round($Wum / $g)}] [expr {round([knurl::tmpl cell.h] / $g)}]]
     knurl::finish_gds $tmp/$cell.gds
     set ms [expr {[::tcl::clock::milliseconds] - $t0}]
+    set cpums [expr {$c0 < 0 ? -1 : [knurl::cpu_ms] - $c0}]
     # Metrics for the report.
     set li 0.0; set m1len 0.0
     set m1 [knurl::draw::m1_count $routed]
@@ -161,7 +169,7 @@ proc knurl::run {spice out} {
         }
     }
     set fh [open $tmp/$cell.metrics w]
-    puts $fh "cell $cell sites $W width_um [format %.2f $Wum] area_um2 [format %.2f [expr {$Wum * [knurl::tmpl cell.h]}]] li_um [format %.2f $li] m1_um [format %.2f $m1len] met1_shapes $m1 devices [llength $legs] ms $ms"
+    puts $fh "cell $cell sites $W width_um [format %.2f $Wum] area_um2 [format %.2f [expr {$Wum * [knurl::tmpl cell.h]}]] li_um [format %.2f $li] m1_um [format %.2f $m1len] met1_shapes $m1 devices [llength $legs] ms $ms cpu_ms $cpums"
     close $fh
     foreach ext {mag gds metrics} { file rename -force $tmp/$cell.$ext $out/$cell.$ext }
     file delete -force $tmp

@@ -59,27 +59,64 @@ Clean (Magic full DRC 0 and kit KLayout deck 0, each between kit taps and in an 
 netgen LVS unique match; tests in mk/synth.mk; sizes in reports/synth.md):
 tests/cases/synth inv (3 sites), nand2 (4), nor2 (4), aoi21 (6), tgmux2 (transmission-gate mux, 7),
 clkinv (clocked inverter, 5), nand3n (narrow devices, gates at 0.46 um, 5); library cells
-knurl__sdff_1 (18), knurl__edff_1 (19), knurl__fa_srcpl_1 (24 sites, 60.1 um2 = 3.00 x fa_1) and
+knurl__sdff_1 (18), knurl__edff_1 (18), knurl__fa_srcpl_1 (24 sites, 60.1 um2 = 3.00 x fa_1) and
 knurl__fa_dpl_1 (29 sites, 72.6 um2 = 3.62 x fa_1); both adders also signed off (RC-extracted sim
 tt/ss, originality). Target 8 sites: not met.
 
 Flops (issue 5): all ten come out of the synthesiser, each signed off (mk/signoff.mk: DRC tap/array
 Magic and KLayout 0, LVS, RC-extracted simulation tt and ss, originality); area against the kit cell of
-the same function in reports/synth.md.  Measured 2026-12-16 on this branch, the shared machine loaded
-(3 synthesiser runs at once); "before" = the branch before the spread rule below (00e4164):
+the same function in reports/synth.md.  Measured 2026-12-16 on branch synth-speed, each cell run alone
+by `KNURL_DEBUG=1 bin/knurl` under /usr/bin/time (CPU = user seconds, wall = elapsed; Magic start-up
+and xschem netlisting included), up to four at once on the shared 8-core machine at load 50-60, so
+wall times are 1.2-4x the CPU times and vary run to run; "before" = main at d999831, same conditions:
 
-| cell | sites | area um2 | / kit | time | before |
-|---|---|---|---|---|---|
-| knurl__sdff_1 | 18 | 45.04 | 1.71 sdfxtp_1 | 25 s | 18 sites, 41 s |
-| knurl__sdff_2 | 18 | 45.04 | 1.64 sdfxtp_2 | 35 s | 18, 44 s |
-| knurl__edff_1 | 19 | 47.55 | 1.58 edfxtp_1 | 127 s | 19, 128 s |
-| knurl__edff_2 | 23 | 57.56 | 1.92 edfxtp_1 | 55 s | 23, 69 s |
-| knurl__sdffr_1 | 29 | 72.57 | 2.32 sdfrtp_1 | 658 s | no route (1598 s) |
-| knurl__sedff_1 | 25 | 62.56 | 1.72 sedfxtp_1 | 118 s | 25, 82 s |
-| knurl__sdffs_1 | 26 | 65.06 | 1.93 sdfstp_1 | 166 s | 25, 135 s |
-| knurl__sdffs_2 | 28 | 70.07 | 2.00 sdfstp_2 | 136 s | no route |
-| knurl__sdffr_2 | 32 | 80.08 | 2.46 sdfrtp_2 | 450 s | no route |
-| knurl__sedff_2 | 28 | 70.07 | 1.87 sedfxtp_2 | 378 s | no route |
+| cell | sites | area um2 | / kit | CPU | wall | before: sites, CPU, wall |
+|---|---|---|---|---|---|---|
+| knurl__sdff_1 | 18 | 45.04 | 1.71 sdfxtp_1 | 7.3 s | 17 s | 18, 15.2 s, 17 s |
+| knurl__sdff_2 | 18 | 45.04 | 1.64 sdfxtp_2 | 8.4 s | 14 s | 18, 18.3 s, 23 s |
+| knurl__edff_1 | 18 | 45.04 | 1.50 edfxtp_1 | 9.3 s | 11 s | 19, 128.2 s, 556 s |
+| knurl__edff_2 | 23 | 57.56 | 1.92 edfxtp_1 | 12.0 s | 35 s | 23, 52.8 s, 111 s |
+| knurl__sdffr_1 | 29 | 72.57 | 2.32 sdfrtp_1 | 29.3 s | 38 s | 29, 585.6 s, 1435 s |
+| knurl__sedff_1 | 25 | 62.56 | 1.72 sedfxtp_1 | 21.6 s | 43 s | 25, 95.0 s, 176 s |
+| knurl__sdffs_1 | 26 | 65.06 | 1.93 sdfstp_1 | 46.0 s | 82 s | 26, 184.3 s, 325 s |
+| knurl__sdffs_2 | 28 | 70.07 | 2.00 sdfstp_2 | 22.7 s | 44 s | 28, 67.4 s, 124 s |
+| knurl__sdffr_2 | 32 | 80.08 | 2.46 sdfrtp_2 | 82.2 s | 146 s | 32, 373.7 s, 1088 s |
+| knurl__sedff_2 | 25 | 62.56 | 1.67 sedfxtp_2 | 24.9 s | 50 s | 28, 231.8 s, 702 s |
+| knurl__fa_dpl_1 | 29 | 72.57 | 3.62 fa_1 | 20.5 s | 35 s | 29, 78.3 s, 110 s |
+| knurl__fa_srcpl_1 | 24 | 60.06 | 3.00 fa_1 | 23.3 s | 54 s | 24, 71.6 s, 234 s |
+
+All ten flops: 264 s CPU (before 1752 s); the adders 20-23 s each (before 72-78 s).  The same layouts
+built again by `make -j4 layouts` at load 7-15 (reports/synth.md, which now also lists CPU time) took
+6.3-110 s CPU per flop, 337 s all ten, adders 28-32 s: CPU times vary by about 30% from run to run
+here.  Issue targets (each adder < 10 s, all ten flops < 60 s): not met, 2-3x and 4.4-5.6x away.  What made it
+faster (no per-cell code or parameter; nine of the twelve layouts byte-identical to before):
+- negotiate.tcl / route.tcl searches: per-node geometry cached once per attempt (neighbours, the keys
+  a node conflicts with, per-net hard rules and via legality) instead of proc calls and key splitting
+  per step, heap inlined, and a neighbour skipped before its conflicts are counted when it is already
+  reached at or below the cheapest possible step (every settled node).  Same costs, same tie-breaking,
+  same routes: sdff_1's negotiation 6.8 -> 1.5 s, sdffr_2's first 20 passes 9.4-11.0 -> 2.5 s (tclsh);
+- order.tcl: the LCS table as row lists shared by both fill variants, identical column sequences
+  placed once, and an order placed only until it is wider than the sixth narrowest so far (gates only
+  move right; place.tcl columns wmax): 7200 placements per half -> about 110;
+- main.tcl: partition options once, placements once per pitch (the pad rule does not change them);
+  cells over 12 legs go straight to negotiation (the plain router finished none of their attempts);
+- negotiate.tcl pin reach: 10 attempts of the flops converged and then failed because an input pin (D,
+  SCD, DE) found no free crossing; now that net gets a pin target (nearest odd-column node on tracks
+  2..5 clear of other met1 and vias) for up to 25 more passes.  edff_1 routes at its first attempt
+  (18 sites instead of 19), sedff_2 at its third (25 instead of 28), sdffr_1 at its second instead of
+  its eleventh.  An attempt that still fails fails exactly as before (same terminals to spread around).
+Where the time goes now: negotiation passes (about 30 nets, each a Dijkstra over most of the grid:
+about 130 000 node expansions per 20 passes on sdffr_2, 20 us each in Tcl), most of it in attempts that
+fail after 80 passes (sdffr_2: five of six attempts; sdffs_1: three).
+Tried and dropped (measured on all twelve cells):
+- giving up a negotiation at pass 30 when its conflicts are still above a tenth of the first pass's
+  (no converging one was above 6%): faster, but the spread that follows reads the conflicts of the last
+  pass, so the cells change at random: sdffr_2 32 -> 29 sites, sedff_1 25 -> 24, edff_2 23 -> 22, but
+  sdffs_1 +1, sdffs_2 +1, sedff_2 +1, fa_dpl_1 +1 and sdffr_1 29 -> 32 (and slower: 71 s);
+- rerouting only the nets whose search window (columns read, two either side of the nodes expanded)
+  changed since their last route: exact, but the windows span nearly the whole cell, 14% of the
+  reroutes skipped, about 10% faster: not kept;
+- the heap as two flat lists: no measurable gain.
 
 The adders under the same rule: fa_dpl_1 29 sites in 174 s (before 26, 308 s), fa_srcpl_1 24 in 207 s
 (before 23, 146 s): they now route at an earlier pitch after spreading, a little wider.
@@ -99,8 +136,8 @@ column taken at pitch 2) or, once that was spread, with a pin that found no free
 - draw.tcl: the same-net corner-to-corner gap fill only between real corners of the net's outline;
   a via pad inside a track-2 wire beside a gate pad gave a diagonal fill 0.065 from another net's
   track-3 wire (li.3, sdffr_2).
-Against issue 5's targets: every flop is still 1.6-2.5x its kit cell's area (target <= 1) and they
-take 25-660 s each (target: all ten in 60 s).
+Against issue 5's targets: every flop is still 1.5-2.5x its kit cell's area (target <= 1) and they
+take 7-82 s CPU each, 264 s all ten (target: all ten in 60 s; see the table above).
 
 Tried and dropped: putting off a spread more than 1.5x as wide as its attempt until every pitch has
 failed (fa_dpl_1 then routes at pitch 4, 27 sites but in 699 s instead of 29 in 174 s; sdffs_1 the same
@@ -164,7 +201,10 @@ Next steps, in order:
 - fa_dpl_1 narrower: a placement rule that keeps every contact reachable (pitch 2 dies with a boxed-in
   terminal before negotiating), then the spread rule applies there too; spread at pitch 3 by one
   column instead of two;
-- speed: negotiation reroutes every net on every pass; rerouting only nets touching conflicts, and
-  stopping an attempt whose conflicts have not fallen for 20 passes, would cut minutes;
+- speed (see the flop table: 2026-12-16 speed work): most time is now in negotiations that fail after
+  80 passes; cutting them short changes the spread that follows (measured: cells change both ways), so
+  a rule that predicts the spread without the failed negotiation (crossing columns planned in
+  placement) is the way to cut them; a goal-directed (A*) search would cut expansions but changes
+  every route, so it needs the same all-cell measurement;
 - area: fewer or cheaper diffusion breaks (3-4 per half at 5 columns each); the 8-site target
   needs a different template idea, not more search;
