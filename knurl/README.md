@@ -24,8 +24,8 @@ Rebuilds are byte-identical: the .mag timestamp and the GDS library/structure da
 | `partition.tcl` | lower/upper half: diffusion clusters, exhaustive for <= 14 clusters, then leg-by-leg FM refinement from three starts; score = wider half, then nets crossing the middle rail |
 | `order.tcl` | Euler trails per row (bounded enumeration), N/P gate alignment by LCS (one poly per column only when both gates are the same net; a second alignment lets the other row's gates fill a diffusion break), best few orders by width then net span |
 | `place.tcl` | column positions: gates 2 columns apart (0.46 um) where one of the two poly pads can be raised to the high tier, else >= 3 (0.69 um; 4 on retry), contacts, diffusion breaks, width in sites |
-| `route.tcl` | Lee/Dijkstra maze router on li1 + met1 with rip-up and reroute; pins on li1 track crossings |
-| `negotiate.tcl` | negotiated-congestion (PathFinder) fallback when the plain router cannot finish |
+| `route.tcl` | Lee/Dijkstra maze router on li1 + met1 with rip-up and reroute (cells of up to 12 legs); pins on li1 track crossings |
+| `negotiate.tcl` | negotiated-congestion (PathFinder) router: fallback when the plain router cannot finish, the only router for cells over 12 legs; a port net whose pin finds no free crossing is routed on to one |
 | `draw.tcl` | Magic paint: wells, rails, scnfet/scpfethvt devices (areaid.sc), contacts, li1/met1 with same-net gap fill, labels and ports |
 | `check.sh` | Magic full DRC between kit taps and in an abutment array (signoff/magic_drc.tcl), the kit KLayout deck on the same two arrangements (signoff/drc_klayout.sh) + netgen LVS |
 | `bad_input.sh`, `report.sh` | bad-input test driver; reports/synth.md |
