@@ -116,7 +116,10 @@ Tried and dropped (measured on all twelve cells):
 - rerouting only the nets whose search window (columns read, two either side of the nodes expanded)
   changed since their last route: exact, but the windows span nearly the whole cell, 14% of the
   reroutes skipped, about 10% faster: not kept;
-- the heap as two flat lists: no measurable gain.
+- the heap as two flat lists: no measurable gain;
+- A* in the negotiation (10 x grid steps to the nearest target, admissible): fewer nodes per search,
+  but the routes and so the convergence change: sdff_1's negotiation 1.5 -> 5.7 s, edff_1's 4.4 ->
+  1.4 s, sdffr_2's failing 80 passes 14.9 -> 13.3 s (tclsh, same inputs): no clear gain, not kept.
 
 The adders under the same rule: fa_dpl_1 29 sites in 174 s (before 26, 308 s), fa_srcpl_1 24 in 207 s
 (before 23, 146 s): they now route at an earlier pitch after spreading, a little wider.
@@ -204,7 +207,6 @@ Next steps, in order:
 - speed (see the flop table: 2026-12-16 speed work): most time is now in negotiations that fail after
   80 passes; cutting them short changes the spread that follows (measured: cells change both ways), so
   a rule that predicts the spread without the failed negotiation (crossing columns planned in
-  placement) is the way to cut them; a goal-directed (A*) search would cut expansions but changes
-  every route, so it needs the same all-cell measurement;
+  placement) is the way to cut them (A* measured: no clear gain, see the flop table);
 - area: fewer or cheaper diffusion breaks (3-4 per half at 5 columns each); the 8-site target
   needs a different template idea, not more search;
