@@ -64,8 +64,9 @@ namespace eval knurl::negotiate {
     # on the placement (FIXED, BLOCK, IMAX), never on the present routes; the search below
     # then costs array look-ups instead of proc calls and key splitting per step.
     proc geom {k} {
-        variable NB; variable M1; variable CK
+        variable NB; variable M1; variable CK; variable COL
         set NB($k) [knurl::route::neighbours $k]
+        set COL($k) [kcol $k]
         if {[string match m,* $k]} {
             set M1($k) 1
             lassign [split $k ,] - h i j
@@ -102,7 +103,8 @@ namespace eval knurl::negotiate {
     # any via around it (ct.2).
     proc dijkstra {net sources targets pv hist pf} {
         upvar 1 $pv pres
-        variable NB; variable M1; variable CK; variable HOK; variable VOK
+        variable NB; variable M1; variable CK; variable HOK; variable VOK; variable COL
+        variable WLO; variable WHI
         set dist [dict create]; set from [dict create]
         set tset [dict create]
         foreach t $targets { dict set tset $t 1 }
@@ -134,6 +136,10 @@ namespace eval knurl::negotiate {
                 return $path
             }
             if {![info exists NB($k)]} { geom $k }
+            # Window of columns this search reads (see unchanged).
+            set ci $COL($k)
+            if {$ci < $WLO} { set WLO $ci }
+            if {$ci > $WHI} { set WHI $ci }
             set km $M1($k)
             foreach n $NB($k) {
                 # A step costs at least its base (10, met1 30, via 60) plus the node's
@@ -192,11 +198,34 @@ namespace eval knurl::negotiate {
 
     proc add {pv net nodes edges} {
         upvar 1 $pv pres
-        foreach k $nodes { dict lappend pres $k $net }
+        foreach k $nodes { dict lappend pres $k $net; touch $k }
         foreach e $edges {
             lassign $e a b
-            if {[m1 $a] != [m1 $b]} { dict lappend pres "v,[expr {[m1 $a] ? $b : $a}]" $net }
+            if {[m1 $a] != [m1 $b]} { set v "v,[expr {[m1 $a] ? $b : $a}]"; dict lappend pres $v $net; touch $v }
         }
+    }
+    # Change stamps per column (COLT), for unchanged below: every change of the present
+    # routes or of the history at a key stamps the key's column.
+    proc kcol {k} { lindex [split $k ,] [expr {[string match {[mvp],*} $k] ? 2 : 1}] }
+    proc touch {k} {
+        variable COLT; variable MODC; variable KCOL
+        if {![info exists KCOL($k)]} { set KCOL($k) [kcol $k] }
+        set COLT($KCOL($k)) [incr MODC]
+    }
+    # A net's search reads only keys within two columns of the nodes it expanded (the
+    # neighbours, their conflict keys and via keys are at most two columns away).  When no
+    # key in that window changed since the net was last routed, and the congestion factor
+    # is the same, rerouting it would read the same values and return the same route: it
+    # is kept as it is (the result is the same, without the search).
+    proc unchanged {net pf} {
+        variable WIN; variable COLT
+        if {![info exists WIN($net)]} { return 0 }
+        lassign $WIN($net) lo hi st p
+        if {$p != $pf} { return 0 }
+        for {set c [expr {$lo - 2}]} {$c <= $hi + 2} {incr c} {
+            if {[info exists COLT($c)] && $COLT($c) > $st} { return 0 }
+        }
+        return 1
     }
     proc remove {pv net nodes edges} {
         upvar 1 $pv pres
@@ -209,7 +238,7 @@ namespace eval knurl::negotiate {
             if {![dict exists $pres $k]} continue
             set l [dict get $pres $k]
             set i [lsearch -exact $l $net]
-            if {$i >= 0} { set l [lreplace $l $i $i] }
+            if {$i >= 0} { set l [lreplace $l $i $i]; touch $k }
             if {[llength $l]} { dict set pres $k $l } else { dict unset pres $k }
         }
     }
@@ -312,7 +341,9 @@ namespace eval knurl::negotiate {
         variable pfmax
         variable lastbad {}
         variable FIXED $fixed
-        foreach a {NB M1 CK HOK VOK} { variable $a; array unset $a; array set $a {} }
+        foreach a {NB M1 CK HOK VOK COL COLT KCOL WIN} { variable $a; array unset $a; array set $a {} }
+        variable MODC 0
+        variable WLO; variable WHI
         set knurl::route::IMAX $imax
         set knurl::route::BLOCK $blocks
         knurl::route::clear_cache
@@ -328,10 +359,12 @@ namespace eval knurl::negotiate {
         set pinreach {}; set firstfail ""; set last $maxiter
         for {set it 1} {$it <= $last} {incr it} {
             foreach net $order {
+                if {$net ni $pinreach && [unchanged $net $pf]} continue
                 if {[dict exists $routes $net]} { remove pres $net {*}[dict get $routes $net] }
                 # The first terminal enters pres with the net (route_net adds the rest).
                 set t0 [lindex [dict get $terms $net] 0]
                 add pres $net [list $t0] {}
+                set WLO 1000000; set WHI -1000000
                 set r [route_net $net [dict get $terms $net] pres $hist $pf]
                 if {[lindex $r 0] eq "fail"} {
                     lassign [lindex $r 1] a b
@@ -345,6 +378,8 @@ namespace eval knurl::negotiate {
                     if {$r eq "fail"} { variable lastbad [lindex $firstfail 0]; error [lindex $firstfail 1] }
                 }
                 dict set routes $net $r
+                variable MODC
+                set WIN($net) [list $WLO $WHI $MODC $pf]
             }
             set bad [conflicted pres]
             if {[info exists ::env(KNURL_DEBUG)]} { puts stderr "negotiate pass $it: [llength $bad] conflicts [lrange $bad 0 5], pf $pf, [::tcl::clock::milliseconds]" }
@@ -374,8 +409,8 @@ namespace eval knurl::negotiate {
             foreach k $bad {
                 if {[string match v,* $k]} {
                     set l [string range $k 2 end]
-                    dict incr hist $l 5; dict incr hist "m,$l" 5
-                } else { dict incr hist $k 5 }
+                    dict incr hist $l 5; dict incr hist "m,$l" 5; touch $l
+                } else { dict incr hist $k 5; touch $k }
             }
             # The present-congestion factor grows, but is capped: unbounded (it reached 1e8
             # after 80 passes) it makes every net minimise conflicts strictly first, so a

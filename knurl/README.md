@@ -98,6 +98,10 @@ faster (no per-cell code or parameter; nine of the twelve layouts byte-identical
 - order.tcl: the LCS table as row lists shared by both fill variants, identical column sequences
   placed once, and an order placed only until it is wider than the sixth narrowest so far (gates only
   move right; place.tcl columns wmax): 7200 placements per half -> about 110;
+- negotiate.tcl: a net whose search window (the columns it read: two either side of the nodes it
+  expanded) saw no change since its last route, at the same congestion factor, is not searched again
+  (it would read the same values and return the same route): the windows span most of the cell, so
+  only about 14% of the reroutes are saved, 12% of sdffr_2's negotiation time (tclsh, same input);
 - main.tcl: partition options once, placements once per pitch (the pad rule does not change them);
   cells over 12 legs go straight to negotiation (the plain router finished none of their attempts);
 - negotiate.tcl pin reach: 10 attempts of the flops converged and then failed because an input pin (D,
@@ -113,9 +117,6 @@ Tried and dropped (measured on all twelve cells):
   (no converging one was above 6%): faster, but the spread that follows reads the conflicts of the last
   pass, so the cells change at random: sdffr_2 32 -> 29 sites, sedff_1 25 -> 24, edff_2 23 -> 22, but
   sdffs_1 +1, sdffs_2 +1, sedff_2 +1, fa_dpl_1 +1 and sdffr_1 29 -> 32 (and slower: 71 s);
-- rerouting only the nets whose search window (columns read, two either side of the nodes expanded)
-  changed since their last route: exact, but the windows span nearly the whole cell, 14% of the
-  reroutes skipped, about 10% faster: not kept;
 - the heap as two flat lists: no measurable gain;
 - A* in the negotiation (10 x grid steps to the nearest target, admissible): fewer nodes per search,
   but the routes and so the convergence change: sdff_1's negotiation 1.5 -> 5.7 s, edff_1's 4.4 ->
