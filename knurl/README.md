@@ -86,9 +86,10 @@ wall times are 1.2-4x the CPU times and vary run to run; "before" = main at d999
 | knurl__fa_srcpl_1 | 24 | 60.06 | 3.00 fa_1 | 23.3 s | 54 s | 24, 71.6 s, 234 s |
 
 All ten flops: 264 s CPU (before 1752 s); the adders 20-23 s each (before 72-78 s).  The same layouts
-built again by `make -j4 layouts` at load 7-15 (reports/synth.md, which now also lists CPU time) took
-6.3-110 s CPU per flop, 337 s all ten, adders 28-32 s: CPU times vary by about 30% from run to run
-here.  Issue targets (each adder < 10 s, all ten flops < 60 s): not met, 2-3x and 4.4-5.6x away.  What made it
+built again by `make -j4` at load 5-10 with the window rule below (reports/synth.md, which now also
+lists CPU time): 6.1-76 s CPU per flop, 257 s all ten (wall 263 s), adders 25 and 27 s; an earlier
+build at load 7-15 without it took 337 s: CPU times vary by about 30% from run to run here.  Issue
+targets (each adder < 10 s, all ten flops < 60 s): not met, 2.5x and 4.3x away.  What made it
 faster (no per-cell code or parameter; nine of the twelve layouts byte-identical to before):
 - negotiate.tcl / route.tcl searches: per-node geometry cached once per attempt (neighbours, the keys
   a node conflicts with, per-net hard rules and via legality) instead of proc calls and key splitting
