@@ -89,7 +89,13 @@ All ten flops: 264 s CPU (before 1752 s); the adders 20-23 s each (before 72-78 
 built again by `make -j4` at load 5-10 with the window rule below (reports/synth.md, which now also
 lists CPU time): 6.1-76 s CPU per flop, 257 s all ten (wall 263 s), adders 25 and 27 s; an earlier
 build at load 7-15 without it took 337 s: CPU times vary by about 30% from run to run here.  Issue
-targets (each adder < 10 s, all ten flops < 60 s): not met, 2.5x and 4.3x away.  What made it
+targets (each adder < 10 s, all ten flops < 60 s): not met, 2.5x and 4.3x away.
+Before and after side by side (16:05-16:20, main d999831 and this branch run at the same time, four
+at once, load 2-8 rising to 60 at the end), CPU s (wall s): sdffr_1 557 (568) -> 29.3 (30.7),
+sdffr_2 333 (340) -> 77.2 (78.0), sdffs_1 204 (209) -> 56.0 (57.5), sedff_2 155 (157) -> 29.4 (31.3),
+edff_1 81.5 (83.7) -> 11.2 (12.0), fa_dpl_1 77.1 (77.6) -> 22.9 (23.0), fa_srcpl_1 78.4 (80.7) -> 30.6
+(30.9); the other flops after: sdff_1 5.0, sdff_2 6.6, edff_2 13.4, sedff_1 24.1, sdffs_2 24.1; all
+ten flops 276 s CPU, 286 s wall.  What made it
 faster (no per-cell code or parameter; nine of the twelve layouts byte-identical to before):
 - negotiate.tcl / route.tcl searches: per-node geometry cached once per attempt (neighbours, the keys
   a node conflicts with, per-net hard rules and via legality) instead of proc calls and key splitting
