@@ -24,8 +24,8 @@ Rebuilds are byte-identical: the .mag timestamp and the GDS library/structure da
 | `partition.tcl` | lower/upper half: diffusion clusters, exhaustive for <= 14 clusters, then leg-by-leg FM refinement from three starts; score = wider half, then nets crossing the middle rail |
 | `order.tcl` | Euler trails per row (bounded enumeration), N/P gate alignment by LCS (one poly per column only when both gates are the same net; a second alignment lets the other row's gates fill a diffusion break), best few orders by width then net span |
 | `place.tcl` | column positions: gates 2 columns apart (0.46 um) where one of the two poly pads can be raised to the high tier, else >= 3 (0.69 um; 4 on retry), contacts, diffusion breaks, width in sites |
-| `route.tcl` | Lee/Dijkstra maze router on li1 + met1 with rip-up and reroute; pins on li1 track crossings |
-| `negotiate.tcl` | negotiated-congestion (PathFinder) fallback when the plain router cannot finish |
+| `route.tcl` | Lee/Dijkstra maze router on li1 + met1 with rip-up and reroute (cells of up to 12 legs); pins on li1 track crossings |
+| `negotiate.tcl` | negotiated-congestion (PathFinder) router: fallback when the plain router cannot finish, the only router for cells over 12 legs; a port net whose pin finds no free crossing is routed on to one |
 | `draw.tcl` | Magic paint: wells, rails, scnfet/scpfethvt devices (areaid.sc), contacts, li1/met1 with same-net gap fill, labels and ports |
 | `check.sh` | Magic full DRC between kit taps and in an abutment array (signoff/magic_drc.tcl), the kit KLayout deck on the same two arrangements (signoff/drc_klayout.sh) + netgen LVS |
 | `bad_input.sh`, `report.sh` | bad-input test driver; reports/synth.md |
@@ -59,27 +59,75 @@ Clean (Magic full DRC 0 and kit KLayout deck 0, each between kit taps and in an 
 netgen LVS unique match; tests in mk/synth.mk; sizes in reports/synth.md):
 tests/cases/synth inv (3 sites), nand2 (4), nor2 (4), aoi21 (6), tgmux2 (transmission-gate mux, 7),
 clkinv (clocked inverter, 5), nand3n (narrow devices, gates at 0.46 um, 5); library cells
-knurl__sdff_1 (18), knurl__edff_1 (19), knurl__fa_srcpl_1 (24 sites, 60.1 um2 = 3.00 x fa_1) and
+knurl__sdff_1 (18), knurl__edff_1 (18), knurl__fa_srcpl_1 (24 sites, 60.1 um2 = 3.00 x fa_1) and
 knurl__fa_dpl_1 (29 sites, 72.6 um2 = 3.62 x fa_1); both adders also signed off (RC-extracted sim
 tt/ss, originality). Target 8 sites: not met.
 
 Flops (issue 5): all ten come out of the synthesiser, each signed off (mk/signoff.mk: DRC tap/array
 Magic and KLayout 0, LVS, RC-extracted simulation tt and ss, originality); area against the kit cell of
-the same function in reports/synth.md.  Measured 2026-12-16 on this branch, the shared machine loaded
-(3 synthesiser runs at once); "before" = the branch before the spread rule below (00e4164):
+the same function in reports/synth.md.  Measured 2026-12-16 on branch synth-speed, each cell run alone
+by `KNURL_DEBUG=1 bin/knurl` under /usr/bin/time (CPU = user seconds, wall = elapsed; Magic start-up
+and xschem netlisting included), up to four at once on the shared 8-core machine at load 50-60, so
+wall times are 1.2-4x the CPU times and vary run to run; "before" = main at d999831, same conditions:
 
-| cell | sites | area um2 | / kit | time | before |
-|---|---|---|---|---|---|
-| knurl__sdff_1 | 18 | 45.04 | 1.71 sdfxtp_1 | 25 s | 18 sites, 41 s |
-| knurl__sdff_2 | 18 | 45.04 | 1.64 sdfxtp_2 | 35 s | 18, 44 s |
-| knurl__edff_1 | 19 | 47.55 | 1.58 edfxtp_1 | 127 s | 19, 128 s |
-| knurl__edff_2 | 23 | 57.56 | 1.92 edfxtp_1 | 55 s | 23, 69 s |
-| knurl__sdffr_1 | 29 | 72.57 | 2.32 sdfrtp_1 | 658 s | no route (1598 s) |
-| knurl__sedff_1 | 25 | 62.56 | 1.72 sedfxtp_1 | 118 s | 25, 82 s |
-| knurl__sdffs_1 | 26 | 65.06 | 1.93 sdfstp_1 | 166 s | 25, 135 s |
-| knurl__sdffs_2 | 28 | 70.07 | 2.00 sdfstp_2 | 136 s | no route |
-| knurl__sdffr_2 | 32 | 80.08 | 2.46 sdfrtp_2 | 450 s | no route |
-| knurl__sedff_2 | 28 | 70.07 | 1.87 sedfxtp_2 | 378 s | no route |
+| cell | sites | area um2 | / kit | CPU | wall | before: sites, CPU, wall |
+|---|---|---|---|---|---|---|
+| knurl__sdff_1 | 18 | 45.04 | 1.71 sdfxtp_1 | 7.3 s | 17 s | 18, 15.2 s, 17 s |
+| knurl__sdff_2 | 18 | 45.04 | 1.64 sdfxtp_2 | 8.4 s | 14 s | 18, 18.3 s, 23 s |
+| knurl__edff_1 | 18 | 45.04 | 1.50 edfxtp_1 | 9.3 s | 11 s | 19, 128.2 s, 556 s |
+| knurl__edff_2 | 23 | 57.56 | 1.92 edfxtp_1 | 12.0 s | 35 s | 23, 52.8 s, 111 s |
+| knurl__sdffr_1 | 29 | 72.57 | 2.32 sdfrtp_1 | 29.3 s | 38 s | 29, 585.6 s, 1435 s |
+| knurl__sedff_1 | 25 | 62.56 | 1.72 sedfxtp_1 | 21.6 s | 43 s | 25, 95.0 s, 176 s |
+| knurl__sdffs_1 | 26 | 65.06 | 1.93 sdfstp_1 | 46.0 s | 82 s | 26, 184.3 s, 325 s |
+| knurl__sdffs_2 | 28 | 70.07 | 2.00 sdfstp_2 | 22.7 s | 44 s | 28, 67.4 s, 124 s |
+| knurl__sdffr_2 | 32 | 80.08 | 2.46 sdfrtp_2 | 82.2 s | 146 s | 32, 373.7 s, 1088 s |
+| knurl__sedff_2 | 25 | 62.56 | 1.67 sedfxtp_2 | 24.9 s | 50 s | 28, 231.8 s, 702 s |
+| knurl__fa_dpl_1 | 29 | 72.57 | 3.62 fa_1 | 20.5 s | 35 s | 29, 78.3 s, 110 s |
+| knurl__fa_srcpl_1 | 24 | 60.06 | 3.00 fa_1 | 23.3 s | 54 s | 24, 71.6 s, 234 s |
+
+All ten flops: 264 s CPU (before 1752 s); the adders 20-23 s each (before 72-78 s).  The same layouts
+built again by `make -j4` at load 5-10 with the window rule below (reports/synth.md, which now also
+lists CPU time): 6.1-76 s CPU per flop, 257 s all ten (wall 263 s), adders 25 and 27 s; an earlier
+build at load 7-15 without it took 337 s: CPU times vary by about 30% from run to run here.  Issue
+targets (each adder < 10 s, all ten flops < 60 s): not met, 2.5x and 4.3x away.
+Before and after side by side (16:05-16:20, main d999831 and this branch run at the same time, four
+at once, load 2-8 rising to 60 at the end), CPU s (wall s): sdffr_1 557 (568) -> 29.3 (30.7),
+sdffr_2 333 (340) -> 77.2 (78.0), sdffs_1 204 (209) -> 56.0 (57.5), sedff_2 155 (157) -> 29.4 (31.3),
+edff_1 81.5 (83.7) -> 11.2 (12.0), fa_dpl_1 77.1 (77.6) -> 22.9 (23.0), fa_srcpl_1 78.4 (80.7) -> 30.6
+(30.9); the other flops after: sdff_1 5.0, sdff_2 6.6, edff_2 13.4, sedff_1 24.1, sdffs_2 24.1; all
+ten flops 276 s CPU, 286 s wall.  What made it
+faster (no per-cell code or parameter; nine of the twelve layouts byte-identical to before):
+- negotiate.tcl / route.tcl searches: per-node geometry cached once per attempt (neighbours, the keys
+  a node conflicts with, per-net hard rules and via legality) instead of proc calls and key splitting
+  per step, heap inlined, and a neighbour skipped before its conflicts are counted when it is already
+  reached at or below the cheapest possible step (every settled node).  Same costs, same tie-breaking,
+  same routes: sdff_1's negotiation 6.8 -> 1.5 s, sdffr_2's first 20 passes 9.4-11.0 -> 2.5 s (tclsh);
+- order.tcl: the LCS table as row lists shared by both fill variants, identical column sequences
+  placed once, and an order placed only until it is wider than the sixth narrowest so far (gates only
+  move right; place.tcl columns wmax): 7200 placements per half -> about 110;
+- negotiate.tcl: a net whose search window (the columns it read: two either side of the nodes it
+  expanded) saw no change since its last route, at the same congestion factor, is not searched again
+  (it would read the same values and return the same route): the windows span most of the cell, so
+  only about 14% of the reroutes are saved, 12% of sdffr_2's negotiation time (tclsh, same input);
+- main.tcl: partition options once, placements once per pitch (the pad rule does not change them);
+  cells over 12 legs go straight to negotiation (the plain router finished none of their attempts);
+- negotiate.tcl pin reach: 10 attempts of the flops converged and then failed because an input pin (D,
+  SCD, DE) found no free crossing; now that net gets a pin target (nearest odd-column node on tracks
+  2..5 clear of other met1 and vias) for up to 25 more passes.  edff_1 routes at its first attempt
+  (18 sites instead of 19), sedff_2 at its third (25 instead of 28), sdffr_1 at its second instead of
+  its eleventh.  An attempt that still fails fails exactly as before (same terminals to spread around).
+Where the time goes now: negotiation passes (about 30 nets, each a Dijkstra over most of the grid:
+about 130 000 node expansions per 20 passes on sdffr_2, 20 us each in Tcl), most of it in attempts that
+fail after 80 passes (sdffr_2: five of six attempts; sdffs_1: three).
+Tried and dropped (measured on all twelve cells):
+- giving up a negotiation at pass 30 when its conflicts are still above a tenth of the first pass's
+  (no converging one was above 6%): faster, but the spread that follows reads the conflicts of the last
+  pass, so the cells change at random: sdffr_2 32 -> 29 sites, sedff_1 25 -> 24, edff_2 23 -> 22, but
+  sdffs_1 +1, sdffs_2 +1, sedff_2 +1, fa_dpl_1 +1 and sdffr_1 29 -> 32 (and slower: 71 s);
+- the heap as two flat lists: no measurable gain;
+- A* in the negotiation (10 x grid steps to the nearest target, admissible): fewer nodes per search,
+  but the routes and so the convergence change: sdff_1's negotiation 1.5 -> 5.7 s, edff_1's 4.4 ->
+  1.4 s, sdffr_2's failing 80 passes 14.9 -> 13.3 s (tclsh, same inputs): no clear gain, not kept.
 
 The adders under the same rule: fa_dpl_1 29 sites in 174 s (before 26, 308 s), fa_srcpl_1 24 in 207 s
 (before 23, 146 s): they now route at an earlier pitch after spreading, a little wider.
@@ -99,8 +147,8 @@ column taken at pitch 2) or, once that was spread, with a pin that found no free
 - draw.tcl: the same-net corner-to-corner gap fill only between real corners of the net's outline;
   a via pad inside a track-2 wire beside a gate pad gave a diagonal fill 0.065 from another net's
   track-3 wire (li.3, sdffr_2).
-Against issue 5's targets: every flop is still 1.6-2.5x its kit cell's area (target <= 1) and they
-take 25-660 s each (target: all ten in 60 s).
+Against issue 5's targets: every flop is still 1.5-2.5x its kit cell's area (target <= 1) and they
+take 7-82 s CPU each, 264 s all ten (target: all ten in 60 s; see the table above).
 
 Tried and dropped: putting off a spread more than 1.5x as wide as its attempt until every pitch has
 failed (fa_dpl_1 then routes at pitch 4, 27 sites but in 699 s instead of 29 in 174 s; sdffs_1 the same
@@ -164,7 +212,9 @@ Next steps, in order:
 - fa_dpl_1 narrower: a placement rule that keeps every contact reachable (pitch 2 dies with a boxed-in
   terminal before negotiating), then the spread rule applies there too; spread at pitch 3 by one
   column instead of two;
-- speed: negotiation reroutes every net on every pass; rerouting only nets touching conflicts, and
-  stopping an attempt whose conflicts have not fallen for 20 passes, would cut minutes;
+- speed (see the flop table: 2026-12-16 speed work): most time is now in negotiations that fail after
+  80 passes; cutting them short changes the spread that follows (measured: cells change both ways), so
+  a rule that predicts the spread without the failed negotiation (crossing columns planned in
+  placement) is the way to cut them (A* measured: no clear gain, see the flop table);
 - area: fewer or cheaper diffusion breaks (3-4 per half at 5 columns each); the 8-site target
   needs a different template idea, not more search;
