@@ -43,8 +43,8 @@ transistor-level xschem schematics into DRC- and LVS-clean double-height cell la
 | `make signoff-report` | every sign-off check, reports/signoff.md; see signoff/README.md |
 | `make reports/synth.md` | synthesiser report: width, area, wire, met1 shapes, time per cell |
 | `make views` | regenerate the committed LEF, Liberty and Verilog from the build; see views/README.md |
-| `make block` | route the proof block per cell map (kit, inv, lib), sign off its merged GDS (Magic, KLayout, LVS), reports/block.md |
-| `make JOBS=3 -j3 block-sweep` | route the kit and lib maps at 40-90 % utilisation (not in CI), table in reports/block.md |
+| `make block` | route the proof block per cell map (kit, inv, lib, knurl = all twelve knurl cells), sign off its merged GDS (Magic, KLayout, LVS) and its timing (OpenSTA at tt and ss with OpenRCX parasitics), reports/block.md |
+| `make JOBS=3 -j3 block-sweep` | route the kit, lib and knurl maps at 40-90 % utilisation (not in CI), table in reports/block.md |
 | `make reports/compare_kit.md` | knurl / kit ratios (area, delay, energy) at tt and ss, reports/compare_kit.md and reports/png/ |
 
 ## Using the library in an OpenROAD flow
@@ -76,3 +76,6 @@ each check also runs on damaged copies that it must reject.
 Only the tools on the machine are used (no package is installed). The Liberty characteriser is our own Tcl driver
 of ngspice: LibreCell's characteriser is not served here, and `charlib` does not read ngspice 45's `.meas`
 results (../shared/notes/toolchain.md).
+The Makefile exports `OMP_WAIT_POLICY=passive`: ngspice's spare OpenMP thread otherwise spin-waits and, with
+make -j filling the cores, slows parallel simulations about tenfold (views/README.md). Set it too when running
+ngspice or the characteriser by hand.
