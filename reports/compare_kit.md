@@ -23,14 +23,14 @@ idle (scan off, enable on, set / reset inactive).
 |---|---|---|---|---|---|---|---|---|---|
 | knurl__sdff_1 | sdfxtp_1 | tt | 1.71 | 1.14 | +137 | -55 | 0.83 | 1.13 | 1.15 |
 | knurl__sdff_1 | sdfxtp_1 | ss | 1.71 | 1.14 | +273 | -68 | 0.82 | 1.15 | 1.15 |
-| knurl__edff_1 | edfxtp_1 | tt | 1.58 | 1.10 | +96 | -27 | 0.82 | 1.05 | 1.05 |
-| knurl__edff_1 | edfxtp_1 | ss | 1.58 | 1.07 | +178 | -27 | 0.82 | 1.06 | 1.05 |
+| knurl__edff_1 | edfxtp_1 | tt | 1.50 | 1.07 | +96 | -27 | 0.83 | 1.05 | 1.05 |
+| knurl__edff_1 | edfxtp_1 | ss | 1.50 | 1.04 | +164 | -27 | 0.82 | 1.06 | 1.05 |
 | knurl__sdff_2 | sdfxtp_2 | tt | 1.64 | 1.16 | +137 | -55 | 0.83 | 1.12 | 1.11 |
 | knurl__sdff_2 | sdfxtp_2 | ss | 1.64 | 1.16 | +273 | -68 | 0.82 | 1.13 | 1.11 |
 | knurl__edff_2 | edfxtp_1 | tt | 1.92 | 1.04 | +137 | -27 | 0.83 | 1.04 | 0.85 |
 | knurl__edff_2 | edfxtp_1 | ss | 1.92 | 1.02 | +246 | -14 | 0.83 | 1.06 | 0.85 |
-| knurl__sdffr_1 | sdfrtp_1 | tt | 2.32 | 1.23 | +123 | -55 | 0.62 | 1.13 | 0.92 |
-| knurl__sdffr_1 | sdfrtp_1 | ss | 2.32 | 1.23 | +274 | -14 | 0.62 | 1.14 | 0.92 |
+| knurl__sdffr_1 | sdfrtp_1 | tt | 2.32 | 1.26 | +164 | -68 | 0.62 | 1.19 | 0.97 |
+| knurl__sdffr_1 | sdfrtp_1 | ss | 2.32 | 1.25 | +342 | -27 | 0.62 | 1.20 | 0.97 |
 | knurl__sedff_1 | sedfxtp_1 | tt | 1.72 | 1.09 | +164 | -41 | 0.83 | 0.97 | 0.82 |
 | knurl__sedff_1 | sedfxtp_1 | ss | 1.72 | 1.06 | +232 | -27 | 0.83 | 0.98 | 0.82 |
 | knurl__sdffs_1 | sdfstp_1 | tt | 1.93 | 1.20 | +41 | -27 | 0.71 | 1.12 | 1.20 |
@@ -39,8 +39,8 @@ idle (scan off, enable on, set / reset inactive).
 | knurl__sdffs_2 | sdfstp_2 | ss | 2.00 | 1.21 | +164 | -82 | 0.74 | 1.18 | 1.19 |
 | knurl__sdffr_2 | sdfrtp_2 | tt | 2.46 | 1.27 | +150 | -68 | 0.62 | 1.22 | 0.98 |
 | knurl__sdffr_2 | sdfrtp_2 | ss | 2.46 | 1.25 | +301 | -27 | 0.62 | 1.23 | 0.98 |
-| knurl__sedff_2 | sedfxtp_2 | tt | 1.87 | 1.09 | +273 | -68 | 0.84 | 1.03 | 0.89 |
-| knurl__sedff_2 | sedfxtp_2 | ss | 1.87 | 1.06 | +438 | -55 | 0.83 | 1.05 | 0.89 |
+| knurl__sedff_2 | sedfxtp_2 | tt | 1.67 | 1.03 | +260 | -68 | 0.84 | 0.99 | 0.85 |
+| knurl__sedff_2 | sedfxtp_2 | ss | 1.67 | 0.99 | +397 | -41 | 0.83 | 1.01 | 0.84 |
 
 ### Measured values
 
@@ -50,8 +50,8 @@ idle (scan off, enable on, set / reset inactive).
 | knurl__sdff_1 | ss | 45.04 | 0.695 / 0.655 | 0.414 / 0.633 | -0.242 / -0.229 | 1.55 | 87.6 | 37.6 |
 | sky130_fd_sc_hd__sdfxtp_1 | tt | 26.28 | 0.395 / 0.371 | 0.141 / 0.223 | -0.092 / -0.119 | 1.92 | 97.2 | 41.3 |
 | sky130_fd_sc_hd__sdfxtp_1 | ss | 26.28 | 0.609 / 0.580 | 0.264 / 0.359 | -0.174 / -0.160 | 1.89 | 76.4 | 32.7 |
-| knurl__edff_1 | tt | 47.55 | 0.519 / 0.457 | 0.223 / 0.400 | -0.146 / -0.229 | 1.59 | 114.7 | 47.5 |
-| knurl__edff_1 | ss | 47.55 | 0.823 / 0.704 | 0.414 / 0.688 | -0.256 / -0.324 | 1.55 | 91.0 | 37.7 |
+| knurl__edff_1 | tt | 45.04 | 0.495 / 0.453 | 0.250 / 0.400 | -0.146 / -0.215 | 1.59 | 114.6 | 47.7 |
+| knurl__edff_1 | ss | 45.04 | 0.786 / 0.697 | 0.428 / 0.674 | -0.256 / -0.310 | 1.55 | 90.9 | 37.9 |
 | sky130_fd_sc_hd__edfxtp_1 | tt | 30.03 | 0.420 / 0.464 | 0.154 / 0.305 | -0.119 / -0.215 | 1.92 | 109.3 | 45.2 |
 | sky130_fd_sc_hd__edfxtp_1 | ss | 30.03 | 0.673 / 0.759 | 0.264 / 0.510 | -0.229 / -0.338 | 1.89 | 85.5 | 36.0 |
 | knurl__sdff_2 | tt | 45.04 | 0.434 / 0.433 | 0.236 / 0.359 | -0.146 / -0.174 | 1.59 | 114.2 | 45.8 |
@@ -60,8 +60,8 @@ idle (scan off, enable on, set / reset inactive).
 | sky130_fd_sc_hd__sdfxtp_2 | ss | 27.53 | 0.581 / 0.582 | 0.264 / 0.359 | -0.174 / -0.160 | 1.89 | 80.4 | 32.8 |
 | knurl__edff_2 | tt | 57.56 | 0.486 / 0.436 | 0.236 / 0.441 | -0.146 / -0.256 | 1.61 | 113.7 | 38.4 |
 | knurl__edff_2 | ss | 57.56 | 0.791 / 0.674 | 0.414 / 0.756 | -0.242 / -0.379 | 1.56 | 90.8 | 30.5 |
-| knurl__sdffr_1 | tt | 72.57 | 0.532 / 0.483 | 0.291 / 0.441 | -0.174 / -0.160 | 1.59 | 119.7 | 46.4 |
-| knurl__sdffr_1 | ss | 72.57 | 0.841 / 0.744 | 0.496 / 0.797 | -0.283 / -0.215 | 1.55 | 95.3 | 36.8 |
+| knurl__sdffr_1 | tt | 72.57 | 0.538 / 0.503 | 0.332 / 0.482 | -0.188 / -0.174 | 1.59 | 126.6 | 49.1 |
+| knurl__sdffr_1 | ss | 72.57 | 0.848 / 0.773 | 0.565 / 0.865 | -0.310 / -0.229 | 1.55 | 100.8 | 38.9 |
 | sky130_fd_sc_hd__sdfrtp_1 | tt | 31.28 | 0.410 / 0.414 | 0.168 / 0.318 | -0.105 / -0.174 | 2.55 | 106.2 | 50.6 |
 | sky130_fd_sc_hd__sdfrtp_1 | ss | 31.28 | 0.643 / 0.650 | 0.305 / 0.523 | -0.201 / -0.242 | 2.49 | 83.8 | 40.1 |
 | knurl__sedff_1 | tt | 62.56 | 0.526 / 0.453 | 0.387 / 0.660 | -0.256 / -0.393 | 1.60 | 115.7 | 39.5 |
@@ -80,8 +80,8 @@ idle (scan off, enable on, set / reset inactive).
 | knurl__sdffr_2 | ss | 80.08 | 0.859 / 0.806 | 0.578 / 0.824 | -0.283 / -0.229 | 1.55 | 107.9 | 39.2 |
 | sky130_fd_sc_hd__sdfrtp_2 | tt | 32.53 | 0.402 / 0.435 | 0.168 / 0.318 | -0.105 / -0.174 | 2.55 | 111.1 | 50.6 |
 | sky130_fd_sc_hd__sdfrtp_2 | ss | 32.53 | 0.640 / 0.689 | 0.305 / 0.523 | -0.201 / -0.242 | 2.49 | 87.5 | 40.1 |
-| knurl__sedff_2 | tt | 70.07 | 0.543 / 0.485 | 0.400 / 0.769 | -0.283 / -0.461 | 1.61 | 128.3 | 43.1 |
-| knurl__sedff_2 | ss | 70.07 | 0.888 / 0.751 | 0.756 / 1.303 | -0.461 / -0.666 | 1.57 | 102.2 | 34.2 |
+| knurl__sedff_2 | tt | 62.56 | 0.507 / 0.462 | 0.400 / 0.756 | -0.283 / -0.406 | 1.61 | 123.7 | 40.8 |
+| knurl__sedff_2 | ss | 62.56 | 0.821 / 0.713 | 0.742 / 1.262 | -0.447 / -0.570 | 1.57 | 98.5 | 32.4 |
 | sky130_fd_sc_hd__sedfxtp_2 | tt | 37.54 | 0.420 / 0.519 | 0.250 / 0.496 | -0.215 / -0.406 | 1.92 | 124.8 | 48.3 |
 | sky130_fd_sc_hd__sedfxtp_2 | ss | 37.54 | 0.689 / 0.863 | 0.455 / 0.865 | -0.406 / -0.693 | 1.89 | 97.1 | 38.4 |
 
@@ -191,10 +191,10 @@ table), and each knurl cell with committed views against lib/. Checked in `make 
 | knurl__sdff_1 | tt | CLK->Q fall | 0.428 | 0.428 | +0.2 % |
 | knurl__sdff_1 | ss | CLK->Q rise | 0.695 | 0.695 | +0.0 % |
 | knurl__sdff_1 | ss | CLK->Q fall | 0.655 | 0.654 | +0.2 % |
-| knurl__edff_1 | tt | CLK->Q rise | 0.519 | 0.518 | +0.1 % |
-| knurl__edff_1 | tt | CLK->Q fall | 0.457 | 0.456 | +0.2 % |
-| knurl__edff_1 | ss | CLK->Q rise | 0.823 | 0.823 | +0.0 % |
-| knurl__edff_1 | ss | CLK->Q fall | 0.704 | 0.702 | +0.2 % |
+| knurl__edff_1 | tt | CLK->Q rise | 0.495 | 0.495 | +0.0 % |
+| knurl__edff_1 | tt | CLK->Q fall | 0.453 | 0.452 | +0.1 % |
+| knurl__edff_1 | ss | CLK->Q rise | 0.786 | 0.785 | +0.0 % |
+| knurl__edff_1 | ss | CLK->Q fall | 0.697 | 0.695 | +0.2 % |
 | knurl__sdff_2 | tt | CLK->Q rise | 0.434 | 0.434 | +0.1 % |
 | knurl__sdff_2 | tt | CLK->Q fall | 0.433 | 0.433 | +0.1 % |
 | knurl__sdff_2 | ss | CLK->Q rise | 0.692 | 0.691 | +0.0 % |
@@ -203,10 +203,10 @@ table), and each knurl cell with committed views against lib/. Checked in `make 
 | knurl__edff_2 | tt | CLK->Q fall | 0.436 | 0.435 | +0.2 % |
 | knurl__edff_2 | ss | CLK->Q rise | 0.791 | 0.791 | +0.1 % |
 | knurl__edff_2 | ss | CLK->Q fall | 0.674 | 0.674 | +0.1 % |
-| knurl__sdffr_1 | tt | CLK->Q rise | 0.532 | 0.532 | +0.1 % |
-| knurl__sdffr_1 | tt | CLK->Q fall | 0.483 | 0.482 | +0.1 % |
-| knurl__sdffr_1 | ss | CLK->Q rise | 0.841 | 0.841 | +0.0 % |
-| knurl__sdffr_1 | ss | CLK->Q fall | 0.744 | 0.743 | +0.1 % |
+| knurl__sdffr_1 | tt | CLK->Q rise | 0.538 | 0.538 | +0.0 % |
+| knurl__sdffr_1 | tt | CLK->Q fall | 0.503 | 0.502 | +0.1 % |
+| knurl__sdffr_1 | ss | CLK->Q rise | 0.848 | 0.848 | -0.0 % |
+| knurl__sdffr_1 | ss | CLK->Q fall | 0.773 | 0.772 | +0.1 % |
 | knurl__sedff_1 | tt | CLK->Q rise | 0.526 | 0.527 | -0.2 % |
 | knurl__sedff_1 | tt | CLK->Q fall | 0.453 | 0.452 | +0.1 % |
 | knurl__sedff_1 | ss | CLK->Q rise | 0.849 | 0.850 | -0.1 % |
@@ -247,10 +247,10 @@ table), and each knurl cell with committed views against lib/. Checked in `make 
 | knurl__sdffr_2 | tt | CLK->Q fall | 0.523 | 0.523 | +0.0 % |
 | knurl__sdffr_2 | ss | CLK->Q rise | 0.859 | 0.859 | -0.0 % |
 | knurl__sdffr_2 | ss | CLK->Q fall | 0.806 | 0.805 | +0.1 % |
-| knurl__sedff_2 | tt | CLK->Q rise | 0.543 | 0.543 | +0.1 % |
-| knurl__sedff_2 | tt | CLK->Q fall | 0.485 | 0.485 | +0.1 % |
-| knurl__sedff_2 | ss | CLK->Q rise | 0.888 | 0.888 | +0.0 % |
-| knurl__sedff_2 | ss | CLK->Q fall | 0.751 | 0.751 | +0.1 % |
+| knurl__sedff_2 | tt | CLK->Q rise | 0.507 | 0.506 | +0.0 % |
+| knurl__sedff_2 | tt | CLK->Q fall | 0.462 | 0.462 | +0.1 % |
+| knurl__sedff_2 | ss | CLK->Q rise | 0.821 | 0.820 | +0.1 % |
+| knurl__sedff_2 | ss | CLK->Q fall | 0.713 | 0.713 | +0.1 % |
 
 ## Layouts
 
