@@ -140,6 +140,6 @@ append t "fill cells in every hd-row gap. LVS: Magic extraction (hierarchical) v
 append t "cells from the kit SPICE, knurl cells from their xschem netlists. Planted fault (CI): knurl__sdff_1 with D/SCD\n"
 append t "swapped in its layout (and its LEF), block re-routed: LVS fails (top-level pin matching); the same GDS in the\n"
 append t "good route fails on the cell's pin mismatch; the block without fill cells fails both DRC decks.\n"
-append t "Not yet: clock tree (CLK is one net); in the knurl map, the roles whose knurl cells have no views yet stay on\n"
-append t "kit cells (see the knurl cells row); sign-off of the inv stand-in mapping.\n"
+append t "Not yet: clock tree (CLK is one net); sign-off of the inv stand-in mapping. The knurl map places every knurl\n"
+append t "cell (all twelve have committed views); a role would fall back to kit cells only while none of its cells had views.\n"
 set fh [open $out w]; puts -nonewline $fh $t; close $fh

@@ -82,4 +82,22 @@ namespace eval knurl_so {
         ext2spice lvs
         ext2spice -o $spice
     }
+    # Magic writes the capacitors of an RC extraction in hash-table order, which changes
+    # from run to run (same elements, other order and numbering).  ngspice adds the matrix
+    # up in element order, so the last digits of every simulation on the netlist moved
+    # with it: two clean clones characterised knurl__fa_dpl_1 1e-6 ns apart and the
+    # committed Liberty could not equal a fresh one.  Sorted by their nodes and value and
+    # numbered again, the capacitors (and so every result) are the same in every run.
+    proc sort_caps {spice} {
+        set fh [open $spice r]; set lines [split [read $fh] \n]; close $fh
+        set slots {}; set caps {}
+        set i 0
+        foreach l $lines {
+            if {[regexp {^C[0-9]+ (.*)$} $l -> rest]} { lappend slots $i; lappend caps $rest }
+            incr i
+        }
+        set n 0
+        foreach i $slots c [lsort $caps] { lset lines $i "C$n $c"; incr n }
+        set fh [open $spice w]; fconfigure $fh -translation lf; puts -nonewline $fh [join $lines \n]; close $fh
+    }
 }

@@ -30,6 +30,7 @@ switch $kind {
         ext2spice cthresh 0
         ext2spice extresist on
         ext2spice -o $out/$cell.spice
+        knurl_so::sort_caps $out/$cell.spice
     }
     default { error "signoff: unknown SO_KIND '$kind' (lvs or rc)" }
 }

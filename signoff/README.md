@@ -66,3 +66,12 @@ The views stage reads the RC netlist from
   a lower threshold would flag the common row style, not a copy.
 - ngspice runs slow down sharply when many run at once on a loaded machine (8 parallel fa_1
   benches: 225 s each against 5.5 s alone); `extsim.sh` sets `OMP_NUM_THREADS=1`.
+- Magic's RC extraction (`ext2spice` after `extresist`) writes its capacitors in hash-table
+  order, which changes from run to run: the same elements, numbered and ordered differently.
+  ngspice sums the matrix in element order, so results move in the last digits: two clean
+  clones characterised knurl__fa_dpl_1 1e-6 ns apart and the committed Liberty no longer
+  equalled a fresh one. `magic_extract.tcl` sorts and renumbers the capacitors
+  (`knurl_so::sort_caps`); three extractions of one layout are then byte-identical.
+- netgen with two pins of a subcircuit swapped says "pin lists altered to match" and still
+  "Circuits match uniquely"; the block LVS (`flow/block_signoff.sh`) also fails on any
+  `**Mismatch**` (proved by the block's lib_swap_label damage test).
