@@ -150,6 +150,33 @@ column taken at pitch 2) or, once that was spread, with a pin that found no free
 Against issue 5's targets: every flop is still 1.5-2.5x its kit cell's area (target <= 1) and they
 take 7-82 s CPU each, 264 s all ten (target: all ten in 60 s; see the table above).
 
+Where the area goes (measured 2026-12-16 with tclsh on the stages, best order of each half at pitch 2):
+- Lower bound of the template: a row of k gates is at least `place::min_width` wide (every gate
+  carries a poly pad, so gates are 2 columns = 0.46 um apart at best, first gate at column 3, an end
+  contact after the last): 7 gates 9 sites, 8 gates 10, 9 gates 11.  Both adders have 16 nfets of
+  at most 0.655 um (no folding), so one of the two N rows holds 8 gates: **10 sites (25.0 um2,
+  1.25 x fa_1) is the narrowest either adder can be in this template**; issue 4's 8 sites (20 um2)
+  cannot be reached by any placement or router here, only by another template (a third pad tier,
+  or gates at the uncontacted 0.36 um pitch, which pass-transistor nodes rarely allow).
+  The flops' bound is below their kit cells' area (sdff_1: 8+8 legs per half, 10 sites = 25.0 um2
+  against sdfxtp_1's 26.28), so issue 5's area target is not excluded by the template.
+- What the placement adds to the bound, sdff_1 (18 sites, bound 10): of the 9 gate-to-gate steps of
+  its wider half, 1 is at pitch 2, 6 at pitch 3 (a high pad is not allowed next to a P leg wider than
+  `phigh_wmax` 0.58 um: sdff_1 has P legs of 0.64 x6, 0.75, 1.0) and 2 are diffusion breaks of 5
+  columns: +3 sites from the pitch, +3 from the breaks, +2 from rounding and the ends.  sdffr_1 (22
+  sites placed), wider half: 6 steps at pitch 3, 4 breaks; fa_dpl_1 (17), wider half: 10 steps at
+  pitch 2, 1 at pitch 3, 1 break, but 13 gate columns for 9 N and 9 P legs (few N/P gate pairs share a net).
+- What routing adds: nothing for sdff_1/_2 and edff_1 (they route as placed); the others fail their
+  first negotiation with 15-85 conflicts left and are spread: fa_dpl_1 17 -> 29 sites, sdffr_1 22 ->
+  29, sdffs_2 20 -> 28, edff_2 17 -> 23, sdffr_2 22 -> 32.
+- Tried and dropped (this session, all twelve cells, 6 at a time on the loaded machine): giving up a
+  negotiation at pass 30 when over 10 % of its first-pass conflicts remain, and spreading only where
+  the accumulated congestion history is at least half its maximum, 3 rounds: edff_2 23 -> 19 sites,
+  fa_dpl_1 29 -> 28, fa_srcpl_1 24 -> 23, sdffr_2 32 -> 31, but sdffs_2 28 -> 36, sdffr_1 29 -> 31,
+  sedff_1 25 -> 27, sedff_2 25 -> 26, and most cells slower (fa_dpl_1 41 -> 167 s, sdffr_1 51 -> 272 s):
+  a narrower spread at the same conflicts often fails where the wide one routes (fa_dpl_1 at 29 sites
+  failed with it), so the wide spread's success comes from room everywhere, not at the hot spots.
+
 Tried and dropped: putting off a spread more than 1.5x as wide as its attempt until every pitch has
 failed (fa_dpl_1 then routes at pitch 4, 27 sites but in 699 s instead of 29 in 174 s; sdffs_1 the same
 26 sites in 344 s instead of 166 s; the other ten unchanged, byte-identical): not worth the time.
