@@ -132,6 +132,18 @@ $(foreach d,$(SO_DAMAGE),$(foreach ce,$(call so_catch,$(d)),\
 $(foreach d,$(filter %:none,$(SO_DAMAGE)),$(foreach k,$(so_checks_none),\
     $(if $(call so_simok,$(d),$(k)),$(eval $(call so_result,$(call so_dname,$(d)),$(k),)))))
 
+# The planted fault on the library cell itself (issue 5): the generated knurl__sdff_1 with
+# its D and SCD labels exchanged (shapes unchanged) must fail LVS against its schematic and
+# the extracted simulation of its own vectors.
+SO_SWAP_KNURL := knurl__sdff_1__dmg_swap
+$(SO)/damage/$(SO_SWAP_KNURL).gds: $(BUILD)/layout/knurl__sdff_1/knurl__sdff_1.mag signoff/damage.py
+	@mkdir -p $(@D)
+	@$(PYTHON_EXE) signoff/damage.py swap $(BUILD)/layout/knurl__sdff_1/knurl__sdff_1.gds knurl__sdff_1 $@ \
+	    $(SO_SWAP_KNURL) D SCD >$@.txt || (rm -f $@; exit 1)
+$(eval $(call so_cell_runs,$(SO_SWAP_KNURL),$(SO)/damage/$(SO_SWAP_KNURL).gds,$(BUILD)/netlist/knurl__sdff_1.spice,knurl__sdff_1,knurl__sdff_1))
+$(eval $(call so_result,$(SO_SWAP_KNURL),lvs,LVS~mismatch))
+$(eval $(call so_result,$(SO_SWAP_KNURL),sim_tt,FAIL))
+
 # Test inputs (tests/cases/signoff_originality/make_cases.py): originality must pass one of
 # our own drawing and flag a kit cell mirrored into a double-height cell's upper row; a
 # double-height cell made of two kit rows must be DRC-clean in both arrangements.
