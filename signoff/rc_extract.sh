@@ -9,7 +9,21 @@ source "$(dirname "$0")/common.sh"
 layout=$(realpath "$1") cell=$2 out=$(realpath -m "$3")
 mkdir -p "$out/rc"; rm -f "$out/rc.result" "$out/rc/$cell.spice"
 t0=$(now_ms)
-SO_LAYOUT=$layout SO_CELL=$cell SO_KIND=rc SO_OUT=$out/rc run_magic "$SO_DIR/magic_extract.tcl" "$out/rc/extract.log"
+# Magic adds up capacitances in an order that follows the addresses of its heap (pointer
+# hashes), and those move with address randomisation and with the length of every path and
+# environment string the process holds: one layout extracted in two clean clones gave
+# capacitors 1e-5 fF apart (and 1 run in 6 in one folder did), the Liberty characterised on
+# them moved in its last digit, and a clean clone's Liberty differed from the committed one.
+# Magic therefore runs without address randomisation (setarch -R), in a folder whose name has
+# a fixed length, on copies of the layout and the scripts, with a fixed environment: the
+# netlist is then the same in every run, from any checkout and any caller.
+tmp=$(mktemp -d /tmp/knurl_rc.XXXXXXXX)
+trap 'rm -rf "$tmp"' EXIT
+cp "$SO_DIR/magic_extract.tcl" "$SO_DIR/layout_io.tcl" "$layout" "$tmp/"
+( cd "$tmp" && env -i PATH=/usr/local/bin:/usr/bin:/bin HOME="$tmp" PDK_ROOT="$PDK_ROOT" PDK="$PDK" \
+    SO_LAYOUT="$tmp/$(basename "$layout")" SO_CELL="$cell" SO_KIND=rc SO_OUT="$tmp/rc" \
+    setarch "$(uname -m)" -R magic -dnull -noconsole -rcfile "$MAGICRC" "$tmp/magic_extract.tcl" </dev/null >"$out/rc/extract.log" 2>&1 )
+[ -d "$tmp/rc" ] && cp -r "$tmp/rc/." "$out/rc/"
 net=$out/rc/$cell.spice
 [ -s "$net" ] || { grep -E 'Error|signoff:' "$out/rc/extract.log" | tail -5 >&2; die "RC extraction of $cell wrote no netlist; see $out/rc/extract.log"; }
 t1=$(now_ms)

@@ -11,23 +11,23 @@ the drives and the two adder styles used in turn; kit cells only for roles no su
 | instances (incl. taps) | 79 | 86 | 114 | 129 |
 | double-height (knurl_dh) instances | 0 | 6 | 21 | 42 |
 | knurl cells placed (instances) | - | inv x6 | knurl__sdff_1 x21 | knurl__edff_1 x1, knurl__edff_2 x1, knurl__fa_dpl_1 x2, knurl__fa_srcpl_1 x2, knurl__sdff_1 x11, knurl__sdff_2 x10, knurl__sdffr_1 x4, knurl__sdffr_2 x4, knurl__sdffs_1 x1, knurl__sdffs_2 x1, knurl__sedff_1 x3, knurl__sedff_2 x2 |
-| die area (um^2) | 4372.5 | 4439.6 | 5541.3 | 7867.7 |
+| die area (um^2) | 4372.5 | 4439.6 | 5541.3 | 7817.2 |
 | core area (um^2) | 2829.0 | 2852.7 | 3771.1 | 5675.4 |
-| cell area incl. taps (um^2) | 1252.5 | 1283.7 | 1690.4 | 2513.7 |
-| utilisation (%) | 44.3 | 45.0 | 44.8 | 44.3 |
-| WNS at 10 ns clock, tt, global-route parasitics (ns) | 7.447 | 7.466 | 7.492 | 7.352 |
-| sign-off STA, tt 1.8 V 25 C, routed RC: worst setup / hold slack (ns) | 7.459 / 0.377 | - | 7.518 / 0.454 | 7.398 / 0.540 |
-| sign-off STA, ss 1.6 V 100 C, routed RC: worst setup / hold slack (ns) | 6.842 / 0.780 | - | 6.973 / 0.815 | 6.966 / 0.838 |
-| pins given access points | 118 | 128 | 120 | 186 |
+| cell area incl. taps (um^2) | 1252.5 | 1283.7 | 1690.4 | 2496.1 |
+| utilisation (%) | 44.3 | 45.0 | 44.8 | 44.0 |
+| WNS at 10 ns clock, tt, global-route parasitics (ns) | 7.447 | 7.466 | 7.492 | 7.361 |
+| sign-off STA, tt 1.8 V 25 C, routed RC: worst setup / hold slack (ns) | 7.459 / 0.377 | - | 7.518 / 0.454 | 7.411 / 0.525 |
+| sign-off STA, ss 1.6 V 100 C, routed RC: worst setup / hold slack (ns) | 6.842 / 0.780 | - | 6.973 / 0.815 | 6.945 / 0.826 |
+| pins given access points | 118 | 128 | 120 | 179 |
 | pins without access point (DRT-0073) | 0 | 0 | 0 | 0 |
-| DRT violations after the first iteration | 19 | 6 | 44 | 58 |
+| DRT violations after the first iteration | 19 | 6 | 44 | 24 |
 | DRT violations at the end | 0 | 0 | 0 | 0 |
 | floorplan to placement (s) | 0 | 0 | 0 | 0 |
-| global + detailed routing (s) | 44 | 46 | 49 | 155 |
+| global + detailed routing (s) | 45 | 55 | 46 | 189 |
 | gate-level sim of routed netlist (reset, sums, hold, scan) | pass | pass | pass | pass |
-| merged GDS: Magic drc(full), flattened | 0 errors (3 s) | - | 0 errors (3 s) | 0 errors (4 s) |
-| merged GDS: KLayout sky130A_mr.drc | 0 errors (7.0 s) | - | 0 errors (6.4 s) | 0 errors (7.7 s) |
-| merged GDS: netgen LVS vs routed netlist | circuits match uniquely (2 s) | - | circuits match uniquely (1 s) | circuits match uniquely (2 s) |
+| merged GDS: Magic drc(full), flattened | 0 errors (4 s) | - | 0 errors (4 s) | 0 errors (5 s) |
+| merged GDS: KLayout sky130A_mr.drc | 0 errors (7.8 s) | - | 0 errors (8.7 s) | 0 errors (9.7 s) |
+| merged GDS: netgen LVS vs routed netlist | circuits match uniquely (2 s) | - | circuits match uniquely (2 s) | circuits match uniquely (2 s) |
 
 ## Utilisation sweep
 
@@ -38,17 +38,17 @@ could not legalise some instances; GPL-0301: global placement over capacity) nev
 
 | target % | kit | lib | knurl |
 |---|---|---|---|
-| 40 | 0 / 118 / 0 / 44.3 | 0 / 120 / 0 / 44.8 | 0 / 186 / 0 / 44.3 |
-| 45 | 0 / 111 / 0 / 49.6 | 0 / 120 / 0 / 49.8 | 0 / 195 / 0 / 50.4 |
-| 50 | 0 / 110 / 0 / 54.9 | detailed placement failed (DPL-0036) | 0 / 195 / 0 / 55.2 |
-| 55 | 0 / 128 / 0 / 61.1 | 0 / 120 / 0 / 62.7 | 0 / 185 / 0 / 60.7 |
-| 60 | 0 / 118 / 0 / 68.4 | 0 / 128 / 0 / 65.5 | 0 / 194 / 0 / 66.2 |
-| 65 | 0 / 118 / 0 / 76.3 | 0 / 120 / 0 / 71.8 | 0 / 185 / 0 / 71.8 |
+| 40 | 0 / 118 / 0 / 44.3 | 0 / 120 / 0 / 44.8 | 0 / 179 / 0 / 44.0 |
+| 45 | 0 / 111 / 0 / 49.6 | 0 / 120 / 0 / 49.8 | 0 / 176 / 0 / 50.4 |
+| 50 | 0 / 110 / 0 / 54.9 | detailed placement failed (DPL-0036) | 0 / 185 / 0 / 55.2 |
+| 55 | 0 / 128 / 0 / 61.1 | 0 / 120 / 0 / 62.7 | 0 / 194 / 0 / 60.3 |
+| 60 | 0 / 118 / 0 / 68.4 | 0 / 128 / 0 / 65.5 | 0 / 195 / 0 / 65.7 |
+| 65 | 0 / 118 / 0 / 76.3 | 0 / 120 / 0 / 71.8 | 0 / 195 / 0 / 71.9 |
 | 70 | 0 / 114 / 0 / 78.3 | 0 / 122 / 0 / 79.1 | detailed placement failed (DPL-0036) |
 | 75 | detailed placement failed (DPL-0036) | detailed placement failed (DPL-0036) | detailed placement failed (DPL-0036) |
 | 80 | detailed placement failed (DPL-0036) | detailed placement failed (DPL-0036) | detailed placement failed (DPL-0036) |
 | 85 | detailed placement failed (DPL-0036) | detailed placement failed (DPL-0036) | detailed placement failed (DPL-0036) |
-| 90 | stopped: GPL-0301 | stopped: GPL-0301 | detailed placement failed (DPL-0036) |
+| 90 | stopped: GPL-0301 | stopped: GPL-0301 | stopped: GPL-0301 |
 | max routable | 70 | 70 (not at 50) | 65 |
 
 Block: flow/adder4_netlist.tcl (structural, from the cell map): one scan chain of 38 flops: a scan-in hold
@@ -65,5 +65,5 @@ fill cells in every hd-row gap. LVS: Magic extraction (hierarchical) vs the rout
 cells from the kit SPICE, knurl cells from their xschem netlists. Planted fault (CI): knurl__sdff_1 with D/SCD
 swapped in its layout (and its LEF), block re-routed: LVS fails (top-level pin matching); the same GDS in the
 good route fails on the cell's pin mismatch; the block without fill cells fails both DRC decks.
-Not yet: clock tree (CLK is one net); in the knurl map, the roles whose knurl cells have no views yet stay on
-kit cells (see the knurl cells row); sign-off of the inv stand-in mapping.
+Not yet: clock tree (CLK is one net); sign-off of the inv stand-in mapping. The knurl map places every knurl
+cell (all twelve have committed views); a role would fall back to kit cells only while none of its cells had views.
