@@ -66,12 +66,15 @@ The views stage reads the RC netlist from
   a lower threshold would flag the common row style, not a copy.
 - ngspice runs slow down sharply when many run at once on a loaded machine (8 parallel fa_1
   benches: 225 s each against 5.5 s alone); `extsim.sh` sets `OMP_NUM_THREADS=1`.
-- Magic's RC extraction (`ext2spice` after `extresist`) writes its capacitors in hash-table
-  order, which changes from run to run: the same elements, numbered and ordered differently.
-  ngspice sums the matrix in element order, so results move in the last digits: two clean
-  clones characterised knurl__fa_dpl_1 1e-6 ns apart and the committed Liberty no longer
-  equalled a fresh one. `magic_extract.tcl` sorts and renumbers the capacitors
-  (`knurl_so::sort_caps`); three extractions of one layout are then byte-identical.
+- Magic's RC extraction is not reproducible as it stands: it hashes pointers, so the order of
+  the capacitors it writes and the order in which it adds up their values (last digit, 1e-5 fF)
+  follow the heap addresses, which move with address randomisation (1 run in 6 differed in one
+  folder) and with the length of every path and environment string (clean clones in other
+  folders differed). ngspice sums in element order, so the Liberty moved in its last digit
+  (1e-6 ns) and a clean clone's Liberty did not equal the committed one. `rc_extract.sh` runs
+  Magic under `setarch -R`, in a fixed-length temporary folder, on copies, with a fixed
+  environment, and `magic_extract.tcl` sorts and renumbers the capacitors
+  (`knurl_so::sort_caps`): 16 parallel runs and a run from another clone are byte-identical.
 - netgen with two pins of a subcircuit swapped says "pin lists altered to match" and still
   "Circuits match uniquely"; the block LVS (`flow/block_signoff.sh`) also fails on any
   `**Mismatch**` (proved by the block's lib_swap_label damage test).
