@@ -82,12 +82,13 @@ namespace eval knurl_so {
         ext2spice lvs
         ext2spice -o $spice
     }
-    # Magic writes the capacitors of an RC extraction in hash-table order, which changes
-    # from run to run (same elements, other order and numbering).  ngspice adds the matrix
+    # Magic writes the capacitors of an RC extraction in hash-table order (pointer hashes:
+    # same elements, other order and numbering from run to run).  ngspice adds the matrix
     # up in element order, so the last digits of every simulation on the netlist moved
     # with it: two clean clones characterised knurl__fa_dpl_1 1e-6 ns apart and the
     # committed Liberty could not equal a fresh one.  Sorted by their nodes and value and
-    # numbered again, the capacitors (and so every result) are the same in every run.
+    # numbered again, their order no longer depends on Magic's hashing; the values' last
+    # digit does too, which rc_extract.sh fixes by how it runs Magic.
     proc sort_caps {spice} {
         set fh [open $spice r]; set lines [split [read $fh] \n]; close $fh
         set slots {}; set caps {}
