@@ -253,16 +253,22 @@ namespace eval knurl::negotiate {
             if {$path eq ""} { return [list fail [list [lindex $tlist 0] [lindex $todo 0]]] }
             set tgt [lindex $path end]
             set todo [lsearch -all -inline -not -exact $todo $tgt]
-            set prev ""; set newn {}; set newe {}
-            foreach k $path {
-                if {$k ni $tree} { lappend tree $k; lappend newn $k }
-                if {$prev ne ""} { lappend edges [list $prev $k]; lappend newe [list $prev $k] }
-                set prev $k
-            }
-            # The net's own wires count from now on (its later vias must keep ct.2 to these).
-            add pres $net $newn $newe
+            graft pres $net tree edges $path
         }
         return [list $tree $edges]
+    }
+    # Join PATH to a net's TREE and EDGES (the caller's variables); the new nodes and edges
+    # enter pres at once: the net's own wires count from now on (its later vias must keep
+    # ct.2 to these).
+    proc graft {pv net tv ev path} {
+        upvar 1 $pv pres $tv tree $ev edges
+        set prev ""; set newn {}; set newe {}
+        foreach k $path {
+            if {$k ni $tree} { lappend tree $k; lappend newn $k }
+            if {$prev ne ""} { lappend edges [list $prev $k]; lappend newe [list $prev $k] }
+            set prev $k
+        }
+        add pres $net $newn $newe
     }
 
     # All conflicted keys of the present state.
@@ -326,13 +332,7 @@ namespace eval knurl::negotiate {
         foreach k $tree { if {$k in $cands} { return $r } }
         set path [dijkstra $net $tree $cands pres $hist $pf]
         if {$path eq ""} { return fail }
-        set prev ""; set newn {}; set newe {}
-        foreach k $path {
-            if {$k ni $tree} { lappend tree $k; lappend newn $k }
-            if {$prev ne ""} { lappend edges [list $prev $k]; lappend newe [list $prev $k] }
-            set prev $k
-        }
-        add pres $net $newn $newe
+        graft pres $net tree edges $path
         return [list $tree $edges]
     }
 
