@@ -11,15 +11,26 @@ foreach stage {template netlist fold order place route negotiate partition draw}
 
 # Contact pad rule of the current attempt (see place_route).
 namespace eval knurl { variable padrule alternate; variable plain 1 }
-# 1 while the first rule (the reference cell, main.tcl rules) runs.
+# 1 while the first rule (the reference cell, main.tcl rules) runs: set by knurl::judge.
 namespace eval knurl { variable reference 1 }
+# In-cell met1 shapes of the reference cell ("" before it is made): the most a later rule's
+# cell may have (place_route).
+namespace eval knurl { variable met1_most "" }
 # Negotiation passes that the rules after the reference one may spend, together, on a cell
-# (a count, so the cell is the same on any machine).  It sets what the density costs in time:
-# measured 2026-12-17 on the twelve library cells, the kept results came after 47 (edff_2,
-# sedff_1), 531-601 (sdff_2, sedff_2, sdffr_1), 772-881 (sdffs_2, fa_dpl_1) and 1509 (sdffr_2)
-# passes, at about 0.15 s a pass; with no budget (the most any cell spent: 1796) the twelve
-# took 1794 CPU s against 270 s and CI on two cores ran past its hour.  300 keeps the first two.
-namespace eval knurl { variable extra_passes 300 }
+# (a count, so the cell is the same on any machine): a cap on what the density search costs.
+# Measured 2026-12-17 on the twelve library cells with the early stop below: the later rules
+# spent 47 (edff_2) to 769 (sdffs_1) passes, at about 0.15-0.3 s a pass; none reaches the cap,
+# which keeps a new cell's search within about five CPU minutes.
+namespace eval knurl { variable extra_passes 1000 }
+# Early stop of the later rules' negotiations (judge, negotiate.tcl early_stop): {pass most},
+# a negotiation with more than MOST conflicts at its best by PASS gives up there.  Measured
+# 2026-12-17 on all 176 negotiations of the twelve library cells' rules without it: each of
+# the 25 that came out conflict-free had at most 10 conflicts by pass 15 and 5 by pass 25,
+# while 72 of the failures, with 53 % of all passes, were above 12 and 6 there (most of them
+# at 20 to 100 conflicts for 80 passes).  With it the twelve took 1200 CPU s against 1840 s
+# without it, at 271 sites against 269 (the search takes other spreads then); with the met1
+# rule of place_route as well, 1480 s and 268 sites.
+namespace eval knurl { variable early_stop {15 12 25 6} }
 # The dense pad rule (place.tcl tiers 2-3, issue 14) runs after the legacy one (below); 0 runs
 # the legacy rule alone.  Its cells once had a pin OpenROAD could not reach (DRT-0073: other
 # nets' met1 on every way out of the via); route.tcl's way_out now refuses such a pin.
@@ -29,6 +40,17 @@ namespace eval knurl { variable dense_rule 1 }
 proc knurl::cpu_ms {} {
     if {[catch {set fh [open /proc/self/schedstat r]; set v [lindex [read $fh] 0]; close $fh}]} { return -1 }
     return [expr {$v / 1000000}]
+}
+# How the attempts of a rule are judged.  The reference rule (the first) as its cells were
+# proved in the proof block: one way out per pin, every negotiation its full passes, no pass
+# budget.  The later rules harder and cheaper: no lone li1 node below li.6 (place_route), two
+# ways out per pin (route.tcl ways_needed), an early stop for negotiations that are far from
+# conflict-free (early_stop below) and POOL passes left for all of them together.
+proc knurl::judge {reference pool} {
+    set knurl::reference $reference
+    set knurl::route::ways_needed [expr {$reference ? 1 : 2}]
+    set knurl::negotiate::early_stop [expr {$reference ? {} : $knurl::early_stop}]
+    set knurl::negotiate::budget [expr {$reference ? -1 : $pool}]
 }
 proc knurl::run {spice out} {
     set t0 [::tcl::clock::milliseconds]
@@ -57,28 +79,26 @@ proc knurl::run {spice out} {
     # round, through every pitch); each later rule tries only attempts narrower than the
     # narrowest cell so far, and its cell is kept when it is narrower and has no more in-cell
     # met1 shapes than the reference (each one is an obstruction to the block's met1 routing).
-    # So no cell is wider, nor has more met1, than under the legacy rule alone.  The later
-    # rules are judged harder than the reference (whose cells have all been through the proof
-    # block): no lone li1 node below li.6 (place_route), two ways out for every pin
-    # (route.tcl ways_needed), and a budget of negotiation passes (extra_passes).  Measured
-    # 2026-12-17 on the twelve library cells (295 sites under the first rule alone): within the
-    # budget, dense pads take edff_2 23 -> 16 and one-column spreads sedff_1 25 -> 22 (285
-    # sites); without it one-column spreads route where two-column ones overshoot (sdffr_2
-    # 32 -> 28, sdffr_1 29 -> 26, sdffs_2 28 -> 25, sedff_2 25 -> 23) and the dense pads where
-    # the legacy pads leave pitch-3 steps (fa_dpl_1 29 -> 26, sdff_2 18 -> 17): 269 sites, at
-    # six times the CPU (knurl/README.md, Status).  Refused on met1 there: fa_dpl_1 27 sites
-    # with 21 shapes (19), fa_srcpl_1 23 with 21 (19), sdffs_1 24 with 14 (13), sdffr_2 27 with
-    # 20 (19).  A fourth rule, dense pads with two-column spreads, measured before the harder
-    # judgements: one site (sdffr_1) for 22 % more CPU; not run.
+    # So no cell is wider, nor has more met1, than under the legacy rule alone; a later rule's
+    # attempt with more met1 than the reference fails (place_route), so its rule searches on.
+    # The later rules are judged harder than the reference (whose cells have all been through
+    # the proof block) and stop hopeless negotiations early (judge).  Measured 2026-12-17 on
+    # the twelve library cells (295 sites under the first rule alone): dense pads take edff_2
+    # 23 -> 16, sedff_2 25 -> 22, sdffs_2 28 -> 25 and sdff_2 18 -> 17; one-column spreads
+    # sdffr_2 32 -> 26, sedff_1 25 -> 22, fa_dpl_1 29 -> 27, sdffr_1 29 -> 28 and fa_srcpl_1
+    # 24 -> 23: 268 sites (knurl/README.md, Status).  A fourth rule, dense pads with two-column
+    # spreads, measured before the harder judgements: one site (sdffr_1) for 22 % more CPU;
+    # not run.
     # place_route leaves the pad choices and fixed nodes for draw.tcl in knurl::draw: kept
     # with each result and restored for the one drawn.
-    set best ""; set legm1 ""
+    set best ""; set knurl::met1_most ""
     set rules {1 2 2  1 4 1}
     if {$knurl::dense_rule} { lappend rules 0 4 1 }
-    set knurl::reference 1
-    set knurl::route::ways_needed 1
-    set knurl::negotiate::budget -1
+    # Passes the later rules have left (shared among them).
+    set pool $knurl::extra_passes
+    set first 1
     foreach {legacy nround step} $rules {
+        knurl::judge $first $pool
         set knurl::place::legacy $legacy
         set done 0
         # Pitch 2 = staggered pads (0.46 um where the pads allow it, else 0.69).
@@ -172,14 +192,13 @@ proc knurl::run {spice out} {
             }
             if {$done} break
         }
-        if {$knurl::reference} { set knurl::negotiate::budget $knurl::extra_passes }
-        set knurl::reference 0
-        set knurl::route::ways_needed 2
+        if {!$first} { set pool $knurl::negotiate::budget }
+        set first 0
         if {$done} {
             set m1n [knurl::draw::m1_count [lindex $res 2]]
             if {[info exists ::env(KNURL_DEBUG)]} { puts stderr "knurl: pad rule [expr {$legacy ? "legacy" : "dense"}]: [lindex $res 0] sites, $m1n met1 shapes" }
-            if {$legm1 eq ""} { set legm1 $m1n }
-            if {$best eq "" || ([lindex $res 0] < [lindex $best 0] && ($legm1 eq "" || $m1n <= $legm1))} {
+            if {$knurl::met1_most eq ""} { set knurl::met1_most $m1n }
+            if {$best eq "" || ([lindex $res 0] < [lindex $best 0] && $m1n <= $knurl::met1_most)} {
                 set best [list [lindex $res 0] $m1n $res $knurl::draw::hpad $knurl::draw::fixed]
             }
         }
@@ -467,6 +486,19 @@ proc knurl::place_route {pls ni ports} {
     # sdffr_2 legacy with one-column spreads, x2 / x16).  The reference rule's cells, clean as
     # they are, are not re-judged (they stay byte for byte).
     if {!$knurl::reference && [knurl::draw::lonely_bad $routed $owner]} { error "a lone li1 node below li.6 that cannot be stretched" }
+    # The later rules keep a cell only with no more in-cell met1 shapes than the reference
+    # (run): an attempt with more fails here, so that its rule searches on (wider, or spread
+    # where its met1 runs: li1 was short of room there) instead of stopping at a cell that
+    # would be refused.
+    if {!$knurl::reference && $knurl::met1_most ne ""} {
+        set m1n [knurl::draw::m1_count $routed]
+        if {$m1n > $knurl::met1_most} {
+            set ms {}
+            dict for {net r} $routed { foreach k [lindex $r 0] { if {[string match m,* $k]} { lappend ms $k } } }
+            set knurl::negotiate::lastbad $ms
+            error "$m1n in-cell met1 shapes, more than the reference cell's $knurl::met1_most"
+        }
+    }
     return [list $W $pls $routed $pinnets $owner]
 }
 proc claim {var k net} {

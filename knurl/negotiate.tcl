@@ -16,16 +16,12 @@ namespace eval knurl::negotiate {
     # budget), -1 for no limit.  A negotiation that spends the last one fails as one that ran
     # out of passes.
     variable budget -1
+    # Early stop (main.tcl sets it for the rules after the reference one): pairs {pass most};
+    # a negotiation whose fewest conflicts by that pass are more than that many gives up there,
+    # as one that ran out of passes.  Empty: every negotiation runs its maxiter passes.
+    variable early_stop {}
 
     proc m1 {k} { string match m,* $k }
-    # Nets other than NET present at key K.
-    proc occ {pv k net} {
-        upvar 1 $pv pres
-        if {![dict exists $pres $k]} { return 0 }
-        set n 0
-        foreach x [dict get $pres $k] { if {$x ne $net} { incr n } }
-        return $n
-    }
     proc hard_ok {k net} {
         upvar #0 knurl::route::IMAX IMAX
         upvar #0 knurl::route::BLOCK BLOCK
@@ -288,7 +284,7 @@ namespace eval knurl::negotiate {
                         if {[dict exists $pres "v,$h,[expr {$i+$di}],[expr {$j+$dj}]"]} { lappend bad $k }
                     }
                 }
-                foreach n $nets { foreach di {-1 1} { if {[occ pres "m,$h,[expr {$i+$di}],$j" $n]} { lappend bad $k } } }
+                foreach n $nets { foreach di {-1 1} { if {[knurl::route::others pres "m,$h,[expr {$i+$di}],$j" $n]} { lappend bad $k } } }
                 continue
             }
             if {[llength [lsort -unique $nets]] > 1} { lappend bad $k; continue }
@@ -300,7 +296,7 @@ namespace eval knurl::negotiate {
                 lassign [split $k ,] h i j
                 set r "$h,[expr {$i+1}],$j"
             }
-            if {[occ pres $r $n]} { lappend bad $k $r }
+            if {[knurl::route::others pres $r $n]} { lappend bad $k $r }
         }
         return [lsort -unique $bad]
     }
@@ -361,7 +357,7 @@ namespace eval knurl::negotiate {
         # Port nets given a pin target (reach_pin), the first pin failure {lastbad message}
         # and the last pass allowed once pins are chased.
         set pinreach {}; set firstfail ""; set last $maxiter
-        set bad {}
+        set bad {}; set ran 0
         for {set it 1} {$it <= $last} {incr it} {
             variable budget
             if {$budget == 0} break
@@ -390,6 +386,10 @@ namespace eval knurl::negotiate {
                 set WIN($net) [list $WLO $WHI $MODC $pf]
             }
             set bad [conflicted pres]
+            set ran $it
+            if {$it == 1 || [llength $bad] < $fewest} { set fewest [llength $bad] }
+            variable early_stop
+            if {[dict exists $early_stop $it] && $fewest > [dict get $early_stop $it]} break
             if {[info exists ::env(KNURL_DEBUG)]} { puts stderr "negotiate pass $it: [llength $bad] conflicts [lrange $bad 0 5], pf $pf, [::tcl::clock::milliseconds]" }
             if {![llength $bad]} {
                 if {[catch {finish $routes $fixed $pinnets} res]} {
@@ -432,7 +432,7 @@ namespace eval knurl::negotiate {
         if {[info exists ::env(KNURL_DEBUG)]} { dump $pres $bad }
         set nets {}
         foreach k [lrange $bad 0 3] { if {[dict exists $pres $k]} { lappend nets {*}[dict get $pres $k] } }
-        error "nets [join [lsort -unique $nets] {, }]: no conflict-free route after $maxiter negotiation passes (around [lrange $bad 0 3])"
+        error "nets [join [lsort -unique $nets] {, }]: no conflict-free route after $ran negotiation passes (around [lrange $bad 0 3])"
     }
 
     # Debug map (KNURL_DEBUG=1) of the last pass: net letters as in route.tcl's map,
@@ -491,14 +491,8 @@ namespace eval knurl::negotiate {
                 dict set res $net [list {*}$r $pn]
             }
             # A later pin's met1 may have closed an earlier pin's last way out.
-            if {$failed eq ""} {
-                foreach net $order {
-                    if {![dict exists $res $net]} continue
-                    set r [dict get $res $net]
-                    if {![knurl::route::pin_escapes owner $net [lrange $r 0 1] [lindex $r 2]]} {
-                        set failed $net; set err "net $net: its pin has no way out on met1"; break
-                    }
-                }
+            if {$failed eq "" && [set failed [knurl::route::no_way_out owner $res $order]] ne ""} {
+                set err "net $failed: its pin has no way out on met1"
             }
             if {$failed eq ""} { return $res }
             if {$failed in $tried} { variable pinfail $failed; error $err }

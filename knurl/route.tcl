@@ -58,14 +58,8 @@ namespace eval knurl::route {
                 dict set res $net $r
             }
             # A later net's met1 may have closed an earlier pin's last way out.
-            if {![llength $failed]} {
-                foreach net $pinnets {
-                    if {![dict exists $res $net]} continue
-                    set r [dict get $res $net]
-                    if {![pin_escapes owner $net [lrange $r 0 1] [lindex $r 2]]} {
-                        lappend failed [list $net [list [lindex [dict get $terms $net] 0] pin]]
-                    }
-                }
+            if {![llength $failed] && [set net [no_way_out owner $res $pinnets]] ne ""} {
+                lappend failed [list $net [list [lindex [dict get $terms $net] 0] pin]]
             }
             if {![llength $failed]} { return $res }
             set fn [lindex $failed 0 0]
@@ -399,28 +393,31 @@ namespace eval knurl::route {
         set WAYC [list $pad $ns $ew]
         return $WAYC
     }
-    proc m1_other {ownervar k net} {
+    # Nets other than NET at key K of OWNER (a dict key -> net, or key -> list of nets as
+    # negotiate.tcl's present routes): how many.
+    proc others {ownervar k net} {
         upvar 1 $ownervar owner
         if {![dict exists $owner $k]} { return 0 }
-        foreach x [dict get $owner $k] { if {$x ne $net} { return 1 } }
-        return 0
+        set n 0
+        foreach x [dict get $owner $k] { if {$x ne $net} { incr n } }
+        return $n
     }
     # Returns the number of ways out (0 when the pad is blocked).
     proc way_out {ownervar h i j net} {
         upvar 1 $ownervar owner
         if {$j < 1 || $j > 6} { return 0 }
         lassign [way_cols] pad ns ew
-        for {set di -$pad} {$di <= $pad} {incr di} { if {[m1_other owner "m,$h,[expr {$i + $di}],$j" $net]} { return 0 } }
+        for {set di -$pad} {$di <= $pad} {incr di} { if {[others owner "m,$h,[expr {$i + $di}],$j" $net]} { return 0 } }
         set n 0
         foreach jj [list [expr {$j - 1}] [expr {$j + 1}]] {
             if {$jj < 1 || $jj > 6} continue
             set free 1
-            for {set di -$ns} {$di <= $ns} {incr di} { if {[m1_other owner "m,$h,[expr {$i + $di}],$jj" $net]} { set free 0; break } }
+            for {set di -$ns} {$di <= $ns} {incr di} { if {[others owner "m,$h,[expr {$i + $di}],$jj" $net]} { set free 0; break } }
             incr n $free
         }
         foreach s {1 -1} {
             set free 1
-            for {set d 1} {$d <= $ew} {incr d} { if {[m1_other owner "m,$h,[expr {$i + $s * $d}],$j" $net]} { set free 0; break } }
+            for {set d 1} {$d <= $ew} {incr d} { if {[others owner "m,$h,[expr {$i + $s * $d}],$j" $net]} { set free 0; break } }
             incr n $free
         }
         return $n
@@ -437,6 +434,7 @@ namespace eval knurl::route {
     # the label's li1, not what met1 joins to it): the route's li1 edges from PN.
     proc pin_escapes {ownervar net routed pn} {
         upvar 1 $ownervar owner
+        variable ways_needed
         foreach e [lindex $routed 1] {
             lassign $e a b
             if {![m1 $a] && ![m1 $b]} { lappend adj($a) $b; lappend adj($b) $a }
@@ -445,13 +443,24 @@ namespace eval knurl::route {
         while {[llength $todo]} {
             set k [lindex $todo end]; set todo [lrange $todo 0 end-1]
             lassign [split $k ,] h i j
-            variable ways_needed
             if {$i % 2 == 1 && [way_out owner $h $i $j $net] >= $ways_needed} { return 1 }
             if {[info exists adj($k)]} {
                 foreach n $adj($k) { if {![dict exists $seen $n]} { dict set seen $n 1; lappend todo $n } }
             }
         }
         return 0
+    }
+    # The first of PINNETS (in that order) whose pin in RES (net -> {nodes edges pin}) has no
+    # way out once every pin is placed, or "": a later net's met1 can close an earlier pin's
+    # last way.  Both routers judge their result with it.
+    proc no_way_out {ownervar res pinnets} {
+        upvar 1 $ownervar owner
+        foreach net $pinnets {
+            if {![dict exists $res $net]} continue
+            set r [dict get $res $net]
+            if {![pin_escapes owner $net [lrange $r 0 1] [lindex $r 2]]} { return $net }
+        }
+        return ""
     }
     # A pin: li1 on a vertical track (odd column), tracks 2..5 (an mcon and its met1 pad
     # clear the rails), and no other net's met1 within a pad's reach, so the block router

@@ -165,16 +165,21 @@ namespace eval stim {
     }
 
     # Async arc: the clock loads the value opposite to the one pin ap forces, the clock stays
-    # at level c, then ap goes active with the point's slew (measured) and is released.
+    # at level c, then ap goes active with the point's slew (measured) and is released.  The
+    # active edge's 50 % point comes $settle ns after the clock's last edge: the cell must have
+    # settled from it.  Measured on knurl__sdffr_1 (268-site library, ss, RESET_B 0.5 ns into
+    # 60.1 fF, clock low from 0.8 ns): RESET_B->Q 0.695 ns with the edge starting at 1.7 ns (as
+    # this bench had it), 0.735 at 2.0, 0.756 at 2.3, 0.775 at 3.0, 0.778 at 3.5 and 0.780 at
+    # 7.6 ns; the Liberty's 0.779 was outside the band of the 0.695.
     proc ff_async {ctx ap sl cl c {fine 1}} {
-        variable fast; variable data_slew
+        variable fast; variable data_slew; variable settle
         set vdd [dict get $ctx vdd]
         set q [dict get $ctx q]
         set qa [cellm::async_q $ctx $ap]
         set W [window $sl $cl]; set h [expr {[full $sl] / 2.0}]
         set clk_e [list [list 0.2 1 $fast]]
         if {!$c} { lappend clk_e [list 0.8 0 $fast] }
-        set ws 1.6; set t1 [expr {$ws + 0.1 + $h}]; set we [expr {$t1 - $h + $W}]
+        set t1 [expr {[lindex $clk_e end 0] + $settle}]; set ws [expr {$t1 - $h - 0.1}]; set we [expr {$t1 - $h + $W}]
         set act [cellm::active $ctx $ap]
         set aw [list [expr {1 - $act}] [list [list $t1 $act $sl] [list [expr {$we + 0.1}] [expr {1 - $act}] $data_slew]]]
         set waves [ff_waves $ctx [cellm::loader $ctx [expr {1 - $qa}]] {} $clk_e [dict create $ap $aw]]

@@ -334,6 +334,39 @@ $(eval $(call gate_ways,west_in,0.005 0.005 0.005 -0.005,,west 0.005 um free and
 gate_title_ways := LEF pins: a way out for the via (views/lef/check_lef.py)
 gate_limit_ways := a pin crossing whose via pad clears the macro's met1 by met1.2 and whose met1 wire to the next track (north, south, east or west) does too
 
+# ---- the synthesiser's pin way-out rule: WAYS_NEEDED ways out (knurl/route.tcl way_out) -------
+# knurl/way_case.tcl: one pin (column 5, track 3) and other nets' met1 at given offsets (columns
+# and tracks, in the rule's own column counts pad, ns, ew from route.tcl way_cols).  The rules
+# after the reference one ask for two ways: one way left must fail, two must pass; and each
+# reach (the via pad on its own track, the wire north or south, the wire east or west), on
+# each side, blocked at its last column must close that way and one column further must not.
+# The reference rule asks for one way: one way passes there.
+# gate_pinways(CASE, NEED, OFFSETS, EXPECT, DESCRIPTION)
+define gate_pinways
+$(GR)/pinways/$(1).res: knurl/way_case.tcl knurl/route.tcl tech/knurl_tech.tcl
+	@$$(call gate_run,pinways,$(4),$(5)) tclsh knurl/way_case.tcl $(2) $(3)
+GATE_RESULTS += $(GR)/pinways/$(1).res
+gate_cases_pinways += $(if $(4),past,inside):$(subst $(eval) ,~,$(5))=$(GR)/pinways/$(1).res
+endef
+$(eval $(call gate_pinways,one_way,2,0:-1 ew:0 -ew:0,has~1~way,two needed and only north free))
+$(eval $(call gate_pinways,two_ways,2,0:-1 ew:0,,two needed and north and west free))
+$(eval $(call gate_pinways,ns_last,2,ew:0 -ew:0 ns:1,has~1~way,north wire blocked at its last column east))
+$(eval $(call gate_pinways,ns_beyond,2,ew:0 -ew:0 ns+1:1,,north wire met1 one column beyond its reach east))
+$(eval $(call gate_pinways,ns_last_w,2,ew:0 -ew:0 -ns:-1,has~1~way,south wire blocked at its last column west))
+$(eval $(call gate_pinways,ns_beyond_w,2,ew:0 -ew:0 -ns-1:-1,,south wire met1 one column beyond its reach west))
+$(eval $(call gate_pinways,ew_last,2,0:1 0:-1 ew:0,has~1~way,east wire blocked at its last column))
+$(eval $(call gate_pinways,ew_beyond,2,0:1 0:-1 ew+1:0,,east wire met1 one column beyond its reach))
+$(eval $(call gate_pinways,ew_last_w,2,0:1 0:-1 -ew:0,has~1~way,west wire blocked at its last column))
+$(eval $(call gate_pinways,ew_beyond_w,2,0:1 0:-1 -ew-1:0,,west wire met1 one column beyond its reach))
+$(eval $(call gate_pinways,pad_last,2,pad:0,has~0~way,via pad blocked at its last column east))
+$(eval $(call gate_pinways,pad_beyond,2,pad+1:0,,met1 one column beyond the via pad east))
+$(eval $(call gate_pinways,pad_last_w,2,-pad:0,has~0~way,via pad blocked at its last column west))
+$(eval $(call gate_pinways,pad_beyond_w,2,-pad-1:0,,met1 one column beyond the via pad west))
+$(eval $(call gate_pinways,ref_one_way,1,0:-1 ew:0 -ew:0,,the reference rule (one needed) and only north free))
+$(eval $(call gate_pinways,ref_no_way,1,0:1 0:-1 ew:0 -ew:0,has~0~way,the reference rule (one needed) and every way blocked))
+gate_title_pinways := the synthesiser's pin way-out rule (knurl/route.tcl way_out, knurl/way_case.tcl)
+gate_limit_pinways := ways out of a pin's via >= 2 (rules after the reference) or >= 1 (the reference rule); reach in columns: pad 1, north/south 1, east/west 3
+
 # ---- RC extraction: at least one device, R and C (signoff/rc_check.sh) -----------------------
 # The kit fa_1's RC netlist with every resistor, or every capacitor, taken out must fail; with
 # one of each left it must pass.
@@ -442,7 +475,7 @@ gate_title_char_levels := characteriser levels (views/liberty/seq.tcl near_level
 gate_limit_char_levels := CLK->Q energy window ends with Q within 1 % of VDD of its rail; leakage Q within 10 % of VDD of the level held
 
 # ---- the table for reports/signoff.md -------------------------------------------------------
-GATE_LIST := resim bands levels char_levels sta route orfs lvs synth_check drc orig lef ways rc spec sim bytes png targets
+GATE_LIST := resim bands levels char_levels sta route orfs lvs synth_check drc orig lef ways pinways rc spec sim bytes png targets
 # (the sign-off cases are in TEST_RESULTS already, through so_result)
 TEST_RESULTS += $(filter-out $(TEST_RESULTS),$(GATE_RESULTS))
 define gate_nl

@@ -44,13 +44,17 @@ $(FIG)/views.res: $(foreach k,$(LIB_CORNERS),$(foreach c,$(VIEW_CELLS),$(BUILD)/
 # reported maximum (it must route clean) and one step above (it must not).  Maxima measured with
 # make block-sweep (reports/block_sweep.md); a map that moves fails its edge check until updated here.
 # knurl moved 65 -> 70 % on 2026-12-17 with the denser edff_2 and sedff_1 (issue 14): it routed
-# clean at 70 % and stopped in detailed placement (DPL-0036) at 75 %.
+# clean at 70 % and stopped in detailed placement (DPL-0036) at 75 %.  It moved back to 65 % the
+# same day with the 268-site library (issue 14's early stop and met1 rule): clean at 65 %, and at
+# 70 % detailed placement leaves five double-height cells unplaced (DPL-0036: fa2, fa3 and three
+# flops) with the global placement density at the utilisation + 0, + 0.05, + 0.1 (the flow's)
+# and + 0.15 alike.
 # Cost measured on this machine: kit at 70 % 48 CPU-s, lib at 70 % 64 CPU-s, knurl at 65 %
 # 195 CPU-s; one step above, placement fails (DPL-0036) within 1 s each: about 5.2 CPU minutes.
 UTIL_STEP       := 5
 UTIL_EDGE_kit   := 70
 UTIL_EDGE_lib   := 70
-UTIL_EDGE_knurl := 70
+UTIL_EDGE_knurl := 65
 UTIL_EDGE_MAPS  := kit lib knurl
 EDGE            := $(BLOCK)/edge
 # edge_run(MAP, UTIL): flow/pnr.tcl at UTIL; never fails make (the exit status goes to `exit`)

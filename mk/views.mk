@@ -161,7 +161,7 @@ $(BUILD)/results/views/jobs_damage.res: views/liberty/check_jobs.sh tests/cases/
 # ngspice process per table point; main 8898a89).  The committed Liberty must stay within
 # its bands of those values (views/liberty/compare_lib.tcl: delays and transitions 0.5 %,
 # power, leakage and capacitance 2 %, constraints one search step); the comparison prints
-# the largest change per entry type.  Damage: delays + 1 %, power + 3 %, setup - 0.02 ns (a flop's
+# the largest change per entry type.  Damage: delays + 1 %, setup - 0.02 ns (a flop's
 # constraint may grow since issue 15's worst state, not shrink; its power and leakage are libbench's).
 # Only cells whose RC netlist is the one the reference was characterised from (rc.md5) are
 # compared (views/lib_reference.tcl): a layout changed since (issue 14's denser cells) makes
@@ -178,10 +178,15 @@ $(BUILD)/results/views/lib_vs_batch_$(1).res: $(lib_file_$(1)) $(BUILD)/views/li
 	@sed 's/^/    /' $$@.log
 endef
 $(foreach k,$(LIB_CORNERS),$(eval $(call lib_vs_batch_rule,$(k))))
+# The damages cover the entry types the reference still has values of.  Power had a damage
+# case (rise_power x 1.03) while an adder's layout was the reference's; since issue 14 changed
+# both adders (2026-12-17) the reference's cells are three flops, whose power and leakage are
+# libbench's (issue 15: every power entry of the twelve cells against its independent bench,
+# with damage cases just past its band on an adder and a flop, mk/libbench.mk), and the
+# comparison prints "none power".
 lib_damage_delay := cell_rise times 1.01
-lib_damage_power := rise_power times 1.03
 lib_damage_setup := rise_constraint plus -0.02
-LIB_DAMAGES := delay power setup
+LIB_DAMAGES := delay setup
 TEST_RESULTS += $(foreach d,$(LIB_DAMAGES),$(BUILD)/results/views/lib_vs_batch_damage_$(d).res)
 $(BUILD)/views/libdamage/%.lib: $(lib_file_tt) views/liberty/nudge_lib.tcl
 	@mkdir -p $(@D)

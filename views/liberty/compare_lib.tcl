@@ -179,6 +179,11 @@ proc main {argv} {
             $change $where $a $b [expr {$n ? ", $n outside the band" : ""}]]
     }
     dict for {t n} $skipped { puts "not compared: $n $t values of flops (issue 15: judged by libbench/)" }
+    # An entry type with no value on either list is said, not passed over in silence: the
+    # reference may hold no cell with it any more (its cells' layouts changed since).
+    foreach t {delay transition power leakage capacitance setup hold recovery removal min_pulse_width} {
+        if {![dict exists $count $t] && ![dict exists $skipped $t]} { puts "none $t: no value of the reference's cells to compare" }
+    }
     foreach b [lrange $bad 0 19] { puts "FAIL $b" }
     if {[llength $bad] > 20} { puts "FAIL ... [expr {[llength $bad] - 20}] more" }
     if {[llength $bad]} { set fail 1 }

@@ -72,12 +72,17 @@ round adds before a gate beside a conflict): legacy pads with two-column spreads
 the reference cell; then legacy pads with one-column spreads (four rounds) and dense pads with
 one-column spreads (four rounds), each trying only attempts narrower than the narrowest cell so far.
 A later rule's cell is kept when it is narrower and has no more in-cell met1 shapes than the reference:
-no cell comes out wider, or with more met1, than under the legacy rule alone.  The later rules are
-judged harder than the reference, whose cells have all been through the proof block: an attempt with a
-lone li1 node draw.tcl cannot stretch to li.6 is refused, every pin needs two ways out (Pins, below),
-and together they may spend at most 300 negotiation passes on a cell (main.tcl `extra_passes`, a
-count: the cell is the same on any machine; Status).  An attempt that fails the same way under an earlier rule
-(the unspread one) is not run again.
+no cell comes out wider, or with more met1, than under the legacy rule alone.  A later rule's attempt
+with more met1 shapes than that fails like an unroutable one (main.tcl place_route), so the rule
+searches on, spreading where its met1 ran (li1 was short of room there), instead of stopping at a
+cell that would be refused.  The later rules are
+judged harder than the reference, whose cells have all been through the proof block (main.tcl
+`judge`): an attempt with a lone li1 node draw.tcl cannot stretch to li.6 is refused, every pin needs
+two ways out (Pins, below), a negotiation gives up early when it is still far from conflict-free
+(more than 12 conflicts at its best by pass 15, or 6 by pass 25: main.tcl `early_stop`), and
+together they may spend at most 1000 negotiation passes on a cell (main.tcl `extra_passes`; counts,
+so the cell is the same on any machine; Status).  An attempt that fails the same way under an
+earlier rule (the unspread one) is not run again.
 
 Narrow legs (issue 14): devices from W = 0.36 (tech `dev.wmin`).  A leg too narrow to reach over its
 contact from the row edge (below 0.42) hugs the contact instead (template.tcl diff_y: N diffusion
@@ -102,47 +107,66 @@ as before.
 ## Status (2026-12-17)
 
 Density (issue 14), measured 2026-12-17: three rules (main.tcl `rules`, "Rules of an attempt" above)
-under a budget of 300 negotiation passes per cell take the twelve library cells from 295 to 285
-sites: edff_2 23 -> 16 (dense pads, 15 met1 shapes as before) and sedff_1 25 -> 22 (legacy pads with
-one-column spreads, met1 20 -> 18); the other ten are byte for byte as before.  CPU: about 2.5 s
-more per cell on average (the twelve 1000 s against 270 s, six at once on the eight-core machine).
+take the twelve library cells from 295 sites (the legacy rule alone) to 268.  Two judgements of the
+later rules pay for it.  Their early stop (main.tcl `early_stop`): on the logs of all 176
+negotiations the twelve cells' rules ran without it, every conflict-free one had at most 10
+conflicts by pass 15 and 5 by pass 25, and the failures above 12 and 6 there held 53 % of all
+passes.  And an attempt with more in-cell met1 shapes than the reference fails at once (main.tcl
+place_route), so the rule searches on where it used to stop at a cell the met1 rule then refused.
+With both, and a pass cap that no cell reaches (the most a cell's later rules spent: 769 of 1000),
+the twelve took 1480 CPU s (eight at once on the eight-core machine), against 1030 s for 285 sites
+under the earlier budget of 300 passes and 1840 s for 269 sites with neither.  Per cell (sites, met1
+shapes; reference = legacy rule alone):
 
-Without the budget the same rules reach 269 sites, but cost 1794 CPU s for the twelve (two cores)
-and CI on two cores ran past its hour (stopped at 59 min with 106 of 736 results), so the rest
-waits for a cheaper search.  What the unbudgeted rules found, measured (sites, met1 shapes, the
-pass after the reference cell at which it came):
-
-| cell | before | unbudgeted | passes |
+| cell | reference | kept | from |
 |---|---|---|---|
-| knurl__edff_2 | 23, 15 | 16, 15 | 47 |
-| knurl__sedff_1 | 25, 20 | 22, 18 | 47 |
-| knurl__sdff_2 | 18, 11 | 17, 11 | 531 |
-| knurl__sedff_2 | 25, 17 | 23, 16 | 593 |
-| knurl__sdffr_1 | 29, 18 | 26, 17 | 601 |
-| knurl__sdffs_2 | 28, 18 | 25, 18 | 772 |
-| knurl__fa_dpl_1 | 29, 19 | 26, 17 | 881 |
-| knurl__sdffr_2 | 32, 19 | 28, 19 | 1509 |
+| knurl__edff_2 | 23, 15 | 16, 15 | dense pads |
+| knurl__sedff_2 | 25, 17 | 22, 16 | dense pads |
+| knurl__sdffs_2 | 28, 18 | 25, 16 | dense pads |
+| knurl__sdff_2 | 18, 11 | 17, 11 | dense pads |
+| knurl__sdffr_2 | 32, 19 | 26, 17 | legacy pads, one-column spreads |
+| knurl__sedff_1 | 25, 20 | 22, 18 | legacy pads, one-column spreads |
+| knurl__fa_dpl_1 | 29, 19 | 27, 16 | legacy pads, one-column spreads |
+| knurl__sdffr_1 | 29, 18 | 28, 16 | legacy pads, one-column spreads |
+| knurl__fa_srcpl_1 | 24, 19 | 23, 18 | legacy pads, one-column spreads |
+| knurl__sdff_1, knurl__edff_1, knurl__sdffs_1 | 18, 12; 18, 12; 26, 13 | the same | reference |
 
-Most passes go to attempts that fail after 80 passes; dropping the legacy rule's pitch 4, or a
-fourth spread round, would save under 10 % of them (counted on the logs).  What the harder
-judgements of the later rules (main.tcl) caught, measured: a one-column spread of sdffr_2 at 25
+What it did to the proof block (reports/block.md, reports/compare_kit.md): the knurl map's die
+7702.7 -> 7323.1 um2 at the same utilisation, routed clean with 0 pins without access; its highest
+clean utilisation fell from 70 to 65 % (at 70 % detailed placement leaves five double-height cells
+unplaced, DPL-0036, whatever the global placement density: mk/targets.mk), so `block_knurl
+max-util/kit` is 0.93 again, a row of the unmet list.  The adders against fa_1 (tt): fa_dpl_1 delay
+1.13 -> 1.06 and energy 1.53 -> 1.48, fa_srcpl_1 1.06 -> 1.03 and 1.45 -> 1.43.
+
+Before an attempt with too much met1 failed at once, the later rules stopped at narrower cells the
+met1 rule then refused (more in-cell met1 shapes than the reference, in brackets): sdffs_1 22 sites
+with 17 (13), fa_dpl_1 26 with 22 (19), sdffr_1 27 with 21 (18), fa_srcpl_1 22 with 20 (19); now
+three of them come out one or two sites narrower than the reference instead.  Without the early stop,
+other spreads came out (fa_dpl_1 26, sdffr_1 26, but sedff_2 23, fa_srcpl_1 24): which cell wins
+depends on which negotiations run to the end, so the sites move by one to three per cell with any
+change of the search.  The A* form of the negotiation's search (Manhattan distance to the nearest
+target) was tried: 20 % fewer nodes expanded per search, but other routes everywhere, the reference
+cells with them (sedff_1 28, sdffs_2 with 20 met1 shapes), 279 sites for 1570 CPU s: not kept.
+reports/synth.md lists each cell's bound from the rules and where its columns go: 13-15 sites is the
+bound of every flop and adder under its partition; the router's spread is still the largest share;
+the issue's 220-site target is not met (268).
+
+What the harder judgements of the later rules caught, measured: a one-column spread of sdffr_2 at 25
 sites had a lone li1 node (li.6, two in the tap arrangement, 16 in the array); a one-column spread
 of sedff_2 at 24 sites had its D pin's one crossing with only the way south free, and OpenROAD found
 no access point for it in any orientation (DRT-0073; the knurl map stopped there), while freeing the
 way north or east, either one, gave one; the dense sdff_1 at 17 sites had three pins with one way
 each on the LEF (it routed in the lib map all the same), and with two ways asked for no sdff_1
-narrower than 18 routes.  A fourth rule (dense pads, two-column spreads) gave one site more, sdffr_1,
-for 22 % more CPU, before the harder judgements: not run.  reports/synth.md lists each cell's bound
-from the rules and where its columns go: 13-15 sites is the bound of every flop and adder under its
-partition; the router's spread is still the largest share; the issue's 220-site target is not met
-(285).
+narrower than 18 routes.  The two-way rule has its own gate cases (mk/gates.mk `pinways`,
+knurl/way_case.tcl: one way left fails, two pass, and each reach blocked at its last column or one
+beyond).
 
 Clean (Magic full DRC 0 and kit KLayout deck 0, each between kit taps and in an abutment array,
 netgen LVS unique match; tests in mk/synth.mk; sizes in reports/synth.md):
 tests/cases/synth inv (3 sites), nand2 (4), nor2 (4), aoi21 (6), tgmux2 (transmission-gate mux, 7),
 clkinv (clocked inverter, 5), nand3n (narrow devices, gates at 0.46 um, 5); library cells
-knurl__sdff_1 (18), knurl__edff_1 (18), knurl__fa_srcpl_1 (24 sites, 60.1 um2 = 3.00 x fa_1) and
-knurl__fa_dpl_1 (29 sites, 72.6 um2 = 3.62 x fa_1); both adders also signed off (RC-extracted sim
+knurl__sdff_1 (18), knurl__edff_1 (18), knurl__fa_srcpl_1 (23 sites, 57.6 um2 = 2.87 x fa_1) and
+knurl__fa_dpl_1 (27 sites, 67.6 um2 = 3.37 x fa_1); both adders also signed off (RC-extracted sim
 tt/ss, originality). Target 8 sites: not met.
 
 Flops (issue 5): all ten come out of the synthesiser, each signed off (mk/signoff.mk: DRC tap/array

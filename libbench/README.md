@@ -197,6 +197,10 @@ passes anywhere).  Each must fail with the damaged entry named:
 - A state set shortly before the clock edge still moves Q: knurl__sdff_1 ss, D hold, Q falling,
   state set 1.8 ns before the edge: Q 0.619 ns after it, 2.3 ns: 0.570, 2.8 or 3.8 ns: 0.567.  Every
   data change comes 2.8 ns before the edge that loads it (sedff_1 needs 1.4 ns of setup at ss).
+- An async pin's edge shortly after the clock's last edge meets a cell that has not settled: the
+  268-site knurl__sdffr_1 at ss, RESET_B 0.5 ns into 60.1 fF, clock low from 0.8 ns: RESET_B->Q
+  0.695 ns with the edge starting at 1.7 ns, 0.756 at 2.3, 0.778 at 3.5, 0.780 at 7.6 (the
+  Liberty, 2 ns after the clock: 0.779).  The async edge now comes `settle` (2.8 ns) after it too.
 - `.meas` interpolates linearly between time points: a 39.0 ps transition read 40.6 ps (10 ps largest
   step) or 46.0 (20 ps); 50 ps with time points forced every 8 ps for 1.5 ns after each measured input
   edge (an unloaded PWL source's corners) read 39.1 at the same cost as 10 ps everywhere.

@@ -8,26 +8,26 @@ the drives and the two adder styles used in turn; kit cells only for roles no su
 
 | | kit | inv | lib | knurl |
 |---|---|---|---|---|
-| instances (incl. taps) | 79 | 86 | 114 | 129 |
+| instances (incl. taps) | 79 | 86 | 114 | 126 |
 | double-height (knurl_dh) instances | 0 | 6 | 21 | 42 |
 | knurl cells placed (instances) | - | inv x6 | knurl__sdff_1 x21 | knurl__edff_1 x1, knurl__edff_2 x1, knurl__fa_dpl_1 x2, knurl__fa_srcpl_1 x2, knurl__sdff_1 x11, knurl__sdff_2 x10, knurl__sdffr_1 x4, knurl__sdffr_2 x4, knurl__sdffs_1 x1, knurl__sdffs_2 x1, knurl__sedff_1 x3, knurl__sedff_2 x2 |
-| die area (um^2) | 4372.5 | 4439.6 | 5541.3 | 7702.7 |
-| core area (um^2) | 2829.0 | 2852.7 | 3771.1 | 5607.9 |
-| cell area incl. taps (um^2) | 1252.5 | 1283.7 | 1690.4 | 2456.1 |
-| utilisation (%) | 44.3 | 45.0 | 44.8 | 43.8 |
-| WNS at 10 ns clock, tt, global-route parasitics (ns) | 7.149 | 7.168 | 7.199 | 6.784 |
-| sign-off STA (flow/timing_spec.tcl), tt 1.8 V 25 C, nominal RC: worst setup / hold slack (ns) | 7.165 / 0.113 | - | 7.225 / 0.193 | 6.777 / 0.252 |
-| sign-off STA (flow/timing_spec.tcl), ss 1.6 V 100 C, maximum RC: worst setup / hold slack (ns) | 6.492 / 0.503 | - | 6.629 / 0.538 | 6.120 / 0.553 |
-| pins given access points | 118 | 128 | 120 | 184 |
+| die area (um^2) | 4372.5 | 4439.6 | 5541.3 | 7323.1 |
+| core area (um^2) | 2829.0 | 2852.7 | 3771.1 | 5270.1 |
+| cell area incl. taps (um^2) | 1252.5 | 1283.7 | 1690.4 | 2319.7 |
+| utilisation (%) | 44.3 | 45.0 | 44.8 | 44.0 |
+| WNS at 10 ns clock, tt, global-route parasitics (ns) | 7.149 | 7.168 | 7.199 | 6.888 |
+| sign-off STA (flow/timing_spec.tcl), tt 1.8 V 25 C, nominal RC: worst setup / hold slack (ns) | 7.165 / 0.113 | - | 7.225 / 0.193 | 6.883 / 0.254 |
+| sign-off STA (flow/timing_spec.tcl), ss 1.6 V 100 C, maximum RC: worst setup / hold slack (ns) | 6.492 / 0.503 | - | 6.629 / 0.538 | 6.310 / 0.546 |
+| pins given access points | 118 | 128 | 120 | 185 |
 | pins without access point (DRT-0073) | 0 | 0 | 0 | 0 |
-| DRT violations after the first iteration | 19 | 6 | 44 | 31 |
+| DRT violations after the first iteration | 19 | 6 | 44 | 33 |
 | DRT violations at the end | 0 | 0 | 0 | 0 |
 | floorplan to placement (s) | 0 | 0 | 0 | 0 |
-| global + detailed routing (s) | 40 | 33 | 25 | 108 |
+| global + detailed routing (s) | 40 | 40 | 39 | 149 |
 | gate-level sim of routed netlist (reset, sums, hold, scan) | pass | pass | pass | pass |
-| merged GDS: Magic drc(full), flattened | 0 errors (3 s) | - | 0 errors (2 s) | 0 errors (2 s) |
-| merged GDS: KLayout sky130A_mr.drc | 0 errors (7.9 s) | - | 0 errors (3.8 s) | 0 errors (5.0 s) |
-| merged GDS: netgen LVS vs routed netlist | circuits match uniquely (2 s) | - | circuits match uniquely (1 s) | circuits match uniquely (3 s) |
+| merged GDS: Magic drc(full), flattened | 0 errors (3 s) | - | 0 errors (3 s) | 0 errors (4 s) |
+| merged GDS: KLayout sky130A_mr.drc | 0 errors (7.9 s) | - | 0 errors (7.1 s) | 0 errors (7.7 s) |
+| merged GDS: netgen LVS vs routed netlist | circuits match uniquely (2 s) | - | circuits match uniquely (2 s) | circuits match uniquely (2 s) |
 
 ## Through OpenROAD-flow-scripts
 
@@ -37,7 +37,7 @@ execute_dft_plan after global placement), then the project's checks on ORFS's fi
 
 | | orfs |
 |---|---|
-| instances (incl. taps, fill) | 592 |
+| instances (incl. taps, fill) | 529 |
 | double-height (knurl_dh) instances | 40 |
 | registers inferred by yosys (kit non-scan flops) | 36 |
 | registers on knurl scan flops after scan_replace | 36 |
@@ -45,14 +45,14 @@ execute_dft_plan after global placement), then the project's checks on ORFS's fi
 | scan chain length | 36 |
 | knurl cells placed (instances) | knurl__fa_dpl_1 x2, knurl__fa_srcpl_1 x2, knurl__sdff_2 x21, knurl__sdffr_2 x8, knurl__sdffs_2 x2, knurl__sedff_2 x5 |
 | instances removed as unused at the floorplan | 0 |
-| pins given access points | 150 |
+| pins given access points | 157 |
 | pins without access point (DRT-0073) | 0 |
 | DRT violations at the end | 0 |
-| CPU of the whole flow, all stages (s) | 180 |
+| CPU of the whole flow, all stages (s) | 262 |
 | check_power_grid VDD and VSS (after pdngen and on the final database) | connected |
 | gate-level sim of the final netlist (reset, sums, hold, scan shift and capture) | pass |
-| final GDS: Magic drc(full), flattened | 0 errors (2 s) |
-| final GDS: KLayout sky130A_mr.drc | 0 errors (5.0 s) |
+| final GDS: Magic drc(full), flattened | 0 errors (4 s) |
+| final GDS: KLayout sky130A_mr.drc | 0 errors (7.0 s) |
 | final GDS: netgen LVS vs final netlist | circuits match uniquely (2 s) |
 
 Block: flow/adder4_netlist.tcl (structural, from the cell map): one scan chain of 38 flops: a scan-in hold

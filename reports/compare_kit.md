@@ -25,22 +25,22 @@ idle (scan off, enable on, set / reset inactive).
 | knurl__sdff_1 | sdfxtp_1 | ss | 1.71 | 1.14 | +273 | -68 | 0.82 | 1.15 | 1.15 |
 | knurl__edff_1 | edfxtp_1 | tt | 1.50 | 1.07 | +96 | -27 | 0.83 | 1.05 | 1.05 |
 | knurl__edff_1 | edfxtp_1 | ss | 1.50 | 1.04 | +164 | -27 | 0.82 | 1.06 | 1.05 |
-| knurl__sdff_2 | sdfxtp_2 | tt | 1.64 | 1.16 | +137 | -55 | 0.83 | 1.12 | 1.11 |
-| knurl__sdff_2 | sdfxtp_2 | ss | 1.64 | 1.16 | +273 | -68 | 0.82 | 1.13 | 1.11 |
+| knurl__sdff_2 | sdfxtp_2 | tt | 1.55 | 1.19 | +123 | -55 | 0.83 | 1.10 | 1.05 |
+| knurl__sdff_2 | sdfxtp_2 | ss | 1.55 | 1.20 | +260 | -68 | 0.82 | 1.11 | 1.05 |
 | knurl__edff_2 | edfxtp_1 | tt | 1.33 | 1.06 | +68 | -14 | 0.83 | 1.01 | 0.83 |
 | knurl__edff_2 | edfxtp_1 | ss | 1.33 | 1.04 | +96 | +14 | 0.83 | 1.02 | 0.82 |
-| knurl__sdffr_1 | sdfrtp_1 | tt | 2.32 | 1.26 | +164 | -68 | 0.62 | 1.19 | 0.97 |
-| knurl__sdffr_1 | sdfrtp_1 | ss | 2.32 | 1.25 | +342 | -27 | 0.62 | 1.20 | 0.97 |
+| knurl__sdffr_1 | sdfrtp_1 | tt | 2.24 | 1.25 | +123 | -41 | 0.62 | 1.17 | 0.99 |
+| knurl__sdffr_1 | sdfrtp_1 | ss | 2.24 | 1.25 | +274 | +14 | 0.62 | 1.18 | 0.99 |
 | knurl__sedff_1 | sedfxtp_1 | tt | 1.52 | 1.08 | +123 | -27 | 0.83 | 0.95 | 0.81 |
 | knurl__sedff_1 | sedfxtp_1 | ss | 1.52 | 1.05 | +164 | +0 | 0.83 | 0.96 | 0.80 |
 | knurl__sdffs_1 | sdfstp_1 | tt | 1.93 | 1.20 | +41 | -27 | 0.71 | 1.12 | 1.20 |
 | knurl__sdffs_1 | sdfstp_1 | ss | 1.93 | 1.23 | +68 | -96 | 0.70 | 1.12 | 1.19 |
-| knurl__sdffs_2 | sdfstp_2 | tt | 2.00 | 1.18 | +96 | -55 | 0.74 | 1.18 | 1.20 |
-| knurl__sdffs_2 | sdfstp_2 | ss | 2.00 | 1.21 | +164 | -82 | 0.74 | 1.18 | 1.19 |
-| knurl__sdffr_2 | sdfrtp_2 | tt | 2.46 | 1.27 | +150 | -68 | 0.62 | 1.22 | 0.98 |
-| knurl__sdffr_2 | sdfrtp_2 | ss | 2.46 | 1.25 | +301 | -27 | 0.62 | 1.23 | 0.98 |
-| knurl__sedff_2 | sedfxtp_2 | tt | 1.67 | 1.03 | +260 | -68 | 0.84 | 0.99 | 0.85 |
-| knurl__sedff_2 | sedfxtp_2 | ss | 1.67 | 0.99 | +397 | -41 | 0.83 | 1.01 | 0.84 |
+| knurl__sdffs_2 | sdfstp_2 | tt | 1.79 | 1.17 | +109 | -41 | 0.71 | 1.11 | 1.06 |
+| knurl__sdffs_2 | sdfstp_2 | ss | 1.79 | 1.21 | +205 | -123 | 0.70 | 1.11 | 1.06 |
+| knurl__sdffr_2 | sdfrtp_2 | tt | 2.00 | 1.23 | +150 | -68 | 0.62 | 1.18 | 0.95 |
+| knurl__sdffr_2 | sdfrtp_2 | ss | 2.00 | 1.22 | +314 | -41 | 0.62 | 1.20 | 0.95 |
+| knurl__sedff_2 | sedfxtp_2 | tt | 1.47 | 1.00 | +164 | -41 | 0.84 | 0.95 | 0.84 |
+| knurl__sedff_2 | sedfxtp_2 | ss | 1.47 | 0.97 | +246 | -27 | 0.83 | 0.97 | 0.84 |
 
 ### Measured values
 
@@ -54,14 +54,14 @@ idle (scan off, enable on, set / reset inactive).
 | knurl__edff_1 | ss | 45.04 | 0.786 / 0.697 | 0.428 / 0.674 | -0.256 / -0.310 | 1.55 | 90.9 | 37.9 |
 | sky130_fd_sc_hd__edfxtp_1 | tt | 30.03 | 0.420 / 0.464 | 0.154 / 0.305 | -0.119 / -0.215 | 1.92 | 109.3 | 45.2 |
 | sky130_fd_sc_hd__edfxtp_1 | ss | 30.03 | 0.673 / 0.759 | 0.264 / 0.510 | -0.229 / -0.338 | 1.89 | 85.5 | 36.0 |
-| knurl__sdff_2 | tt | 45.04 | 0.434 / 0.433 | 0.236 / 0.359 | -0.146 / -0.174 | 1.59 | 114.2 | 45.8 |
-| knurl__sdff_2 | ss | 45.04 | 0.692 / 0.662 | 0.414 / 0.633 | -0.242 / -0.229 | 1.55 | 90.8 | 36.4 |
+| knurl__sdff_2 | tt | 42.54 | 0.454 / 0.435 | 0.223 / 0.346 | -0.146 / -0.174 | 1.59 | 112.4 | 43.3 |
+| knurl__sdff_2 | ss | 42.54 | 0.727 / 0.667 | 0.387 / 0.619 | -0.229 / -0.229 | 1.55 | 89.5 | 34.4 |
 | sky130_fd_sc_hd__sdfxtp_2 | tt | 27.53 | 0.374 / 0.372 | 0.141 / 0.223 | -0.092 / -0.119 | 1.92 | 102.2 | 41.3 |
 | sky130_fd_sc_hd__sdfxtp_2 | ss | 27.53 | 0.581 / 0.582 | 0.264 / 0.359 | -0.174 / -0.160 | 1.89 | 80.4 | 32.8 |
 | knurl__edff_2 | tt | 40.04 | 0.501 / 0.435 | 0.182 / 0.373 | -0.133 / -0.242 | 1.61 | 109.9 | 37.4 |
 | knurl__edff_2 | ss | 40.04 | 0.813 / 0.675 | 0.305 / 0.606 | -0.215 / -0.352 | 1.56 | 87.3 | 29.6 |
-| knurl__sdffr_1 | tt | 72.57 | 0.538 / 0.503 | 0.332 / 0.482 | -0.188 / -0.174 | 1.59 | 126.6 | 49.1 |
-| knurl__sdffr_1 | ss | 72.57 | 0.848 / 0.773 | 0.565 / 0.865 | -0.310 / -0.229 | 1.55 | 100.8 | 38.9 |
+| knurl__sdffr_1 | tt | 70.07 | 0.530 / 0.501 | 0.318 / 0.441 | -0.188 / -0.146 | 1.59 | 124.6 | 50.0 |
+| knurl__sdffr_1 | ss | 70.07 | 0.838 / 0.772 | 0.537 / 0.797 | -0.297 / -0.188 | 1.55 | 99.2 | 39.6 |
 | sky130_fd_sc_hd__sdfrtp_1 | tt | 31.28 | 0.410 / 0.414 | 0.168 / 0.318 | -0.105 / -0.174 | 2.55 | 106.2 | 50.6 |
 | sky130_fd_sc_hd__sdfrtp_1 | ss | 31.28 | 0.643 / 0.650 | 0.305 / 0.523 | -0.201 / -0.242 | 2.49 | 83.8 | 40.1 |
 | knurl__sedff_1 | tt | 55.05 | 0.527 / 0.446 | 0.346 / 0.619 | -0.242 / -0.365 | 1.60 | 113.6 | 38.9 |
@@ -72,16 +72,16 @@ idle (scan off, enable on, set / reset inactive).
 | knurl__sdffs_1 | ss | 65.06 | 0.808 / 0.756 | 0.428 / 0.606 | -0.256 / -0.256 | 1.55 | 97.7 | 41.9 |
 | sky130_fd_sc_hd__sdfstp_1 | tt | 33.78 | 0.424 / 0.415 | 0.182 / 0.318 | -0.133 / -0.119 | 2.25 | 109.5 | 44.2 |
 | sky130_fd_sc_hd__sdfstp_1 | ss | 33.78 | 0.646 / 0.628 | 0.318 / 0.537 | -0.229 / -0.160 | 2.21 | 87.3 | 35.3 |
-| knurl__sdffs_2 | tt | 70.07 | 0.482 / 0.516 | 0.305 / 0.414 | -0.174 / -0.188 | 1.67 | 135.2 | 52.9 |
-| knurl__sdffs_2 | ss | 70.07 | 0.772 / 0.788 | 0.523 / 0.701 | -0.283 / -0.242 | 1.63 | 107.6 | 41.9 |
+| knurl__sdffs_2 | tt | 62.56 | 0.498 / 0.490 | 0.291 / 0.428 | -0.160 / -0.215 | 1.60 | 127.0 | 47.0 |
+| knurl__sdffs_2 | ss | 62.56 | 0.802 / 0.750 | 0.496 / 0.742 | -0.283 / -0.297 | 1.56 | 101.1 | 37.3 |
 | sky130_fd_sc_hd__sdfstp_2 | tt | 35.03 | 0.414 / 0.430 | 0.182 / 0.318 | -0.133 / -0.119 | 2.25 | 114.9 | 44.2 |
 | sky130_fd_sc_hd__sdfstp_2 | ss | 35.03 | 0.637 / 0.651 | 0.318 / 0.537 | -0.229 / -0.160 | 2.21 | 91.4 | 35.3 |
-| knurl__sdffr_2 | tt | 80.08 | 0.537 / 0.523 | 0.346 / 0.469 | -0.174 / -0.174 | 1.59 | 135.4 | 49.4 |
-| knurl__sdffr_2 | ss | 80.08 | 0.859 / 0.806 | 0.578 / 0.824 | -0.283 / -0.229 | 1.55 | 107.9 | 39.2 |
+| knurl__sdffr_2 | tt | 65.06 | 0.524 / 0.507 | 0.318 / 0.469 | -0.174 / -0.188 | 1.59 | 131.4 | 48.3 |
+| knurl__sdffr_2 | ss | 65.06 | 0.837 / 0.781 | 0.551 / 0.838 | -0.297 / -0.242 | 1.55 | 104.7 | 38.3 |
 | sky130_fd_sc_hd__sdfrtp_2 | tt | 32.53 | 0.402 / 0.435 | 0.168 / 0.318 | -0.105 / -0.174 | 2.55 | 111.1 | 50.6 |
 | sky130_fd_sc_hd__sdfrtp_2 | ss | 32.53 | 0.640 / 0.689 | 0.305 / 0.523 | -0.201 / -0.242 | 2.49 | 87.5 | 40.1 |
-| knurl__sedff_2 | tt | 62.56 | 0.507 / 0.462 | 0.400 / 0.756 | -0.283 / -0.406 | 1.61 | 123.7 | 40.8 |
-| knurl__sedff_2 | ss | 62.56 | 0.821 / 0.713 | 0.742 / 1.262 | -0.447 / -0.570 | 1.57 | 98.5 | 32.4 |
+| knurl__sedff_2 | tt | 55.05 | 0.497 / 0.445 | 0.346 / 0.660 | -0.256 / -0.393 | 1.61 | 118.5 | 40.5 |
+| knurl__sedff_2 | ss | 55.05 | 0.808 / 0.691 | 0.646 / 1.111 | -0.434 / -0.557 | 1.57 | 94.3 | 32.2 |
 | sky130_fd_sc_hd__sedfxtp_2 | tt | 37.54 | 0.420 / 0.519 | 0.250 / 0.496 | -0.215 / -0.406 | 1.92 | 124.8 | 48.3 |
 | sky130_fd_sc_hd__sedfxtp_2 | ss | 37.54 | 0.689 / 0.863 | 0.455 / 0.865 | -0.406 / -0.693 | 1.89 | 97.1 | 38.4 |
 
@@ -97,27 +97,27 @@ PDP = (supply + input energy per vector) x delay.
 
 | knurl cell | kit cell | corner | area | delay | energy (supply + inputs) | energy from inputs | PDP |
 |---|---|---|---|---|---|---|---|
-| knurl__fa_dpl_1 | fa_1 | tt | 3.62 | 1.13 | 1.53 | 1.62 | 1.72 |
-| knurl__fa_dpl_1 | fa_1 | ss | 3.62 | 1.13 | 1.54 | 1.62 | 1.73 |
-| knurl__fa_dpl_1 | fa_2 | tt | 3.22 | 1.23 | 1.29 | 1.50 | 1.58 |
-| knurl__fa_dpl_1 | fa_2 | ss | 3.22 | 1.29 | 1.30 | 1.50 | 1.67 |
-| knurl__fa_srcpl_1 | fa_1 | tt | 3.00 | 1.06 | 1.45 | 0.99 | 1.54 |
-| knurl__fa_srcpl_1 | fa_1 | ss | 3.00 | 1.06 | 1.46 | 0.96 | 1.55 |
-| knurl__fa_srcpl_1 | fa_2 | tt | 2.67 | 1.15 | 1.22 | 0.92 | 1.41 |
-| knurl__fa_srcpl_1 | fa_2 | ss | 2.67 | 1.22 | 1.23 | 0.89 | 1.50 |
+| knurl__fa_dpl_1 | fa_1 | tt | 3.38 | 1.06 | 1.48 | 1.76 | 1.57 |
+| knurl__fa_dpl_1 | fa_1 | ss | 3.38 | 1.06 | 1.49 | 1.76 | 1.58 |
+| knurl__fa_dpl_1 | fa_2 | tt | 3.00 | 1.16 | 1.25 | 1.63 | 1.44 |
+| knurl__fa_dpl_1 | fa_2 | ss | 3.00 | 1.22 | 1.26 | 1.63 | 1.53 |
+| knurl__fa_srcpl_1 | fa_1 | tt | 2.88 | 1.03 | 1.43 | 0.98 | 1.48 |
+| knurl__fa_srcpl_1 | fa_1 | ss | 2.88 | 1.03 | 1.44 | 0.95 | 1.48 |
+| knurl__fa_srcpl_1 | fa_2 | tt | 2.56 | 1.12 | 1.21 | 0.91 | 1.36 |
+| knurl__fa_srcpl_1 | fa_2 | ss | 2.56 | 1.18 | 1.21 | 0.88 | 1.43 |
 
 ### Measured values
 
 | cell | corner | area (um2) | CIN->COUT rise / fall (ns) | A->SUM rise / fall (ns) | B->SUM rise / fall (ns) | energy/vector supply (fJ) | energy/vector inputs (fJ) | PDP (fJ ns) |
 |---|---|---|---|---|---|---|---|---|
-| knurl__fa_dpl_1 | tt | 72.57 | 0.266 / 0.351 | 0.308 / 0.690 | 0.430 / 0.552 | 61.4 | 25.3 | 37.5 |
-| knurl__fa_dpl_1 | ss | 72.57 | 0.390 / 0.568 | 0.460 / 1.130 | 0.673 / 0.940 | 49.1 | 19.8 | 47.9 |
+| knurl__fa_dpl_1 | tt | 67.56 | 0.255 / 0.343 | 0.285 / 0.654 | 0.386 / 0.521 | 56.5 | 27.4 | 34.2 |
+| knurl__fa_dpl_1 | ss | 67.56 | 0.374 / 0.554 | 0.427 / 1.073 | 0.614 / 0.889 | 45.2 | 21.6 | 43.8 |
 | sky130_fd_sc_hd__fa_1 | tt | 20.02 | 0.259 / 0.446 | 0.239 / 0.570 | 0.237 / 0.553 | 41.2 | 15.6 | 21.8 |
 | sky130_fd_sc_hd__fa_1 | ss | 20.02 | 0.388 / 0.715 | 0.364 / 0.950 | 0.361 / 0.922 | 32.6 | 12.3 | 27.7 |
 | sky130_fd_sc_hd__fa_2 | tt | 22.52 | 0.252 / 0.393 | 0.237 / 0.508 | 0.234 / 0.491 | 50.5 | 16.8 | 23.8 |
 | sky130_fd_sc_hd__fa_2 | ss | 22.52 | 0.392 / 0.576 | 0.377 / 0.768 | 0.370 / 0.743 | 39.9 | 13.2 | 28.6 |
-| knurl__fa_srcpl_1 | tt | 60.06 | 0.261 / 0.369 | 0.330 / 0.586 | 0.418 / 0.475 | 67.0 | 15.5 | 33.5 |
-| knurl__fa_srcpl_1 | ss | 60.06 | 0.390 / 0.605 | 0.497 / 0.970 | 0.665 / 0.808 | 53.6 | 11.8 | 42.9 |
+| knurl__fa_srcpl_1 | tt | 57.56 | 0.249 / 0.350 | 0.324 / 0.575 | 0.413 / 0.463 | 66.2 | 15.3 | 32.2 |
+| knurl__fa_srcpl_1 | ss | 57.56 | 0.367 / 0.565 | 0.486 / 0.942 | 0.656 / 0.784 | 52.9 | 11.6 | 40.9 |
 
 ## Is the bench sane?
 
@@ -195,62 +195,62 @@ table), and each knurl cell with committed views against lib/. Checked in `make 
 | knurl__edff_1 | tt | CLK->Q fall | 0.453 | 0.452 | +0.1 % |
 | knurl__edff_1 | ss | CLK->Q rise | 0.786 | 0.785 | +0.1 % |
 | knurl__edff_1 | ss | CLK->Q fall | 0.697 | 0.695 | +0.2 % |
-| knurl__sdff_2 | tt | CLK->Q rise | 0.434 | 0.434 | +0.1 % |
-| knurl__sdff_2 | tt | CLK->Q fall | 0.433 | 0.433 | +0.1 % |
-| knurl__sdff_2 | ss | CLK->Q rise | 0.692 | 0.692 | +0.0 % |
-| knurl__sdff_2 | ss | CLK->Q fall | 0.662 | 0.661 | +0.1 % |
+| knurl__sdff_2 | tt | CLK->Q rise | 0.454 | 0.454 | +0.1 % |
+| knurl__sdff_2 | tt | CLK->Q fall | 0.435 | 0.434 | +0.1 % |
+| knurl__sdff_2 | ss | CLK->Q rise | 0.727 | 0.727 | +0.0 % |
+| knurl__sdff_2 | ss | CLK->Q fall | 0.667 | 0.666 | +0.1 % |
 | knurl__edff_2 | tt | CLK->Q rise | 0.501 | 0.501 | +0.1 % |
 | knurl__edff_2 | tt | CLK->Q fall | 0.435 | 0.434 | +0.2 % |
 | knurl__edff_2 | ss | CLK->Q rise | 0.813 | 0.812 | +0.1 % |
 | knurl__edff_2 | ss | CLK->Q fall | 0.675 | 0.675 | +0.1 % |
-| knurl__sdffr_1 | tt | CLK->Q rise | 0.538 | 0.538 | +0.0 % |
-| knurl__sdffr_1 | tt | CLK->Q fall | 0.503 | 0.502 | +0.1 % |
-| knurl__sdffr_1 | ss | CLK->Q rise | 0.848 | 0.848 | -0.0 % |
-| knurl__sdffr_1 | ss | CLK->Q fall | 0.773 | 0.772 | +0.1 % |
+| knurl__sdffr_1 | tt | CLK->Q rise | 0.530 | 0.530 | +0.0 % |
+| knurl__sdffr_1 | tt | CLK->Q fall | 0.501 | 0.500 | +0.1 % |
+| knurl__sdffr_1 | ss | CLK->Q rise | 0.838 | 0.838 | +0.0 % |
+| knurl__sdffr_1 | ss | CLK->Q fall | 0.772 | 0.771 | +0.1 % |
 | knurl__sedff_1 | tt | CLK->Q rise | 0.527 | 0.527 | -0.1 % |
 | knurl__sedff_1 | tt | CLK->Q fall | 0.446 | 0.445 | +0.1 % |
 | knurl__sedff_1 | ss | CLK->Q rise | 0.847 | 0.848 | -0.1 % |
 | knurl__sedff_1 | ss | CLK->Q fall | 0.690 | 0.689 | +0.1 % |
-| knurl__fa_dpl_1 | tt | CIN->COUT rise | 0.266 | 0.266 | +0.0 % |
-| knurl__fa_dpl_1 | tt | CIN->COUT fall | 0.351 | 0.351 | +0.1 % |
-| knurl__fa_dpl_1 | tt | A->SUM rise | 0.308 | 0.308 | +0.2 % |
-| knurl__fa_dpl_1 | tt | A->SUM fall | 0.690 | 0.691 | -0.2 % |
-| knurl__fa_dpl_1 | tt | B->SUM rise | 0.430 | 0.430 | +0.2 % |
-| knurl__fa_dpl_1 | tt | B->SUM fall | 0.552 | 0.555 | -0.5 % |
-| knurl__fa_dpl_1 | ss | CIN->COUT rise | 0.390 | 0.391 | -0.0 % |
-| knurl__fa_dpl_1 | ss | CIN->COUT fall | 0.568 | 0.566 | +0.4 % |
-| knurl__fa_dpl_1 | ss | A->SUM rise | 0.460 | 0.461 | -0.1 % |
-| knurl__fa_dpl_1 | ss | A->SUM fall | 1.130 | 1.132 | -0.1 % |
-| knurl__fa_dpl_1 | ss | B->SUM rise | 0.673 | 0.673 | -0.1 % |
-| knurl__fa_dpl_1 | ss | B->SUM fall | 0.940 | 0.942 | -0.2 % |
-| knurl__fa_srcpl_1 | tt | CIN->COUT rise | 0.261 | 0.261 | +0.1 % |
-| knurl__fa_srcpl_1 | tt | CIN->COUT fall | 0.369 | 0.366 | +0.9 % |
-| knurl__fa_srcpl_1 | tt | A->SUM rise | 0.330 | 0.330 | +0.0 % |
-| knurl__fa_srcpl_1 | tt | A->SUM fall | 0.586 | 0.586 | -0.0 % |
-| knurl__fa_srcpl_1 | tt | B->SUM rise | 0.418 | 0.417 | +0.1 % |
-| knurl__fa_srcpl_1 | tt | B->SUM fall | 0.475 | 0.477 | -0.4 % |
-| knurl__fa_srcpl_1 | ss | CIN->COUT rise | 0.390 | 0.390 | -0.1 % |
-| knurl__fa_srcpl_1 | ss | CIN->COUT fall | 0.605 | 0.601 | +0.7 % |
-| knurl__fa_srcpl_1 | ss | A->SUM rise | 0.497 | 0.497 | -0.0 % |
-| knurl__fa_srcpl_1 | ss | A->SUM fall | 0.970 | 0.971 | -0.1 % |
-| knurl__fa_srcpl_1 | ss | B->SUM rise | 0.665 | 0.665 | -0.0 % |
-| knurl__fa_srcpl_1 | ss | B->SUM fall | 0.808 | 0.810 | -0.2 % |
+| knurl__fa_dpl_1 | tt | CIN->COUT rise | 0.255 | 0.254 | +0.1 % |
+| knurl__fa_dpl_1 | tt | CIN->COUT fall | 0.343 | 0.341 | +0.5 % |
+| knurl__fa_dpl_1 | tt | A->SUM rise | 0.285 | 0.284 | +0.3 % |
+| knurl__fa_dpl_1 | tt | A->SUM fall | 0.654 | 0.655 | -0.2 % |
+| knurl__fa_dpl_1 | tt | B->SUM rise | 0.386 | 0.385 | +0.2 % |
+| knurl__fa_dpl_1 | tt | B->SUM fall | 0.521 | 0.523 | -0.5 % |
+| knurl__fa_dpl_1 | ss | CIN->COUT rise | 0.374 | 0.374 | +0.0 % |
+| knurl__fa_dpl_1 | ss | CIN->COUT fall | 0.554 | 0.552 | +0.5 % |
+| knurl__fa_dpl_1 | ss | A->SUM rise | 0.427 | 0.427 | -0.0 % |
+| knurl__fa_dpl_1 | ss | A->SUM fall | 1.073 | 1.075 | -0.1 % |
+| knurl__fa_dpl_1 | ss | B->SUM rise | 0.614 | 0.614 | -0.0 % |
+| knurl__fa_dpl_1 | ss | B->SUM fall | 0.889 | 0.891 | -0.2 % |
+| knurl__fa_srcpl_1 | tt | CIN->COUT rise | 0.249 | 0.249 | -0.1 % |
+| knurl__fa_srcpl_1 | tt | CIN->COUT fall | 0.350 | 0.349 | +0.5 % |
+| knurl__fa_srcpl_1 | tt | A->SUM rise | 0.324 | 0.324 | +0.1 % |
+| knurl__fa_srcpl_1 | tt | A->SUM fall | 0.575 | 0.574 | +0.0 % |
+| knurl__fa_srcpl_1 | tt | B->SUM rise | 0.413 | 0.412 | +0.2 % |
+| knurl__fa_srcpl_1 | tt | B->SUM fall | 0.463 | 0.466 | -0.5 % |
+| knurl__fa_srcpl_1 | ss | CIN->COUT rise | 0.367 | 0.368 | -0.1 % |
+| knurl__fa_srcpl_1 | ss | CIN->COUT fall | 0.565 | 0.561 | +0.7 % |
+| knurl__fa_srcpl_1 | ss | A->SUM rise | 0.486 | 0.486 | -0.0 % |
+| knurl__fa_srcpl_1 | ss | A->SUM fall | 0.942 | 0.943 | -0.1 % |
+| knurl__fa_srcpl_1 | ss | B->SUM rise | 0.656 | 0.657 | -0.0 % |
+| knurl__fa_srcpl_1 | ss | B->SUM fall | 0.784 | 0.786 | -0.2 % |
 | knurl__sdffs_1 | tt | CLK->Q rise | 0.511 | 0.510 | +0.1 % |
 | knurl__sdffs_1 | tt | CLK->Q fall | 0.496 | 0.495 | +0.2 % |
 | knurl__sdffs_1 | ss | CLK->Q rise | 0.808 | 0.808 | -0.1 % |
 | knurl__sdffs_1 | ss | CLK->Q fall | 0.756 | 0.756 | +0.1 % |
-| knurl__sdffs_2 | tt | CLK->Q rise | 0.482 | 0.481 | +0.1 % |
-| knurl__sdffs_2 | tt | CLK->Q fall | 0.516 | 0.516 | +0.1 % |
-| knurl__sdffs_2 | ss | CLK->Q rise | 0.772 | 0.772 | +0.0 % |
-| knurl__sdffs_2 | ss | CLK->Q fall | 0.788 | 0.787 | +0.1 % |
-| knurl__sdffr_2 | tt | CLK->Q rise | 0.537 | 0.537 | -0.0 % |
-| knurl__sdffr_2 | tt | CLK->Q fall | 0.523 | 0.523 | +0.0 % |
-| knurl__sdffr_2 | ss | CLK->Q rise | 0.859 | 0.859 | -0.0 % |
-| knurl__sdffr_2 | ss | CLK->Q fall | 0.806 | 0.805 | +0.1 % |
-| knurl__sedff_2 | tt | CLK->Q rise | 0.507 | 0.506 | +0.1 % |
-| knurl__sedff_2 | tt | CLK->Q fall | 0.462 | 0.462 | +0.1 % |
-| knurl__sedff_2 | ss | CLK->Q rise | 0.821 | 0.820 | +0.1 % |
-| knurl__sedff_2 | ss | CLK->Q fall | 0.713 | 0.712 | +0.1 % |
+| knurl__sdffs_2 | tt | CLK->Q rise | 0.498 | 0.498 | +0.1 % |
+| knurl__sdffs_2 | tt | CLK->Q fall | 0.490 | 0.490 | +0.1 % |
+| knurl__sdffs_2 | ss | CLK->Q rise | 0.802 | 0.802 | +0.0 % |
+| knurl__sdffs_2 | ss | CLK->Q fall | 0.750 | 0.750 | +0.1 % |
+| knurl__sdffr_2 | tt | CLK->Q rise | 0.524 | 0.524 | +0.0 % |
+| knurl__sdffr_2 | tt | CLK->Q fall | 0.507 | 0.507 | +0.0 % |
+| knurl__sdffr_2 | ss | CLK->Q rise | 0.837 | 0.837 | -0.0 % |
+| knurl__sdffr_2 | ss | CLK->Q fall | 0.781 | 0.780 | +0.1 % |
+| knurl__sedff_2 | tt | CLK->Q rise | 0.497 | 0.498 | -0.1 % |
+| knurl__sedff_2 | tt | CLK->Q fall | 0.445 | 0.445 | +0.0 % |
+| knurl__sedff_2 | ss | CLK->Q rise | 0.808 | 0.808 | -0.1 % |
+| knurl__sedff_2 | ss | CLK->Q fall | 0.691 | 0.690 | +0.1 % |
 
 ## Layouts
 

@@ -10,7 +10,7 @@ UNMET list of `make test` (targets.tsv, libbench-outside-band).
 | `knurl__edff_1` | 34 | 0 | 34 | 0 |
 | `knurl__sdff_2` | 41 | 0 | 41 | 0 |
 | `knurl__edff_2` | 34 | 0 | 34 | 0 |
-| `knurl__sdffr_1` | 55 | 0 | 55 | 0 |
+| `knurl__sdffr_1` | 55 | 0 | 55 | 1 |
 | `knurl__sedff_1` | 48 | 0 | 48 | 0 |
 | `knurl__fa_dpl_1` | 210 | 0 | 210 | 0 |
 | `knurl__fa_srcpl_1` | 210 | 0 | 210 | 0 |
@@ -22,8 +22,8 @@ UNMET list of `make test` (targets.tsv, libbench-outside-band).
 | entry type | entries (all cells, corners) | largest \|Liberty - bench\| / band |
 |---|---:|---|
 | cap | 300 | 0.29 (knurl__edff_1 tt) |
-| delay | 384 | 0.41 (knurl__sdffs_1 ss) |
-| energy | 56 | 0.12 (knurl__sdff_2 tt) |
+| delay | 384 | 2.13 (knurl__sdffr_1 ss) |
+| energy | 56 | 0.10 (knurl__sdff_2 tt) |
 | hold | 120 | just-past test (no bench number) |
 | leakage | 56 | 0.16 (knurl__sdffs_2 tt) |
 | mpw_async | 8 | just-past test (no bench number) |
@@ -32,5 +32,5 @@ UNMET list of `make test` (targets.tsv, libbench-outside-band).
 | recovery | 8 | just-past test (no bench number) |
 | removal | 8 | just-past test (no bench number) |
 | setup | 120 | just-past test (no bench number) |
-| transition | 384 | 0.33 (knurl__edff_1 tt) |
+| transition | 384 | 0.49 (knurl__sdffr_1 ss) |
 | worst | 112 | one-sided: no other sensitising state slower than the pin pair's slowest arc |

@@ -17,24 +17,24 @@ diffusion breaks (breaks) and asked for by the router (spread).
 
 | cell | devices | width (sites) | bound (sites) | where the columns go (wider half) | area (um2) | area / fa_1 | kit equivalent | area / kit | li1 route (um) | met1 route (um) | in-cell met1 shapes | time (ms) | CPU (ms) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| knurl__sdff_1 | 32 | 18 | 13 | 10 gates (6 paired), +5 pitch, +7 breaks, +0 spread | 45.04 | 2.25 | sdfxtp_1 (26.28) | 1.71 | 53.74 | 29.06 | 12 | 48230 | 47882 |
-| knurl__edff_1 | 32 | 18 | 13 | 10 gates (6 paired), +5 pitch, +7 breaks, +0 spread | 45.04 | 2.25 | edfxtp_1 (30.03) | 1.50 | 51.91 | 32.81 | 12 | 46039 | 45820 |
-| knurl__sdff_2 | 34 | 18 | 13 | 10 gates (6 paired), +5 pitch, +7 breaks, +0 spread | 45.04 | 2.25 | sdfxtp_2 (27.53) | 1.64 | 49.92 | 33.56 | 11 | 51011 | 50376 |
-| knurl__edff_2 | 34 | 16 | 13 | 11 gates (7 paired), +0 pitch, +6 breaks, +0 spread | 40.04 | 2.00 | edfxtp_1 (30.03) | 1.33 | 37.02 | 29.48 | 15 | 24345 | 24186 |
-| knurl__sdffr_1 | 36 | 29 | 14 | 11 gates (7 paired), +6 pitch, +12 breaks, +14 spread | 72.57 | 3.62 | sdfrtp_1 (31.28) | 2.32 | 95.32 | 51.82 | 18 | 110863 | 110305 |
-| knurl__sedff_1 | 40 | 22 | 15 | 11 gates (9 paired), +6 pitch, +8 breaks, +3 spread | 55.05 | 2.75 | sedfxtp_1 (36.28) | 1.52 | 57.66 | 54.72 | 18 | 69698 | 69566 |
-| knurl__fa_dpl_1 | 32 | 29 | 14 | 13 gates (5 paired), +2 pitch, +3 breaks, +22 spread | 72.57 | 3.62 | fa_1 (20.02) | 3.62 | 82.58 | 71.23 | 19 | 105002 | 104573 |
-| knurl__fa_srcpl_1 | 30 | 24 | 14 | 11 gates (4 paired), +3 pitch, +1 breaks, +18 spread | 60.06 | 3.00 | fa_1 (20.02) | 3.00 | 71.51 | 57.96 | 19 | 85609 | 85215 |
-| knurl__sdffs_1 | 36 | 26 | 14 | 10 gates (8 paired), +3 pitch, +7 breaks, +18 spread | 65.06 | 3.25 | sdfstp_1 (33.78) | 1.93 | 73.79 | 50.61 | 13 | 112074 | 111681 |
-| knurl__sdffs_2 | 38 | 28 | 14 | 12 gates (7 paired), +5 pitch, +7 breaks, +16 spread | 70.07 | 3.50 | sdfstp_2 (35.03) | 2.00 | 85.73 | 54.74 | 18 | 94979 | 94251 |
-| knurl__sdffr_2 | 38 | 32 | 14 | 12 gates (8 paired), +3 pitch, +11 breaks, +22 spread | 80.08 | 4.00 | sdfrtp_2 (32.53) | 2.46 | 93.42 | 58.31 | 19 | 184223 | 183777 |
-| knurl__sedff_2 | 42 | 25 | 15 | 10 gates (10 paired), +5 pitch, +12 breaks, +8 spread | 62.56 | 3.12 | sedfxtp_2 (37.54) | 1.67 | 72.75 | 53.83 | 17 | 90107 | 89808 |
-| inv | 2 | 3 | 3 | 1 gates (1 paired), +0 pitch, +0 breaks, +0 spread | 7.51 | 0.38 | - | - | 2.16 | 0.00 | 0 | 35 | 34 |
-| nand2 | 4 | 4 | 3 | 1 gates (1 paired), +0 pitch, +0 breaks, +0 spread | 10.01 | 0.50 | - | - | 8.53 | 0.91 | 1 | 432 | 434 |
-| nor2 | 4 | 4 | 3 | 1 gates (1 paired), +0 pitch, +0 breaks, +0 spread | 10.01 | 0.50 | - | - | 7.28 | 0.00 | 0 | 721 | 722 |
-| aoi21 | 6 | 6 | 4 | 2 gates (2 paired), +0 pitch, +3 breaks, +0 spread | 15.01 | 0.75 | - | - | 13.54 | 0.00 | 0 | 454 | 452 |
-| tgmux2 | 6 | 7 | 7 | 3 gates (3 paired), +1 pitch, +3 breaks, +0 spread | 17.52 | 0.88 | - | - | 9.81 | 9.04 | 3 | 5189 | 5183 |
-| clkinv | 4 | 5 | 4 | 2 gates (1 paired), +1 pitch, +0 breaks, +0 spread | 12.51 | 0.62 | - | - | 8.75 | 1.15 | 1 | 779 | 779 |
-| nand3n | 6 | 5 | 5 | 3 gates (3 paired), +0 pitch, +0 breaks, +0 spread | 12.51 | 0.62 | - | - | 4.44 | 0.00 | 0 | 787 | 782 |
-| and2w36 | 6 | 6 | 5 | 3 gates (3 paired), +2 pitch, +0 breaks, +0 spread | 15.01 | 0.75 | - | - | 6.50 | 0.00 | 0 | 1283 | 1274 |
-| tgxor2 | 8 | 8 | 7 | 3 gates (3 paired), +1 pitch, +3 breaks, +0 spread | 20.02 | 1.00 | - | - | 23.60 | 8.82 | 6 | 16111 | 16044 |
+| knurl__sdff_1 | 32 | 18 | 13 | 10 gates (6 paired), +5 pitch, +7 breaks, +0 spread | 45.04 | 2.25 | sdfxtp_1 (26.28) | 1.71 | 53.74 | 29.06 | 12 | 48015 | 46681 |
+| knurl__edff_1 | 32 | 18 | 13 | 10 gates (6 paired), +5 pitch, +7 breaks, +0 spread | 45.04 | 2.25 | edfxtp_1 (30.03) | 1.50 | 51.91 | 32.81 | 12 | 43251 | 41971 |
+| knurl__sdff_2 | 34 | 17 | 13 | 10 gates (6 paired), +0 pitch, +8 breaks, +2 spread | 42.54 | 2.12 | sdfxtp_2 (27.53) | 1.55 | 46.17 | 34.69 | 11 | 75447 | 72852 |
+| knurl__edff_2 | 34 | 16 | 13 | 11 gates (7 paired), +0 pitch, +6 breaks, +0 spread | 40.04 | 2.00 | edfxtp_1 (30.03) | 1.33 | 37.02 | 29.48 | 15 | 27821 | 26457 |
+| knurl__sdffr_1 | 36 | 28 | 14 | 11 gates (7 paired), +4 pitch, +14 breaks, +12 spread | 70.07 | 3.50 | sdfrtp_1 (31.28) | 2.24 | 81.94 | 55.73 | 16 | 234575 | 227761 |
+| knurl__sedff_1 | 40 | 22 | 15 | 11 gates (9 paired), +6 pitch, +8 breaks, +3 spread | 55.05 | 2.75 | sedfxtp_1 (36.28) | 1.52 | 57.66 | 54.72 | 18 | 60915 | 58303 |
+| knurl__fa_dpl_1 | 32 | 27 | 14 | 13 gates (5 paired), +18 pitch, +6 breaks, +0 spread | 67.56 | 3.37 | fa_1 (20.02) | 3.37 | 76.95 | 67.03 | 16 | 171681 | 166210 |
+| knurl__fa_srcpl_1 | 30 | 23 | 14 | 11 gates (4 paired), +7 pitch, +3 breaks, +9 spread | 57.56 | 2.88 | fa_1 (20.02) | 2.88 | 68.89 | 60.57 | 18 | 117667 | 113741 |
+| knurl__sdffs_1 | 36 | 26 | 14 | 10 gates (8 paired), +3 pitch, +7 breaks, +18 spread | 65.06 | 3.25 | sdfstp_1 (33.78) | 1.93 | 73.79 | 50.61 | 13 | 238271 | 234867 |
+| knurl__sdffs_2 | 38 | 25 | 14 | 12 gates (7 paired), +3 pitch, +7 breaks, +11 spread | 62.56 | 3.12 | sdfstp_2 (35.03) | 1.79 | 65.93 | 48.24 | 16 | 193580 | 188158 |
+| knurl__sdffr_2 | 38 | 26 | 14 | 11 gates (7 paired), +6 pitch, +12 breaks, +8 spread | 65.06 | 3.25 | sdfrtp_2 (32.53) | 2.00 | 80.87 | 56.58 | 17 | 187807 | 183313 |
+| knurl__sedff_2 | 42 | 22 | 15 | 13 gates (9 paired), +3 pitch, +3 breaks, +7 spread | 55.05 | 2.75 | sedfxtp_2 (37.54) | 1.47 | 63.41 | 42.40 | 16 | 124797 | 121162 |
+| inv | 2 | 3 | 3 | 1 gates (1 paired), +0 pitch, +0 breaks, +0 spread | 7.51 | 0.38 | - | - | 2.16 | 0.00 | 0 | 22 | 19 |
+| nand2 | 4 | 4 | 3 | 1 gates (1 paired), +0 pitch, +0 breaks, +0 spread | 10.01 | 0.50 | - | - | 8.53 | 0.91 | 1 | 842 | 842 |
+| nor2 | 4 | 4 | 3 | 1 gates (1 paired), +0 pitch, +0 breaks, +0 spread | 10.01 | 0.50 | - | - | 7.28 | 0.00 | 0 | 655 | 653 |
+| aoi21 | 6 | 6 | 4 | 2 gates (2 paired), +0 pitch, +3 breaks, +0 spread | 15.01 | 0.75 | - | - | 13.54 | 0.00 | 0 | 638 | 638 |
+| tgmux2 | 6 | 7 | 7 | 3 gates (3 paired), +1 pitch, +3 breaks, +0 spread | 17.52 | 0.88 | - | - | 9.81 | 9.04 | 3 | 5437 | 5428 |
+| clkinv | 4 | 5 | 4 | 2 gates (1 paired), +1 pitch, +0 breaks, +0 spread | 12.51 | 0.62 | - | - | 8.75 | 1.15 | 1 | 659 | 654 |
+| nand3n | 6 | 5 | 5 | 3 gates (3 paired), +0 pitch, +0 breaks, +0 spread | 12.51 | 0.62 | - | - | 4.44 | 0.00 | 0 | 712 | 708 |
+| and2w36 | 6 | 5 | 4 | 2 gates (2 paired), +1 pitch, +0 breaks, +0 spread | 12.51 | 0.62 | - | - | 8.20 | 0.00 | 0 | 1433 | 1324 |
+| tgxor2 | 8 | 7 | 6 | 5 gates (3 paired), +0 pitch, +0 breaks, +0 spread | 17.52 | 0.88 | - | - | 12.31 | 10.28 | 4 | 24581 | 24515 |
