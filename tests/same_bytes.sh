@@ -7,7 +7,9 @@
 [ $# -gt 0 ] && [ $(($# % 2)) -eq 0 ] || { echo "usage: same_bytes.sh FILE REFERENCE [FILE REFERENCE ...]"; exit 2; }
 bad=0
 while [ $# -gt 0 ]; do
-    if ! out=$(cmp "$1" "$2" 2>&1); then echo "same_bytes: $out"; bad=1
+    # cmp calls the first difference a "char" in the C/POSIX locale and a "byte" in others (an
+    # empty environment has no LANG): said one way here, whatever the caller's locale.
+    if ! out=$(LC_ALL=C cmp "$1" "$2" 2>&1); then echo "same_bytes: ${out/differ: char/differ: byte}"; bad=1
     else echo "same_bytes: $1 = $2 ($(stat -c %s "$1") bytes)"; fi
     shift 2
 done
